@@ -1,0 +1,280 @@
+#!/usr/bin/env python3
+"""Figures of the converter benches from the tables their decks write with wrdata."""
+
+import argparse
+import math
+import os
+import sys
+
+BITS = 10
+DATA_NAMES = [f"v(d{bit})" for bit in range(BITS - 1, -1, -1)]
+RAIL_MARGIN = 0.1  # share of the supply a latch output may sit from its rail
+
+
+class MeasureError(Exception):
+    pass
+
+
+# TABLE
+
+def load_table(path):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such table")
+    with open(path) as handle:
+        header = handle.readline().split()
+        if len(header) < 2:
+            raise MeasureError(f"{path}: no column names")
+        columns = {name: [] for name in header}
+        for number, line in enumerate(handle, start=2):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != len(header):
+                raise MeasureError(f"{path}:{number}: {len(fields)} fields, {len(header)} names")
+            try:
+                values = [float(field) for field in fields]
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a number")
+            for name, value in zip(header, values):
+                columns[name].append(value)
+    time = columns.get(header[0])
+    if len(time) < 2:
+        raise MeasureError(f"{path}: fewer than two rows")
+    if any(b <= a for a, b in zip(time, time[1:])):
+        raise MeasureError(f"{path}: time does not increase")
+    return header[0], columns
+
+
+def column(columns, name):
+    if name not in columns:
+        raise MeasureError(f"column {name} missing")
+    return columns[name]
+
+
+# WAVEFORM HELPERS
+
+def crossings(time, values, level, edge):
+    """Times where values cross level, edge 'rise' or 'fall', linearly interpolated."""
+    if edge not in ("rise", "fall"):
+        raise ValueError(edge)
+    found = []
+    for index in range(1, len(time)):
+        before, after = values[index - 1], values[index]
+        if edge == "rise" and before < level <= after or edge == "fall" and before > level >= after:
+            share = (level - before) / (after - before)
+            found.append(time[index - 1] + share * (time[index] - time[index - 1]))
+    return found
+
+
+def value_at(time, values, when):
+    """Linear interpolation of values at time when."""
+    if when < time[0] or when > time[-1]:
+        raise MeasureError(f"time {when:g} outside the run")
+    low, high = 0, len(time) - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if time[middle] <= when:
+            low = middle
+        else:
+            high = middle
+    span = time[high] - time[low]
+    share = (when - time[low]) / span if span > 0 else 0.0
+    return values[low] + share * (values[high] - values[low])
+
+
+def average(time, values, start, stop):
+    """Time average of values between start and stop (trapezoids, interpolated ends)."""
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"window {start:g}..{stop:g} outside the run")
+    points = [(start, value_at(time, values, start))]
+    points += [(t, v) for t, v in zip(time, values) if start < t < stop]
+    points.append((stop, value_at(time, values, stop)))
+    area = sum((t1 - t0) * (v0 + v1) / 2 for (t0, v0), (t1, v1) in zip(points, points[1:]))
+    return area / (stop - start)
+
+
+# CODES
+
+def read_codes(time, columns, vdd):
+    """Codes on D9..D0, read at each falling edge of DRDY, when they have been stable a cycle."""
+    level = vdd / 2
+    drdy = column(columns, "v(drdy)")
+    bits = [column(columns, name) for name in DATA_NAMES]
+    codes = []
+    for when in crossings(time, drdy, level, "fall"):
+        code = 0
+        for values in bits:
+            voltage = value_at(time, values, when)
+            if RAIL_MARGIN * vdd < voltage < (1 - RAIL_MARGIN) * vdd:
+                raise MeasureError(f"data bit at {voltage:.3f} V at {when:g} s")
+            code = 2 * code + (1 if voltage > level else 0)
+        codes.append((when, code))
+    return codes
+
+
+def worst_error(codes, expected):
+    """Largest |code - expected| with the codes taken in order; every conversion counts."""
+    if len(codes) != len(expected):
+        raise MeasureError(f"{len(codes)} codes for {len(expected)} inputs")
+    return max(abs(code - ideal) for (_, code), ideal in zip(codes, expected))
+
+
+# LATCH AND OPERATING POINT CHECKS
+
+def check_latch(time, columns, vdd, strobe_times):
+    """The comparator's latch sits on its rails, one output high and one low, at each read."""
+    out = column(columns, "v(xadc.cmp)")
+    outb = column(columns, "v(xadc.cmpb)")
+    for when in strobe_times:
+        high = value_at(time, out, when)
+        low = value_at(time, outb, when)
+        for voltage in (high, low):
+            if RAIL_MARGIN * vdd < voltage < (1 - RAIL_MARGIN) * vdd:
+                raise MeasureError(f"latch output at {voltage:.3f} V at {when:g} s")
+        if (high > vdd / 2) == (low > vdd / 2):
+            raise MeasureError(f"latch outputs equal at {when:g} s")
+
+
+def check_log(path):
+    """A failed operating point becomes a transient one in ngspice: that fails the bench."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no simulation log")
+    with open(path, errors="replace") as handle:
+        text = handle.read()
+    for mark in ("Transient op started", "Operating point failed", "simulation(s) aborted",
+                 "timestep too small"):
+        if mark in text:
+            raise MeasureError(f"simulation log: {mark}")
+
+
+# BENCHES
+
+def codes_bench(table, expected, vdd, log):
+    check_log(log)
+    _, columns = load_table(table)
+    time = column(columns, next(iter(columns)))
+    codes = read_codes(time, columns, vdd)
+    error = worst_error(codes, expected)
+    reads = crossings(time, column(columns, "v(clk)"), vdd / 2, "rise")
+    first_ready = crossings(time, column(columns, "v(drdy)"), vdd / 2, "rise")
+    if not first_ready:
+        raise MeasureError("no DRDY")
+    check_latch(time, columns, vdd, [t - 1e-9 for t in reads if t > first_ready[0] - 12 * 384e-9])
+    power = column(columns, "ptot")
+    start, stop = first_ready[0], crossings(time, column(columns, "v(drdy)"), vdd / 2, "rise")[-1]
+    if stop <= start:
+        raise MeasureError("one conversion only: no window for power")
+    top = column(columns, "v(xadc.top)")
+    figures = {
+        "err_max_lsb": error,
+        "p_total_uw": average(time, power, start, stop) * 1e6,
+        "top_min_v": min(top),
+        "top_max_v": max(top),
+    }
+    return codes, figures
+
+
+def wake_bench(table, vdd, log, clock_period):
+    """Per wake: the first code against the next (settled) one, and enable to first DRDY."""
+    check_log(log)
+    _, columns = load_table(table)
+    time = column(columns, next(iter(columns)))
+    enables = crossings(time, column(columns, "v(en)"), vdd / 2, "rise")
+    if not enables:
+        raise MeasureError("no enable")
+    codes = read_codes(time, columns, vdd)
+    readies = crossings(time, column(columns, "v(drdy)"), vdd / 2, "rise")
+    bounds = enables[1:] + [time[-1]]
+    first_errors, periods, rows = [], [], []
+    for enable, bound in zip(enables, bounds):
+        wake_codes = [code for when, code in codes if enable < when < bound]
+        wake_readies = [when for when in readies if enable < when < bound]
+        if len(wake_codes) < 2 or not wake_readies:
+            raise MeasureError(f"fewer than two codes after the enable at {enable:g} s")
+        first_errors.append(abs(wake_codes[0] - wake_codes[1]))
+        periods.append((wake_readies[0] - enable) / (13 * clock_period))
+        rows.append((enable, wake_codes[0], wake_codes[1], periods[-1]))
+    reads = crossings(time, column(columns, "v(clk)"), vdd / 2, "rise")
+    strobes = []
+    for enable, ready in zip(enables, [min(r for r in readies if r > e) for e in enables]):
+        strobes += [t - 1e-9 for t in reads if ready - 10 * clock_period < t < ready]
+    check_latch(time, columns, vdd, strobes)
+    return rows, {"first_err_lsb": max(first_errors), "first_code_periods": max(periods)}
+
+
+def sleep_bench(table, vdd, log, clock_period, cycles):
+    """Supply plus reference current averaged over whole clock cycles at the end of the run."""
+    check_log(log)
+    _, columns = load_table(table)
+    time = column(columns, next(iter(columns)))
+    stop = time[-1]
+    start = stop - cycles * clock_period
+    if start <= time[0]:
+        raise MeasureError("run shorter than the averaging window")
+    current = average(time, column(columns, "itot"), start, stop)
+    gated = [name for name in columns if name.startswith("v(xadc.") and name != "v(xadc.vdds)"
+             and name not in ("v(xadc.cmp)", "v(xadc.cmpb)")]
+    if not gated:
+        raise MeasureError("no gated control saved")
+    check_latch(time, columns, vdd, [start, (start + stop) / 2, stop])
+    if value_at(time, column(columns, "v(xadc.cmp)"), stop) > vdd / 2:
+        raise MeasureError("comparator output high in power-down")
+    return {
+        "i_sleep_na": current * 1e9,
+        "vdds_v": max(column(columns, "v(xadc.vdds)")),
+        "gated_max_v": max(max(column(columns, name)) for name in gated),
+    }
+
+
+def in_run_folder(path):
+    """Relative paths name files in the run folder that signoff gives in SIGNOFF_DIR."""
+    return path if os.path.isabs(path) else os.path.join(os.environ.get("SIGNOFF_DIR", "."), path)
+
+
+def supply_voltage(given):
+    vdd = given if given is not None else float(os.environ.get("SIGNOFF_VDD", "nan"))
+    if not math.isfinite(vdd) or vdd <= 0:
+        raise MeasureError("no supply voltage (SIGNOFF_VDD or --vdd)")
+    return vdd
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=["codes", "wake", "sleep"])
+    parser.add_argument("--table", required=True)
+    parser.add_argument("--log", required=True)
+    parser.add_argument("--expect", help="codes: ideal codes in order, comma separated")
+    parser.add_argument("--vdd", type=float, default=None)
+    parser.add_argument("--clock", type=float, default=1 / 2.6e6, help="clock period in s")
+    parser.add_argument("--cycles", type=int, default=13, help="sleep: cycles averaged")
+    args = parser.parse_args(argv)
+    args.table = in_run_folder(args.table)
+    args.log = in_run_folder(args.log)
+    try:
+        vdd = supply_voltage(args.vdd)
+        if args.bench == "codes":
+            if not args.expect:
+                raise MeasureError("codes needs --expect")
+            expected = [int(text) for text in args.expect.split(",")]
+            codes, figures = codes_bench(args.table, expected, vdd, args.log)
+            for (when, code), ideal in zip(codes, expected):
+                print(f"code at {when * 1e6:8.3f} us: {code:4d}  ideal {ideal:4d}  "
+                      f"error {code - ideal:+d}")
+        elif args.bench == "wake":
+            rows, figures = wake_bench(args.table, vdd, args.log, args.clock)
+            for enable, first, settled, periods in rows:
+                print(f"enable at {enable * 1e6:8.3f} us: first {first:4d}  settled {settled:4d}  "
+                      f"after {periods:.3f} periods")
+        else:
+            figures = sleep_bench(args.table, vdd, args.log, args.clock, args.cycles)
+    except (MeasureError, ValueError) as error:
+        print(f"adcmeas: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

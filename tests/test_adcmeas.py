@@ -1,0 +1,272 @@
+import os
+import sys
+import tempfile
+import unittest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
+import adcmeas  # noqa: E402
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+VDD = 1.8
+PERIOD = 1 / 2.6e6
+CONVERSION = 13 * PERIOD
+
+
+# SYNTHETIC TABLES
+
+def edge(time, start, low, high, rise=1e-9):
+    """A level that moves from low to high over rise, starting at start."""
+    if time <= start:
+        return low
+    if time >= start + rise:
+        return high
+    return low + (high - low) * (time - start) / rise
+
+
+def conversion_table(codes, first_ready=5e-6, extra=None, step=2e-9, ptot=10e-6,
+                     latch=None):
+    """DRDY high for one clock period per code; the data change on DRDY's rising edge."""
+    stop = first_ready + len(codes) * CONVERSION + 2 * PERIOD
+    readies = [first_ready + index * CONVERSION for index in range(len(codes))]
+    names = ["time", "v(clk)", "v(en)", "v(drdy)"] + adcmeas.DATA_NAMES + [
+        "v(xadc.top)", "v(xadc.cmp)", "v(xadc.cmpb)", "ptot"]
+    rows = []
+    count = int(stop / step)
+    for index in range(count + 1):
+        time = index * step
+        clock = VDD if (time % PERIOD) < PERIOD / 2 else 0.0
+        drdy = 0.0
+        code = 0
+        for number, ready in enumerate(readies):
+            if time >= ready:
+                code = codes[number]
+            if ready <= time < ready + PERIOD:
+                drdy = VDD
+        bits = [VDD * ((code >> bit) & 1) for bit in range(9, -1, -1)]
+        cmp_high, cmpb = (VDD, 0.0) if latch is None else latch(time)
+        row = [time, clock, VDD if time > 1e-6 else 0.0, drdy] + bits + [
+            0.8, cmp_high, cmpb, ptot if not callable(ptot) else ptot(time)]
+        rows.append(row)
+    if extra:
+        extra(names, rows)
+    return names, rows
+
+
+def write_table(folder, names, rows, name="table.dat"):
+    path = os.path.join(folder, name)
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in rows:
+            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+    return path
+
+
+def write_log(folder, text="Note: Simulation executed from .control section\n"):
+    path = os.path.join(folder, "run.log")
+    with open(path, "w") as handle:
+        handle.write(text)
+    return path
+
+
+EXPECTED = [1020, 3, 853, 200, 682, 341, 512, 511]
+
+
+class CodesTest(unittest.TestCase):
+
+    def setUp(self):
+        self.folder = tempfile.mkdtemp()
+        self.log = write_log(self.folder)
+
+    def run_codes(self, codes, **options):
+        names, rows = conversion_table(codes, **options)
+        table = write_table(self.folder, names, rows)
+        return adcmeas.codes_bench(table, EXPECTED, VDD, self.log)
+
+    def test_exact_codes(self):
+        codes, figures = self.run_codes(EXPECTED)
+        self.assertEqual([code for _, code in codes], EXPECTED)
+        self.assertEqual(figures["err_max_lsb"], 0)
+
+    def test_bit_order(self):
+        # 512 and 1 differ only in which end of the word is set
+        shifted = [1] + EXPECTED[1:]
+        codes, figures = self.run_codes(shifted)
+        self.assertEqual(codes[0][1], 1)
+        self.assertEqual(figures["err_max_lsb"], 1019)
+
+    def test_worst_error_both_orders(self):
+        for errors in ([+1, -3], [-3, +1]):
+            codes = list(EXPECTED)
+            codes[2] += errors[0]
+            codes[5] += errors[1]
+            _, figures = self.run_codes(codes)
+            self.assertEqual(figures["err_max_lsb"], 3)
+
+    def test_first_conversion_counts(self):
+        codes = list(EXPECTED)
+        codes[0] -= 2
+        _, figures = self.run_codes(codes)
+        self.assertEqual(figures["err_max_lsb"], 2)
+
+    def test_read_after_data_settle(self):
+        # data change on DRDY's rising edge; a read on that edge would see the previous code
+        codes, _ = self.run_codes(EXPECTED)
+        self.assertEqual(codes[1][1], 3)
+
+    def test_power_known_answer(self):
+        _, figures = self.run_codes(EXPECTED, ptot=12.5e-6)
+        self.assertAlmostEqual(figures["p_total_uw"], 12.5, places=6)
+
+    def test_power_ramp_average(self):
+        start = 5e-6
+        stop = start + 7 * CONVERSION
+        _, figures = self.run_codes(EXPECTED, ptot=lambda t: 20e-6 * (t - start) / (stop - start))
+        self.assertAlmostEqual(figures["p_total_uw"], 10.0, delta=0.01)
+
+    def test_missing_code_fails(self):
+        with self.assertRaises(adcmeas.MeasureError):
+            self.run_codes(EXPECTED[:-1])
+
+    def test_mid_rail_data_fails(self):
+        def half_bit(names, rows):
+            column = names.index("v(d0)")
+            for row in rows:
+                row[column] = VDD / 2
+        with self.assertRaises(adcmeas.MeasureError):
+            self.run_codes(EXPECTED, extra=half_bit)
+
+    def test_latch_off_rail_fails(self):
+        with self.assertRaises(adcmeas.MeasureError):
+            self.run_codes(EXPECTED, latch=lambda t: (0.9, 0.9))
+
+    def test_latch_outputs_equal_fails(self):
+        with self.assertRaises(adcmeas.MeasureError):
+            self.run_codes(EXPECTED, latch=lambda t: (VDD, VDD))
+
+    def test_transient_op_fails(self):
+        write_log(self.folder, "Warning: source stepping failed\nNote: Transient op started\n")
+        with self.assertRaises(adcmeas.MeasureError):
+            self.run_codes(EXPECTED)
+
+
+class TableTest(unittest.TestCase):
+
+    def test_missing_file(self):
+        with self.assertRaises(adcmeas.MeasureError):
+            adcmeas.load_table(os.path.join(CASES, "no_such_table.dat"))
+
+    def test_garbled_line(self):
+        with self.assertRaises(adcmeas.MeasureError):
+            adcmeas.load_table(os.path.join(CASES, "garbled_table.dat"))
+
+    def test_short_line(self):
+        with self.assertRaises(adcmeas.MeasureError):
+            adcmeas.load_table(os.path.join(CASES, "short_line_table.dat"))
+
+    def test_missing_column(self):
+        _, columns = adcmeas.load_table(os.path.join(CASES, "two_rows_table.dat"))
+        with self.assertRaises(adcmeas.MeasureError):
+            adcmeas.column(columns, "v(drdy)")
+
+    def test_missing_log(self):
+        with self.assertRaises(adcmeas.MeasureError):
+            adcmeas.check_log(os.path.join(CASES, "no_such.log"))
+
+    def test_crossing_edges(self):
+        time = [0.0, 1.0, 2.0, 3.0]
+        values = [0.0, 1.0, 1.0, 0.0]
+        self.assertEqual(adcmeas.crossings(time, values, 0.5, "rise"), [0.5])
+        self.assertEqual(adcmeas.crossings(time, values, 0.5, "fall"), [2.5])
+
+
+class WakeTest(unittest.TestCase):
+
+    def setUp(self):
+        self.folder = tempfile.mkdtemp()
+        self.log = write_log(self.folder)
+
+    def two_wakes(self, first_codes, settled_codes, enables=(1e-6, 30e-6), ready_delay=6.5e-6,
+                  stop=None):
+        step = 2e-9
+        stop = stop or enables[1] + ready_delay + CONVERSION + 2 * PERIOD
+        readies = []
+        for enable, first, settled in zip(enables, first_codes, settled_codes):
+            readies += [(enable + ready_delay, first), (enable + ready_delay + CONVERSION, settled)]
+        names = ["time", "v(clk)", "v(en)", "v(drdy)"] + adcmeas.DATA_NAMES + [
+            "v(xadc.cmp)", "v(xadc.cmpb)"]
+        rows = []
+        for index in range(int(stop / step) + 1):
+            time = index * step
+            clock = VDD if (time % PERIOD) < PERIOD / 2 else 0.0
+            enabled = (enables[0] < time < enables[0] + 20e-6) or time > enables[1]
+            drdy, code = 0.0, 0
+            for ready, value in readies:
+                if time >= ready:
+                    code = value
+                if ready <= time < ready + PERIOD:
+                    drdy = VDD
+            rows.append([time, clock, VDD if enabled else 0.0, drdy]
+                        + [VDD * ((code >> bit) & 1) for bit in range(9, -1, -1)] + [0.0, VDD])
+        return write_table(self.folder, names, rows)
+
+    def test_known_answer(self):
+        table = self.two_wakes([3, 1020], [5, 1020])
+        rows, figures = adcmeas.wake_bench(table, VDD, self.log, PERIOD)
+        self.assertEqual(figures["first_err_lsb"], 2)
+        self.assertAlmostEqual(figures["first_code_periods"], 6.5e-6 / CONVERSION, places=3)
+        self.assertEqual([(row[1], row[2]) for row in rows], [(3, 5), (1020, 1020)])
+
+    def test_worst_wake_both_orders(self):
+        for firsts, settled in (([4, 1016], [3, 1020]), ([1019, 7], [1020, 3])):
+            table = self.two_wakes(firsts, settled)
+            _, figures = adcmeas.wake_bench(table, VDD, self.log, PERIOD)
+            self.assertEqual(figures["first_err_lsb"], 4)
+
+    def test_one_code_fails(self):
+        # the run ends before the second wake's settled code
+        table = self.two_wakes([3, 1020], [3, 1020], stop=30e-6 + 6.5e-6 + 2 * PERIOD)
+        with self.assertRaises(adcmeas.MeasureError):
+            adcmeas.wake_bench(table, VDD, self.log, PERIOD)
+
+
+class SleepTest(unittest.TestCase):
+
+    def setUp(self):
+        self.folder = tempfile.mkdtemp()
+        self.log = write_log(self.folder)
+
+    def table(self, current, levels):
+        names = ["time", "itot", "v(xadc.vdds)", "v(xadc.cmp)", "v(xadc.cmpb)",
+                 "v(xadc.tprk)", "v(xadc.smpk)"]
+        rows = []
+        for index in range(2001):
+            time = index * 5e-9
+            rows.append([time, current(time), 0.01, 0.0, VDD, levels[0], levels[1]])
+        return write_table(self.folder, names, rows)
+
+    def test_known_current(self):
+        table = self.table(lambda t: 42e-9, (0.0, 0.0))
+        figures = adcmeas.sleep_bench(table, VDD, self.log, PERIOD, 13)
+        self.assertAlmostEqual(figures["i_sleep_na"], 42.0, places=6)
+        self.assertAlmostEqual(figures["vdds_v"], 0.01)
+
+    def test_window_at_end(self):
+        # 100 nA until 4 us, then 10 nA: the window of 13 cycles (5 us) ends the run at 10 us
+        table = self.table(lambda t: 100e-9 if t < 4e-6 else 10e-9, (0.0, 0.0))
+        figures = adcmeas.sleep_bench(table, VDD, self.log, PERIOD, 13)
+        self.assertAlmostEqual(figures["i_sleep_na"], 10.0, places=3)
+
+    def test_gated_max_both_orders(self):
+        for levels in ((0.3, 0.05), (0.05, 0.3)):
+            table = self.table(lambda t: 1e-9, levels)
+            figures = adcmeas.sleep_bench(table, VDD, self.log, PERIOD, 13)
+            self.assertAlmostEqual(figures["gated_max_v"], 0.3)
+
+    def test_short_run_fails(self):
+        table = self.table(lambda t: 1e-9, (0.0, 0.0))
+        with self.assertRaises(adcmeas.MeasureError):
+            adcmeas.sleep_bench(table, VDD, self.log, PERIOD, 40)
+
+
+if __name__ == "__main__":
+    unittest.main()
