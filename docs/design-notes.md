@@ -1,0 +1,61 @@
+# Design notes
+
+Each failure met while building the converter, with its symptom, cause and fix. Block figures
+come from the block decks named beside them (schematic); converter figures from `signoff sim
+signoff/orgel_split.toml BENCH --corner tt --schematic`.
+
+## Logic and top level
+
+- **Output vector cut at 32 bits.** Symptom: a 33-bit output vector for d_cosim would have
+  mapped its top bit onto bit 0. Cause: ngspice's Verilator shim tests output bits with `1 << i`
+  on an int, which is only defined up to bit 31. Fix: `sar_cosim` carries 32 outputs and leaves
+  out the strobe, which `adc_top` makes from DEN and the clock with a kit and2b cell; the RTL's
+  `cclk` is the same function (`den & ~clk`).
+- **vlnggen wrote `.so` with no name.** Symptom: the shared object came out as a hidden file.
+  Cause: vlnggen names it after the first argument ending in `.v` and takes none for `.sv`.
+  Fix: the Makefile copies the wrapper to `build/cosim/sar_cosim.v` and passes `-sv`.
+- **Repeated time points.** Symptom: the measurement script rejected a wrdata table. Cause:
+  ngspice writes some breakpoints twice at the same time. Fix: only a step back in time is an
+  error.
+
+## Sampler and DAC
+
+- **Power-down current of 836 nA at ff_hot in cdac_drv.** Cause: pfet_01v8 at L 0.15 leaks about
+  3.4 nA per 0.42 um there. Fix: HVT PMOS and L 0.5 in the driver logic (0.59 nA).
+- **VIN leakage of 10 nA in power-down.** Cause: LVT NMOS of the TGs at L 0.15. Fix: L 0.25 with
+  widths 1.5 times (1.67 nA).
+- **10 LSB sampling error one cycle after SMP at ss_cold.** Cause: a 2 um reset NMOS limited the
+  current when a full-scale plate step kicked TOP. Fix: 4 um reset and hold switches.
+- **TOP and VH capacitances 12 % apart at the cap corners.** Cause: C_H was made of a few large
+  MIM caps, which do not follow the unit caps' edge term. Fix: C_H is 1061 unit caps (within
+  1.2 % of TOP at every corner).
+- **tau(VIN) of 3.7 ns at ss_hot in the first sampler deck.** Cause: the deck stepped before the
+  previous ramp's charge had settled. Fix: 380 ns of settling before each step.
+- **Codes off by up to 3 LSB at tt (first converter run).** Symptom: TOP - VH at the hold edge
+  reached 0.9 mV (0.6 LSB) after large input steps. Cause: the sampling charge C_tot dVIN kicks
+  VCM by 0.2 to 0.4 V, and at the hold edge VCM is still moving by up to 0.4 mV/ns; TOP (through
+  the array and the 500 ohm source) and VH (through C_H) lag it by different times. Fix: a
+  TOP-VH equalising switch that opens about 1 ns after the reset switches.
+
+## Comparator
+
+- **Stuck decision at 0.14 mV.** Cause: the SR latch's NAND gates loaded the StrongARM outputs
+  with a state-dependent capacitance (hysteresis). Fix: two inverters on each side first.
+- **Noise of 243 uV rms.** Cause: 4/0.5 um input pair with 53 fF integration caps. Fix: 12/0.35 um
+  LVT pair, 102 fF caps, 1/1 um tail (134 uV at tt, .noise estimate).
+- **Off current of 138 nA at ff_hot.** Cause: minimum-length PMOS across the supply. Fix: L 0.5.
+
+## VCM generator and power switch
+
+- **vcm_start of 4.57 us at tt.** Cause: the FVF sources only its bias current into about 10 pF.
+  Fix: a standard-Vt follower beside it, gate on the FVF's gate node (1.8 us).
+- **VCM overshoot to 1.77 V at start-up.** Cause: an HVT PMOS boost driven from a node that starts
+  at VSS. Fix: the NMOS follower above.
+- **VCM 145 mV high 770 ns after a top-plate step up.** Cause: the degenerated shunt sinks only
+  about 3.8 uA. Fix: a sink transistor on a tap of the degeneration resistor.
+- **Phase margin of 48.5 deg at ff_hot.** Cause: that sink conducting when settled. Fix: tap moved
+  from 0.7 to 0.6 of the resistor (59.4 deg).
+- **RGOOD at 69 % of VDD at ss_cold.** Cause: a weak LVT PMOS sensor against its pull-down. Fix:
+  2 um sensor and an 8 um long pull-down (90 %).
+- **vcm_loop printed no phase margin.** Cause: results read from an AC plot no longer current.
+  Fix: read as `ac2.*`; a missing crossing leaves the figure undefined, which voids the run.
