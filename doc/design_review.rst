@@ -1,0 +1,84 @@
+Design review of the plan
+=========================
+
+The plan (block table, timing and budgets) was read against the requirements by reviewers who
+had no part in it, each hunting one kind of failure: limits, errors and mode changes (L), ordinary
+operation at typical (O), the budgets (B), and in a second round the supply of the logic (R).
+Each case below failed on the plan as first written. The test column names what now covers it;
+``docs/design-review.md`` gives what each run showed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - A full-scale step (1020 after 3 LSB) draws about 12 pC from VCM through the top-plate
+       reset; VCM is also the comparator's reference, so its droop at the hold edge is an error
+       one for one.
+     - High
+     - The comparator's INP is a hold node reset on the same TPR edge as the top plate, so both
+       take the same VCM sample. A TOP-VH equaliser opening just after the resets was added when
+       the converter run showed VCM still moving at that edge.
+     - codes bench (inputs in the order 1020, 3, 853, ...), wake bench
+   * - L2
+     - EN rising while VDDS is at 0.3 V releases the logic's reset on a ramping rail.
+     - High
+     - Reset is held while EN or RGOOD is low and released through two flip-flops on CLK.
+     - wake bench (EN 1 ns before and after a clock edge); the logic's reset test is not built yet
+   * - L3
+     - In power-down, gated controls at mid-rail drive always-on gates into crowbar current.
+     - High
+     - Every control entering an always-on block is qualified by ENI; VDDS is pulled down.
+     - sleep bench (i_sleep_na, vdds_v, gated_max_v)
+   * - L4
+     - The power-down operating point floats TOP, VCM and the hold node and leaves the SR latch
+       metastable, so the sleep figure comes from an arbitrary state.
+     - Medium
+     - Always-on clamps on ENB, latch reset from ENI, VDDS pulled down.
+     - sleep and wake benches fail on a transient operating point and on off-rail latch outputs
+   * - L5
+     - An NMOS follower's V_GS moves VCM from about 0.68 V (ss, -20 C) to 0.45 V (ff, 85 C).
+     - Medium
+     - VCM window 0.70 to 0.95 V; the follower's level is set by a replica.
+     - vcm_start (vcm_v) at every corner
+   * - O1
+     - A TG's on-resistance moves 2 to 3 times over the input range, so tau(VIN) dVIN/dt near
+       Nyquist costs about 12 dB of SNDR, unseen by a model without it.
+     - High
+     - The sampler is sized for tau(VIN) within 1.5 ns at ss_hot; the model carries the term.
+     - ``tb/sampler_tau.spice``; the model is not built yet
+   * - O2
+     - No way to know VCM has settled before the first hold; one discarded frame breaks the
+       two-period wake row.
+     - High
+     - The first conversion after reset stretches its sampling by WAKE_CYCLES.
+     - wake bench at every corner
+   * - O3
+     - With TOP floating in cycle 12, parking the plates drives TOP to -0.65 V or 2.35 V.
+     - Medium
+     - TPR rises and DEN falls at the rising edge of cycle 12, before any plate moves.
+     - codes bench (top_min_v, top_max_v)
+   * - B1
+     - A 0.3 LSB systematic weight error at the main/copy boundary breaks the DNL row in most
+       mismatch draws.
+     - Medium
+     - A DNL/INL budget; mirrored halves with shielded bit lines.
+     - the drawn array's configuration and the model's linearity run, neither built yet
+   * - B2
+     - The plan's bench times add up to about 270 CPU-minutes, over the 30-minute CI aim.
+     - Medium
+     - Whole-converter decks of at most 6 CPU-minutes a corner; faults aimed at short rows.
+     - the CI log keeps each bench's time
+   * - R1
+     - The rail of the synthesised logic was never stated. On VDD its clock tree would draw
+       about 1 uA in power-down, in no figure because d_cosim draws nothing; on VDDS the header
+       was sized without it.
+     - High
+     - sar_ctrl and its clock tree run from VDDS. ``adc_top`` loads VDDS with the logic's
+       estimated clock load, rail capacitance and leakage, and the header was sized for them.
+     - codes, wake and sleep benches (all carry the load)
