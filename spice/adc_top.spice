@@ -29,11 +29,12 @@ Xstb CLKI DENK VSS VSS VDD VDDS CCLK sky130_fd_sc_hd__and2b_1
 
 * LOGIC LOAD ON VDDS
 * sar_ctrl runs from VDDS. Its 40 or so flops and their clock tree stand here as a tree root
-* driving 0.2 pF, 1 pF of rail capacitance and its leakage at ff_hot (1.2 uA) as a poly resistor.
+* driving 0.2 pF, 1.5 pF of rail capacitance (wells, gates, wiring) and its leakage at ff_hot
+* (1.5 uA at 1.8 V) as a 1.2 Mohm poly resistor.
 Xtree CLKI VSS VSS VDD VDDS CLKT sky130_fd_sc_hd__clkbuf_4
-Xclkload CLKT VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=9.85
-Xrail VDDS VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-Xleak VDDS VSS VSS sky130_fd_pr__res_high_po_0p35 l=280
+Xclkload CLKT VSS sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+Xrail VDDS VSS sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+Xleak VDDS VSS VSS sky130_fd_pr__res_high_po_0p35 l=1200
 
 * LOGIC
 abin [CMP RGOOD ENI CLKI] [cmp_d rgood_d en_d clk_d] bridge_in

@@ -1,0 +1,81 @@
+pwr_wake: power switch off current, wake at a rising EN, VDDS droop under the clock tree
+.include /work/main/spice/pwr_switch.spice
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+* SUPPLY, ENABLE, CLOCK
+vdd vdd 0 {vdd}
+* EN rises at 3 us, 1 ns edge through 1k
+ven0 en0 0 pulse(0 {vdd} 3u 1n 1n 1 2)
+ren en0 en 1k
+vclk clk 0 pulse(0 {vdd} 0.1u 1n 1n 191.3n 384.6n)
+
+* SWITCH
+xp en vdd vdds eni enb rgood 0 pwr_switch
+
+* VDDS LOAD
+* 1.5 pF: logic wells, gates, wiring
+xcl vdds 0 sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+* clock tree: one clkbuf_4 into 0.2 pF
+xcb clk 0 0 vdds vdds ck sky130_fd_sc_hd__clkbuf_4
+xck ck 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+* 1.5 uA logic leakage at 1.8 V: 1.2 Mohm
+xr0 vdds r1 0 sky130_fd_pr__res_high_po_0p35 l=100
+xr1 r1 r2 0 sky130_fd_pr__res_high_po_0p35 l=100
+xr2 r2 r3 0 sky130_fd_pr__res_high_po_0p35 l=100
+xr3 r3 r4 0 sky130_fd_pr__res_high_po_0p35 l=100
+xr4 r4 r5 0 sky130_fd_pr__res_high_po_0p35 l=100
+xr5 r5 r6 0 sky130_fd_pr__res_high_po_0p35 l=100
+xr6 r6 r7 0 sky130_fd_pr__res_high_po_0p35 l=100
+xr7 r7 r8 0 sky130_fd_pr__res_high_po_0p35 l=100
+xr8 r8 r9 0 sky130_fd_pr__res_high_po_0p35 l=100
+xr9 r9 r10 0 sky130_fd_pr__res_high_po_0p35 l=100
+xr10 r10 r11 0 sky130_fd_pr__res_high_po_0p35 l=100
+xr11 r11 0 0 sky130_fd_pr__res_high_po_0p35 l=100
+
+.control
+set num_threads=1
+save vdd en vdds rgood eni enb ck vdd#branch
+tran 0.2n 6u
+meas tran vdd_v find v(vdd) at=1u
+let th90 = 0.9*vdd_v
+let th99 = 0.99*vdd_v
+let th50 = 0.5*vdd_v
+meas tran i_off avg i(vdd) from=1u to=2.9u
+meas tran vdds_off max v(vdds) from=1u to=2.9u
+meas tran rgood_off max v(rgood) from=0 to=2.95u
+meas tran t_en when v(en)=0.9 rise=1
+meas tran t_v90 when v(vdds)=$&th90 rise=1
+meas tran t_v99 when v(vdds)=$&th99 rise=1
+meas tran t_rg when v(rgood)=$&th50 rise=1
+meas tran vdds_at_rg find v(vdds) when v(rgood)=$&th50 rise=1
+meas tran rgood_min min v(rgood) from=4u to=6u
+meas tran vdds_min min v(vdds) from=4u to=6u
+meas tran vdds_avg avg v(vdds) from=4.0000u to=5.9231u
+* rising clock edge at 4.3306 us
+meas tran vdds_10ns find v(vdds) at=4.3406u
+meas tran vdds_min_edge min v(vdds) from=4.33u to=4.40u
+meas tran i_on avg i(vdd) from=4.0000u to=5.9231u
+let i_off_na = -i_off*1e9
+let t_vdds90_ns = (t_v90 - t_en)*1e9
+let t_vdds99_ns = (t_v99 - t_en)*1e9
+let t_rgood_ns = (t_rg - t_en)*1e9
+let droop_peak_mv = (vdd_v - vdds_min)*1e3
+let droop_avg_mv = (vdd_v - vdds_avg)*1e3
+let i_on_ua = -i_on*1e6
+echo "i_off_na = $&i_off_na"
+echo "vdds_off_v = $&vdds_off"
+echo "rgood_off_v = $&rgood_off"
+echo "t_vdds90_ns = $&t_vdds90_ns"
+echo "t_vdds99_ns = $&t_vdds99_ns"
+echo "t_rgood_ns = $&t_rgood_ns"
+echo "vdds_at_rgood_v = $&vdds_at_rg"
+echo "rgood_on_min_v = $&rgood_min"
+echo "droop_peak_mv = $&droop_peak_mv"
+echo "droop_avg_mv = $&droop_avg_mv"
+let droop_10ns_mv = (vdd_v - vdds_10ns)*1e3
+let droop_edge_mv = (vdd_v - vdds_min_edge)*1e3
+echo "droop_edge_mv = $&droop_edge_mv"
+echo "droop_10ns_after_edge_mv = $&droop_10ns_mv"
+echo "i_on_ua = $&i_on_ua"
+.endc
+.end
