@@ -41,8 +41,11 @@ def load_table(path):
     time = columns.get(header[0])
     if len(time) < 2:
         raise MeasureError(f"{path}: fewer than two rows")
-    if any(b <= a for a, b in zip(time, time[1:])):
-        raise MeasureError(f"{path}: time does not increase")
+    # ngspice may write a breakpoint twice at the same time, so only a step back is an error
+    if any(b < a for a, b in zip(time, time[1:])):
+        raise MeasureError(f"{path}: time runs backwards")
+    if time[-1] <= time[0]:
+        raise MeasureError(f"{path}: no time span")
     return header[0], columns
 
 
