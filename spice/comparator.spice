@@ -12,11 +12,13 @@ XQ3P CLKI CLKB VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 ad=0.4872 as=0.4872 
 XQ3N CLKI CLKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * STRONGARM LATCH
-* tail: 1/1 limits current, input pair near weak inversion
-XMT TL CLKI VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* input pair: lvt for headroom at VCM 0.70 V, wide for gm/Id
-XM1 XP INP TL VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XM2 XN INN TL VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* tail: 0.5/1 halves the X slew, so half the kick current
+XMT TL CLKI VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* input pair: lvt for headroom at VCM 0.70 V
+* w 8: gate charge and Cgd 2/3 of w 12, weak inversion kept
+* kick error into 300 ohm top plate 0.12 mV, not 0.37
+XM1 XP INP TL VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM2 XN INN TL VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * integration caps: 102 fF sets the noise
 XCXP XP VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 XCXN XN VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7

@@ -44,6 +44,16 @@ signoff/orgel_split.toml BENCH --corner tt --schematic`.
 - **Noise of 243 uV rms.** Cause: 4/0.5 um input pair with 53 fF integration caps. Fix: 12/0.35 um
   LVT pair, 102 fF caps, 1/1 um tail (134 uV at tt, .noise estimate).
 - **Off current of 138 nA at ff_hot.** Cause: minimum-length PMOS across the supply. Fix: L 0.5.
+- **Wrong decisions inside the converter at up to 0.9 mV.** Symptom: decisions both ways at
+  residues of -0.46 to +0.62 LSB in the first converter run, far beyond the stand-alone offset of
+  0.13 mV. Cause: two parts. At tail turn-on the 12 um input pair pulls channel charge from both
+  gates and its drain swing couples through Cgd; the same charge moves VH (a plain 2.8 pF) less
+  than TOP (about 300 ohm in series with 2.8 pF), so VH - TOP jumped by 1.5 LSB for 0.5 ns and
+  stayed 0.3 LSB off through the integration. And with 1 ns time steps the latch regenerated
+  within one or two steps, so small-input decisions depended on the step. Fix: input pair 8/0.35 um
+  and tail 0.5/1 um; the longer integration (5.4 ns) made the decisions the same at 1 ns and
+  0.1 ns steps. The kick is now +0.75 LSB for 0.5 ns and about 0.12 LSB through the integration.
+  Noise at ss_hot rose to 149.3 uV rms against the 150 uV budget (.noise estimate).
 
 ## VCM generator and power switch
 
