@@ -77,17 +77,17 @@ Xbc1 DC1L VSS VSS VDD VDDS DCK1 sky130_fd_sc_hd__buf_1
 Xbc0 DC0L VSS VSS VDD VDDS DCK0 sky130_fd_sc_hd__buf_1
 
 * OUTPUT BUFFERS
-Xodrdy DRDYL VSS VSS VDD VDDS DRDY sky130_fd_sc_hd__buf_4
-Xod9 D9L VSS VSS VDD VDDS D9 sky130_fd_sc_hd__buf_4
-Xod8 D8L VSS VSS VDD VDDS D8 sky130_fd_sc_hd__buf_4
-Xod7 D7L VSS VSS VDD VDDS D7 sky130_fd_sc_hd__buf_4
-Xod6 D6L VSS VSS VDD VDDS D6 sky130_fd_sc_hd__buf_4
-Xod5 D5L VSS VSS VDD VDDS D5 sky130_fd_sc_hd__buf_4
-Xod4 D4L VSS VSS VDD VDDS D4 sky130_fd_sc_hd__buf_4
-Xod3 D3L VSS VSS VDD VDDS D3 sky130_fd_sc_hd__buf_4
-Xod2 D2L VSS VSS VDD VDDS D2 sky130_fd_sc_hd__buf_4
-Xod1 D1L VSS VSS VDD VDDS D1 sky130_fd_sc_hd__buf_4
-Xod0 D0L VSS VSS VDD VDDS D0 sky130_fd_sc_hd__buf_4
+Xodrdy DRDYL VSS VSS VDD VDDS DRDY sky130_fd_sc_hd__buf_2
+Xod9 D9L VSS VSS VDD VDDS D9 sky130_fd_sc_hd__buf_2
+Xod8 D8L VSS VSS VDD VDDS D8 sky130_fd_sc_hd__buf_2
+Xod7 D7L VSS VSS VDD VDDS D7 sky130_fd_sc_hd__buf_2
+Xod6 D6L VSS VSS VDD VDDS D6 sky130_fd_sc_hd__buf_2
+Xod5 D5L VSS VSS VDD VDDS D5 sky130_fd_sc_hd__buf_2
+Xod4 D4L VSS VSS VDD VDDS D4 sky130_fd_sc_hd__buf_2
+Xod3 D3L VSS VSS VDD VDDS D3 sky130_fd_sc_hd__buf_2
+Xod2 D2L VSS VSS VDD VDDS D2 sky130_fd_sc_hd__buf_2
+Xod1 D1L VSS VSS VDD VDDS D1 sky130_fd_sc_hd__buf_2
+Xod0 D0L VSS VSS VDD VDDS D0 sky130_fd_sc_hd__buf_2
 
 * ESTIMATED WIRE LOADS
 * Control lines run about 150 um from the logic to the drivers: 20 fF each.

@@ -5,7 +5,7 @@ orgel-split codes: wake once, then eight DC inputs across full scale
 .param tconv = {13*tclk}
 .param lsb = {vref/1024}
 .param ten = 1.5u
-.param tfirst = 8.04u
+.param tfirst = 8.95u
 .param tchg = {tfirst - 6*tclk}
 .param tedge = 20n
 
@@ -48,6 +48,8 @@ Cd1 d1 0 50f
 Cd0 d0 0 50f
 Cdrdy drdy 0 50f
 
+* The comparator regenerates within a few ns: at time steps over 1 ns its small-input
+* decisions become numerical, so the step is held at 1 ns.
 .control
 save v(clk) v(drdy) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
 + v(xadc.top) v(xadc.cmp) v(xadc.cmpb) v(vdd) v(vref_src) i(vdd) i(vref)

@@ -14,6 +14,16 @@ signoff/orgel_split.toml BENCH --corner tt --schematic`.
 - **vlnggen wrote `.so` with no name.** Symptom: the shared object came out as a hidden file.
   Cause: vlnggen names it after the first argument ending in `.v` and takes none for `.sv`.
   Fix: the Makefile copies the wrapper to `build/cosim/sar_cosim.v` and passes `-sv`.
+- **Whole-converter runs over their CPU budget.** Symptom: codes took over 9 CPU-minutes and wake
+  8.4 at tt, against 6 and 4. Cause: the 1 ns step (below) sets about 1,200 time points a
+  microsecond, and each costs a load of about 750 BSIM4 devices, 389 of them in the drivers'
+  gate logic. A 5 ns step was tried and rejected: it turned decisions at 1 LSB into numerical
+  noise. Fix: the drivers' gate logic is a NAND and an OAI a bit instead of five gates (245
+  devices in cdac_drv), the output buffers are buf_2, and the wake bench's off time is shorter.
+- **WAKE_CYCLES.** The architecture sets it from vcm_start at its slowest corner with 30 % margin:
+  2.44 us at ss_cold, so 3.17 us. The first hold comes at least 3.5 + WAKE_CYCLES cycles after
+  EN (one edge to catch RGOOD, two to release reset, phases 0 and 1), so WAKE_CYCLES is 5 and the
+  first code comes at most 20 cycles (1.54 periods) after EN.
 - **Repeated time points.** Symptom: the measurement script rejected a wrdata table. Cause:
   ngspice writes some breakpoints twice at the same time. Fix: only a step back in time is an
   error.
