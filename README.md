@@ -26,7 +26,7 @@ conversion, input 0 to 1.5 V through the hub's source (1 LSB = 1.465 mV).
 |---|---|---|
 | sampler | `spice/sampler.spice` | LVT transmission gates sized by weight, gate drive qualified by ENI |
 | cdac_array | `spice/cdac_array.spice` | 1024 cap_mim_m3_1 units of 1 x 1 um, one instance each, and a dummy ring (typed out by `scripts/gen_cdac_array.py`) |
-| cdac_drv | `spice/cdac_drv.spice` | binary-sized tri-state drivers from VREF and VSS, NMOS reset of TOP and VH, equaliser, C_H, power-down clamps |
+| cdac_drv | `spice/cdac_drv.spice` | binary-sized tri-state drivers from VREF and VSS, NMOS reset of TOP and VH, equaliser, C_H of 1061 units, power-down clamps (typed out by `scripts/gen_cdac_drv.py`) |
 | comparator | `spice/comparator.spice` | StrongARM latch and NAND SR latch, reset by ENI |
 | vcm_gen | `spice/vcm_gen.spice` | res_high_po divider and flipped-voltage follower with a replica, gated and clamped |
 | pwr_switch | `spice/pwr_switch.spice` | PMOS header for VDDS, pull-down, always-on enable buffers, rail-good detector |
@@ -58,7 +58,7 @@ is what CI runs; it ends with the pending list.
 | `spice/` | one leaf block a file, and the top level |
 | `rtl/` | SAR logic and its d_cosim wrapper |
 | `tb/` | ngspice benches (`codes`, `wake`, `sleep`, `vcm_loop`, `vcm_start`) and block checks |
-| `scripts/` | measurement of the converter benches (`adcmeas.py`), the array generator |
+| `scripts/` | measurement of the converter benches (`adcmeas.py`), the generators of the array and the drivers |
 | `tests/` | tests of the scripts, with their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `docs/` | error budget, review table, design notes |
