@@ -105,10 +105,16 @@ XMPTPB TPRB ENI VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.5 ad=0.1218 as=0.
 * both switch gates, one node
 XMNTP TPRQ TPRB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMPTP TPRQ TPRB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+* PMOS halves of the switches: after a full-scale step VCM and TOP reach 1.4 V, where an NMOS
+* alone barely conducts at ss_cold
+XMNTN TPRN TPRQ VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMPTN TPRN TPRQ VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 * 4 um: sampling charge to VCM
 XMRT TOP TPRQ VCM VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMRTP TOP TPRN VCM VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * matched to MRT
 XMRH VH TPRQ VCM VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMRHP VH TPRN VCM VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * TOP-VH EQUALISER
 * VCM still moves at the hold edge after a large input step, and TOP and VH follow it
 * through unequal paths. The equaliser opens about 1 ns after the resets, so both leave with
@@ -120,6 +126,7 @@ XMND2 TPRD TPRE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 p
 XMPD2 TPRD TPRE VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * 2 um: 150 ohm against 2.8 pF, symmetric between its two ends
 XMEQ TOP TPRD VH VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMEQP TOP TPRE VH VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * C_H: 1061 DAC units, 1 x 1 um
 * equals TOP's total (2.82 pF at tt)
 * tracks it across the cap corners

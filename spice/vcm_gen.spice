@@ -90,8 +90,12 @@ XM3 VCM T VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps
 XMB VDD G VCM VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * OUTPUT
-* 2 pF decap
-XCD VCM VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+* 10 pF decap in 5 plates: holds the sampling kick C_tot dVIN to about 0.25 V at full scale
+XCD0 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+XCD1 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+XCD2 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+XCD3 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+XCD4 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 * clamp when off
 XCL VCM ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends vcm_gen_core

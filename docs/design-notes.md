@@ -47,6 +47,15 @@ signoff/orgel_split.toml BENCH --corner tt --schematic`.
   the array and the 500 ohm source) and VH (through C_H) lag it by different times. Fix: a
   TOP-VH equalising switch that opens about 1 ns after the reset switches.
 
+- **Codes off by 254 LSB at ss_cold and 30 LSB at ss_hot (first whole run).** Symptom: the 853
+  input after the 3 input converted to 599 at ss_cold. Cause: the plate step of 1.25 V kicked
+  VCM, which had only 2 pF of decap, up to 1.4 V, and its sink recovers about 0.6 mV/ns at
+  ss_cold, so VCM was still at 1.04 V at the hold edge. There the NMOS-only reset switches and
+  equaliser barely conduct at ss_cold (V_GS about 0.67 V with body effect), so TOP and VH left
+  the sampling phase apart. Fix: 10 pF of decap on VCM (phase margin 48.8 deg at ff_hot, start-up
+  3.64 us at ss_cold) and PMOS halves on the reset switches and the equaliser. The first step
+  alone left 97 LSB at ss_cold and fixed ss_hot.
+
 ## Comparator
 
 - **Stuck decision at 0.14 mV.** Cause: the SR latch's NAND gates loaded the StrongARM outputs
