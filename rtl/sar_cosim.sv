@@ -9,7 +9,7 @@ module sar_cosim (
   // den & ~clk, which adc_top builds from the same signals with a kit gate.
   logic cclk_unused;
 
-  sar_ctrl #(.WAKE_CYCLES(5)) ctrl (
+  sar_ctrl #(.WAKE_CYCLES(8)) ctrl (
       .clk  (din[0]),
       .en   (din[1]),
       .rgood(din[2]),

@@ -1,7 +1,7 @@
 // Successive-approximation control for the split-MSB capacitor DAC.
 
 module sar_ctrl #(
-    parameter int WAKE_CYCLES = 5  // extra sampling cycles of the first conversion after reset
+    parameter int WAKE_CYCLES = 8  // extra sampling cycles of the first conversion after reset
 ) (
     input  logic       clk,
     input  logic       en,

@@ -5,7 +5,7 @@ orgel-split codes: wake once, then eight DC inputs across full scale
 .param tconv = {13*tclk}
 .param lsb = {vref/1024}
 .param ten = 1.5u
-.param tfirst = 8.95u
+.param tfirst = 10.1u
 .param tchg = {tfirst - 6*tclk}
 .param tedge = 20n
 
@@ -53,7 +53,7 @@ Cdrdy drdy 0 50f
 .control
 save v(clk) v(drdy) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
 + v(xadc.top) v(xadc.cmp) v(xadc.cmpb) v(vdd) v(vref_src) i(vdd) i(vref)
-tran 1n 45u
+tran 1n 46.2u
 let ptot = -(v(vdd)*i(vdd) + v(vref_src)*i(vref))
 set wr_singlescale
 set wr_vecnames

@@ -5,8 +5,8 @@ orgel-split wake: two wakes from power-down, EN just before and just after a ris
 .param lsb = {vref/1024}
 .param tdel = 100n
 .param ten1 = {tdel + 3*tclk - 1n}
-.param toff = 14.6u
-.param ten2 = {tdel + 40*tclk + 1n}
+.param toff = 15.8u
+.param ten2 = {tdel + 43*tclk + 1n}
 
 * SUPPLY AND REFERENCE
 Vdd vdd 0 {vdd}
@@ -15,11 +15,11 @@ Rref vref_src vref 2
 
 * INPUT THROUGH 500 OHM
 * Low for the first wake, full scale for the second; it moves while the converter is off.
-Vin vin_src 0 PWL(0 {3.5*lsb} 15u {3.5*lsb} 15.02u {1020.5*lsb})
+Vin vin_src 0 PWL(0 {3.5*lsb} 16u {3.5*lsb} 16.02u {1020.5*lsb})
 Rin vin_src vin 500
 
 * CLOCK AND ENABLE
-* Clock edges cross mid-supply 0.5 ns after tdel + n tclk; EN crosses 1 ns before edge 3, 1 ns after edge 40.
+* Clock edges cross mid-supply 0.5 ns after tdel + n tclk; EN crosses 1 ns before edge 3, 1 ns after edge 43.
 Vclk clk_src 0 PULSE(0 {vdd} {tdel} 1n 1n {tclk/2-1n} {tclk})
 Rclk clk_src clk 100
 Ven en_src 0 PWL(0 0 {ten1-0.5n} 0 {ten1+0.5n} {vdd} {toff} {vdd} {toff+1n} 0
@@ -47,7 +47,7 @@ Cdrdy drdy 0 50f
 .control
 save v(clk) v(en) v(drdy) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
 + v(xadc.cmp) v(xadc.cmpb)
-tran 1n 29u
+tran 1n 31.2u
 set wr_singlescale
 set wr_vecnames
 wrdata wake.dat v(clk) v(en) v(drdy) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)

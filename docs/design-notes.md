@@ -20,10 +20,13 @@ signoff/orgel_split.toml BENCH --corner tt --schematic`.
   gate logic. A 5 ns step was tried and rejected: it turned decisions at 1 LSB into numerical
   noise. Fix: the drivers' gate logic is a NAND and an OAI a bit instead of five gates (245
   devices in cdac_drv), the output buffers are buf_2, and the wake bench's off time is shorter.
-- **WAKE_CYCLES.** The architecture sets it from vcm_start at its slowest corner with 30 % margin:
-  2.44 us at ss_cold, so 3.17 us. The first hold comes at least 3.5 + WAKE_CYCLES cycles after
-  EN (one edge to catch RGOOD, two to release reset, phases 0 and 1), so WAKE_CYCLES is 5 and the
-  first code comes at most 20 cycles (1.54 periods) after EN.
+- **WAKE_CYCLES.** The architecture sets it from vcm_start at its slowest corner with 30 % margin,
+  at most 8. The first hold comes at least 3.5 + WAKE_CYCLES cycles after EN (one edge to catch
+  RGOOD, two to release reset, phases 0 and 1). With 2 pF of VCM decap vcm_start took 2.44 us at
+  ss_cold and 5 cycles served; with 10 pF it takes 3.64 us, which would need 9 for the full 30 %.
+  WAKE_CYCLES is 8: the first hold comes at least 4.42 us after EN (21 % margin) and the first
+  code at most 23 cycles (1.77 periods) after it. The wake bench judges the result at every
+  corner.
 - **Repeated time points.** Symptom: the measurement script rejected a wrdata table. Cause:
   ngspice writes some breakpoints twice at the same time. Fix: only a step back in time is an
   error.
