@@ -230,6 +230,17 @@ def sleep_bench(table, vdd, log, clock_period, cycles):
     }
 
 
+def deck_seconds(deck, table):
+    """Wall time of a run: from the deck signoff wrote to the table the deck wrote last."""
+    for path in (deck, table):
+        if not os.path.isfile(path):
+            raise MeasureError(f"{path}: missing, no run time")
+    seconds = os.path.getmtime(table) - os.path.getmtime(deck)
+    if seconds < 0:
+        raise MeasureError("table older than its deck")
+    return seconds
+
+
 def in_run_folder(path):
     """Relative paths name files in the run folder that signoff gives in SIGNOFF_DIR."""
     return path if os.path.isabs(path) else os.path.join(os.environ.get("SIGNOFF_DIR", "."), path)
@@ -274,8 +285,15 @@ def main(argv=None):
     except (MeasureError, ValueError) as error:
         print(f"adcmeas: {error}", file=sys.stderr)
         return 1
+    # the run's wall time goes to the log beside the figures, for the CI record of bench times
+    try:
+        seconds = deck_seconds(in_run_folder("run.sp"), args.table)
+    except MeasureError as error:
+        print(f"adcmeas: {error}", file=sys.stderr)
+        return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    print(f"deck_wall_s = {seconds:.1f}")
     return 0
 
 

@@ -179,6 +179,25 @@ class TableTest(unittest.TestCase):
         self.assertEqual(adcmeas.crossings(time, values, 0.5, "fall"), [2.5])
 
 
+class RunTimeTest(unittest.TestCase):
+
+    def test_known_time(self):
+        folder = tempfile.mkdtemp()
+        deck = os.path.join(folder, "run.sp")
+        table = os.path.join(folder, "table.dat")
+        for path in (deck, table):
+            open(path, "w").close()
+        os.utime(deck, (1000.0, 1000.0))
+        os.utime(table, (1240.0, 1240.0))
+        self.assertAlmostEqual(adcmeas.deck_seconds(deck, table), 240.0)
+        with self.assertRaises(adcmeas.MeasureError):
+            adcmeas.deck_seconds(table, deck)
+
+    def test_missing_deck(self):
+        with self.assertRaises(adcmeas.MeasureError):
+            adcmeas.deck_seconds(os.path.join(CASES, "no_such.sp"), os.path.join(CASES, "two_rows_table.dat"))
+
+
 class WakeTest(unittest.TestCase):
 
     def setUp(self):
