@@ -28,9 +28,10 @@ $(COSIM): $(RTL)
 # THE CONVERTER AT TYPICAL
 codes: $(COSIM)
 	$(SIGNOFF) sim signoff/orgel_split.toml codes --corner tt --schematic
+	@cat build/signoff/orgel_split.sim.codes/spec/codes/tt/post.log
 
 # TESTS
-test: $(COSIM) unit signoff pending
+test: $(COSIM) unit signoff
 
 unit:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
@@ -39,7 +40,7 @@ signoff: $(COSIM)
 	@status=0; for config in $(RUNS); do \
 	  echo "=== signoff run $$config"; \
 	  $(SIGNOFF) run $$config || status=1; \
-	done; exit $$status
+	done; echo "=== signoff/pending"; cat signoff/pending; exit $$status
 
 pending:
 	@echo "=== signoff/pending"; cat signoff/pending
