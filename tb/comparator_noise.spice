@@ -9,7 +9,7 @@
 * integration window, sinc^2(pi f T_int), and integrated 100 kHz to 20 GHz:
 * noise_uv is that rms. The regeneration phase adds its own noise divided
 * by the integration gain; it is left out.
-.include /work/main/spice/comparator.spice
+.include $ROOT/spice/comparator.spice
 .param vcm=0.8
 VDD vdd 0 {vdd}
 VEN eni 0 {vdd}

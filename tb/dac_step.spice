@@ -1,7 +1,7 @@
 cdac_drv: hold injection, hold step and bit-8 steps, input charge
-.include /work/main/spice/sampler.spice
-.include /work/main/spice/cdac_array.spice
-.include /work/main/spice/cdac_drv.spice
+.include $ROOT/spice/sampler.spice
+.include $ROOT/spice/cdac_array.spice
+.include $ROOT/spice/cdac_drv.spice
 .param lsb = {vref/1024}
 
 VDD vdd 0 {vdd}

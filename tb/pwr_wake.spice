@@ -1,5 +1,5 @@
 pwr_wake: power switch off current, wake at a rising EN, VDDS droop under the clock tree
-.include /work/main/spice/pwr_switch.spice
+.include $ROOT/spice/pwr_switch.spice
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * SUPPLY, ENABLE, CLOCK

@@ -1,7 +1,7 @@
 sampler tau(VIN): lag of the plate charge through the bench's 500 ohm
-.include /work/main/spice/sampler.spice
-.include /work/main/spice/cdac_array.spice
-.include /work/main/spice/cdac_drv.spice
+.include $ROOT/spice/sampler.spice
+.include $ROOT/spice/cdac_array.spice
+.include $ROOT/spice/cdac_drv.spice
 
 * SUPPLIES AND BIAS
 VDD vdd 0 {vdd}

@@ -1,5 +1,5 @@
 vcm_loop: FVF loop gain at the shunt gate, reset switches on and off
-.include /work/main/spice/vcm_gen.spice
+.include $ROOT/spice/vcm_gen.spice
 
 * SUPPLY AND ENABLE
 vdd vdd 0 {vdd}

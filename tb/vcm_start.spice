@@ -1,5 +1,5 @@
 vcm_start: VCM generator from power-down into the reset load
-.include /work/main/spice/vcm_gen.spice
+.include $ROOT/spice/vcm_gen.spice
 
 * SUPPLY
 vdd vdd 0 {vdd}
