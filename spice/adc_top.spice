@@ -95,5 +95,23 @@ Cwtpr TPRK VSS 20f
 Cwsmp SMPK VSS 20f
 Cwden DENK VSS 20f
 Cwstb CCLK VSS 20f
+Cwdm8 DMK8 VSS 20f
+Cwdm7 DMK7 VSS 20f
+Cwdm6 DMK6 VSS 20f
+Cwdm5 DMK5 VSS 20f
+Cwdm4 DMK4 VSS 20f
+Cwdm3 DMK3 VSS 20f
+Cwdm2 DMK2 VSS 20f
+Cwdm1 DMK1 VSS 20f
+Cwdm0 DMK0 VSS 20f
+Cwdc8 DCK8 VSS 20f
+Cwdc7 DCK7 VSS 20f
+Cwdc6 DCK6 VSS 20f
+Cwdc5 DCK5 VSS 20f
+Cwdc4 DCK4 VSS 20f
+Cwdc3 DCK3 VSS 20f
+Cwdc2 DCK2 VSS 20f
+Cwdc1 DCK1 VSS 20f
+Cwdc0 DCK0 VSS 20f
 
 .ends
