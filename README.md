@@ -49,7 +49,7 @@ ff_hot 85 C 1.89 V).
 | wake_latency: enable to first code | 2 periods | 1.77 periods | every corner | met (schematic) |
 | sleep: power-down supply plus reference current | 100 nA | 1.07 nA | ff_hot | met (schematic) |
 | sleep_stretch | 30 nA | 1.07 nA | ff_hot | met (schematic) |
-| power: supply plus reference, converting | 45 uW | 16.2 uW | tt | met (schematic) |
+| power: supply plus reference, converting | 45 uW | 16.3 uW | tt | met (schematic) |
 | vcm_stability: FVF loop phase margin, both loads | 45 deg | 48.8 deg | ff_hot (60 to 63 at the others) | met (schematic) |
 | vcm_startup: VCM within 1 % after enable | 5 us | 3.64 us | ss_cold | met (schematic) |
 | rail_good: EN to RGOOD with the logic's load on VDDS (project row) | 384 ns | 4.6 ns | ss_hot | met (schematic) |
@@ -57,9 +57,9 @@ ff_hot 85 C 1.89 V).
 | logic_bench, logic_reset, flow_setup, flow_hold, flow_route | see the limits | not measured | | pending: the logic's bench and flow are not built |
 
 At tt the eight codes (1020, 3, 853, 200, 682, 341, 512, 511) all came out exact; at ff_hot 200 and
-682 read one high. TOP stayed within -0.28 and 1.56 V over the runs. The whole CI run took 525 s
-on 8 cores; each codes run took 417 to 468 s and each wake run 241 to 267 s of wall time, one
-ngspice thread each. Everything not yet built or not yet met is listed in `signoff/pending`.
+682 read one high. TOP stayed within -0.28 and 1.56 V over the runs. The whole CI run took 503 s
+on 8 cores; each codes run took 434 to 458 s and each wake run 294 to 318 s of wall time, one
+ngspice thread each, with another codes run beside them. Everything not yet built or not yet met is listed in `signoff/pending`.
 
 ## Setting up and running
 

@@ -94,8 +94,8 @@ signoff/orgel_split.toml BENCH --corner tt --schematic`.
 
 ## Seen and not yet explained
 
-- **Power at ss_hot.** The codes run drew 45.4 uW at ss_hot against 16.2 uW at tt, 18.9 uW at
-  ss_cold and 20.1 uW at ff_hot (CI run). The power row is judged at tt alone, so nothing fails,
+- **Power at ss_hot.** The codes run drew 45.5 uW at ss_hot against 16.3 uW at tt, 19.0 uW at
+  ss_cold and 20.2 uW at ff_hot (CI run). The power row is judged at tt alone, so nothing fails,
   but the cause is not known yet; leakage is ruled out by ff_hot's lower figure.
 - **TOP at -0.28 V.** At ss_cold the first conversion after wake takes TOP to -0.28 V for a few ns
   when the drivers take the plates (CI run, top_min_v). It sits outside the plan's -0.05 V.

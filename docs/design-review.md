@@ -17,5 +17,5 @@ results table); the others are `signoff sim` runs of one bench at one corner.
 | O2 the wake rule | wake at every corner | WAKE_CYCLES 8 (see the design notes): the first code came 1.77 periods after EN at every corner and equal to the settled code (CI run). |
 | O3 parking drives TOP outside the rails | codes (top_min_v, top_max_v) | Parking is safe. In the CI run TOP stayed within -0.28 and 1.56 V. The low end comes at the first conversion after wake at ss_cold and is below the plan's -0.05 V: a junction at 0.28 V forward conducts little, but the figure is outside the plan's window and is still open. |
 | B1 no DNL/INL budget | the drawn array's configuration, the model's linearity run | Not built yet (the array is not drawn, the model is not written). |
-| B2 bench times over the CI aim | the CI log keeps each bench's time (deck_wall_s) | The whole CI run took 525 s on 8 cores. Each codes deck took 417 to 468 s and each wake deck 241 to 267 s, over their budgets of 6 and 4 minutes; listed in `signoff/pending`. |
+| B2 bench times over the CI aim | the CI log keeps each bench's time (deck_wall_s) | The whole CI run took 503 s on 8 cores. Each codes deck took 434 to 458 s and each wake deck 294 to 318 s, over their budgets of 6 and 4 minutes; listed in `signoff/pending`. |
 | R1 the logic's supply rail | codes, wake, sleep carry the logic's estimated load on VDDS; rail_good row | Header sized for it: VDDS at 90 % in 4.2 ns and RGOOD in 4.2 ns at ss_cold; sleep at ff_hot 1.07 nA with the load in place (CI run). |
