@@ -96,7 +96,7 @@ module sar_ctrl #(
       drdy <= 1'b0;
     end else begin
       drdy <= 1'b0;
-      if (next_phase == 4'd2 && !hold_wake) begin
+      if (next_phase == 4'd2) begin
         den  <= 1'b1;
         dm   <= '0;
         dc   <= '1;

@@ -153,19 +153,21 @@ def check_log(path):
 
 # BENCHES
 
-def codes_bench(table, expected, vdd, log):
+def codes_bench(table, expected, vdd, log, clock_period):
     check_log(log)
     _, columns = load_table(table)
     time = column(columns, next(iter(columns)))
     codes = read_codes(time, columns, vdd)
     error = worst_error(codes, expected)
     reads = crossings(time, column(columns, "v(clk)"), vdd / 2, "rise")
-    first_ready = crossings(time, column(columns, "v(drdy)"), vdd / 2, "rise")
-    if not first_ready:
+    readies = crossings(time, column(columns, "v(drdy)"), vdd / 2, "rise")
+    if not readies:
         raise MeasureError("no DRDY")
-    check_latch(time, columns, vdd, [t - 1e-9 for t in reads if t > first_ready[0] - 12 * 384e-9])
+    # the latch is read at every rising edge from the first conversion's decisions on
+    first_decision = readies[0] - 12 * clock_period
+    check_latch(time, columns, vdd, [t - 1e-9 for t in reads if t > first_decision])
     power = column(columns, "ptot")
-    start, stop = first_ready[0], crossings(time, column(columns, "v(drdy)"), vdd / 2, "rise")[-1]
+    start, stop = readies[0], readies[-1]
     if stop <= start:
         raise MeasureError("one conversion only: no window for power")
     top = column(columns, "v(xadc.top)")
@@ -271,7 +273,7 @@ def main(argv=None):
             if not args.expect:
                 raise MeasureError("codes needs --expect")
             expected = [int(text) for text in args.expect.split(",")]
-            codes, figures = codes_bench(args.table, expected, vdd, args.log)
+            codes, figures = codes_bench(args.table, expected, vdd, args.log, args.clock)
             for (when, code), ideal in zip(codes, expected):
                 print(f"code at {when * 1e6:8.3f} us: {code:4d}  ideal {ideal:4d}  "
                       f"error {code - ideal:+d}")

@@ -80,7 +80,7 @@ class CodesTest(unittest.TestCase):
     def run_codes(self, codes, **options):
         names, rows = conversion_table(codes, **options)
         table = write_table(self.folder, names, rows)
-        return adcmeas.codes_bench(table, EXPECTED, VDD, self.log)
+        return adcmeas.codes_bench(table, EXPECTED, VDD, self.log, PERIOD)
 
     def test_exact_codes(self):
         codes, figures = self.run_codes(EXPECTED)

@@ -1,8 +1,9 @@
 # Design notes
 
-Each failure met while building the converter, with its symptom, cause and fix. Block figures
-come from the block decks named beside them (schematic); converter figures from `signoff sim
-signoff/orgel_split.toml BENCH --corner tt --schematic`.
+Each failure met while building the converter, with its symptom, cause and fix. Every figure
+here is from the schematic. Block figures come from block decks run while designing, several of
+which are scratch decks outside the project; converter figures come from `signoff sim
+signoff/orgel_split.toml BENCH --corner CORNER --schematic` or from the CI run named in the README.
 
 ## Logic and top level
 
