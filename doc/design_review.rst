@@ -5,7 +5,7 @@ The plan (block table, timing and budgets) was read against the requirements by 
 had no part in it, each hunting one kind of failure: limits, errors and mode changes (L), ordinary
 operation at typical (O), the budgets (B), and in a second round the supply of the logic (R).
 Each case below failed on the plan as first written. The test column names what now covers it;
-``docs/design-review.md`` gives what each run showed.
+``doc/review-table.md`` gives what each run showed.
 
 .. list-table::
    :header-rows: 1

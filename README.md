@@ -85,5 +85,4 @@ is what CI runs; it ends with the pending list.
 | `scripts/` | measurement of the converter benches (`adcmeas.py`), the generators of the array and the drivers |
 | `tests/` | tests of the scripts, with their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `docs/` | error budget, review table, design notes |
-| `doc/` | the design review of the plan |
+| `doc/` | design review of the plan, review table, error budget, design notes |
