@@ -9,7 +9,7 @@ RUNS     := $(filter-out signoff/%.limits.toml,$(CONFIGS))
 COSIM    := build/cosim/sar_cosim.so
 RTL      := rtl/sar_ctrl.sv rtl/sar_cosim.sv
 
-.PHONY: all codes cosim test unit signoff pending clean
+.PHONY: all codes cosim test unit signoff pending crossings clean
 
 all: codes
 
@@ -41,6 +41,18 @@ signoff: $(COSIM)
 	  echo "=== signoff run $$config"; \
 	  $(SIGNOFF) run $$config || status=1; \
 	done; echo "=== signoff/pending"; cat signoff/pending; exit $$status
+
+# CROSSINGS (outside CI)
+# Each block's shortest bench at the crossings of the specification's ranges.
+CROSSING_BENCHES := sampler_tau dac_step comparator_noise comparator_offset vcm_start vcm_loop pwr_wake
+
+crossings: $(COSIM)
+	@mkdir -p build/crossings
+	@for bench in $(CROSSING_BENCHES); do \
+	  echo "=== $$bench"; \
+	  $(SIGNOFF) sim crossings/crossings.toml $$bench 2>&1 | tee build/crossings/$$bench.log; \
+	  cp build/signoff/crossings.sim.$$bench/spec/values.csv build/crossings/$$bench.csv; \
+	done
 
 pending:
 	@echo "=== signoff/pending"; cat signoff/pending

@@ -1,0 +1,110 @@
+orgel-split comparator_offset: offset of the comparator as loaded in the converter, by input search
+.include $ROOT/spice/sampler.spice
+.include $ROOT/spice/cdac_array.spice
+.include $ROOT/spice/cdac_drv.spice
+.include $ROOT/spice/comparator.spice
+.param lsb = {vref/1024}
+.param dvin = 0
+
+* SUPPLY, REFERENCE AND VCM
+VDD vdd 0 {vdd}
+VREF vrefs 0 {vref}
+RREF vrefs vref 10
+VCM vcms 0 0.8
+RCM vcms vcm 1k
+CCM vcm 0 10p
+
+* INPUT AT MID-SCALE PLUS DVIN, THROUGH 500 OHM
+VIN vs 0 {vref/2 + dvin}
+RIN vs vin 500
+
+* CONTROLS
+* One MSB decision: sample, hold at 150 ns, drivers from 202 ns (copy to VREF, main to VSS),
+* strobe on the clock's falling edge at 394 ns through the converter's kit gate.
+VENI eni 0 PWL(0 0 20n 0 20.2n {vdd})
+VENB enb 0 PWL(0 {vdd} 20n {vdd} 20.2n 0)
+VTPR tpr 0 PWL(0 {vdd} 150n {vdd} 150.2n 0)
+VSMP smp 0 PWL(0 {vdd} 200n {vdd} 200.2n 0)
+VDEN den 0 PWL(0 0 202n 0 202.2n {vdd})
+VCLK clk 0 PWL(0 {vdd} 394n {vdd} 394.5n 0 584n 0 584.5n {vdd})
+VDC dchi 0 {vdd}
+
+* FRONT END AS IN THE CONVERTER
+XS vin m8 m7 m6 m5 m4 m3 m2 m1 m0 md c8 c7 c6 c5 c4 c3 c2 c1 c0 cd smp eni vdd 0 sampler
+XA top m8 m7 m6 m5 m4 m3 m2 m1 m0 md c8 c7 c6 c5 c4 c3 c2 c1 c0 cd 0 cdac_array
+XD 0 0 0 0 0 0 0 0 0 dchi dchi dchi dchi dchi dchi dchi dchi dchi den tpr eni enb
++ m8 m7 m6 m5 m4 m3 m2 m1 m0 md c8 c7 c6 c5 c4 c3 c2 c1 c0 cd top vh vcm vref vdd 0 cdac_drv
+Xstb clk den 0 0 vdd vdd cclk sky130_fd_sc_hd__and2b_1
+Cwstb cclk 0 20f
+XC vh top cclk eni out outb vdd 0 comparator
+Cout out 0 5f
+Coutb outb 0 5f
+
+* SEARCH
+* The threshold is bracketed in +-20 mV of VIN (about 4 sigma of the input pair's mismatch) and
+* halved eleven times (20 uV). Both ends must have moved, or the offset lies outside the range and
+* no figure is printed.
+.control
+set num_threads=1
+save v(top) v(vh) v(out)
+* the search state lives in the const plot, which every later plot sees
+let lo = -20m
+let hi = 20m
+let moved_lo = 0
+let moved_hi = 0
+let diff_lo = 0
+let diff_hi = 0
+let last_lo = 0
+let count = 0
+while count < 12
+  if count < 11
+    let trial = (lo + hi) / 2
+  else
+    let trial = lo
+  end
+  alterparam dvin = $&trial
+  reset
+  tran 0.1n 480n 0 0.5n
+  meas tran vdd_v find v(vdd) at=470n
+  meas tran vref_v find v(vrefs) at=470n
+  meas tran decision find v(out) at=470n
+  let dv = v(vh) - v(top)
+  meas tran diff find dv at=393n
+  set decision_v = "$&decision"
+  set diff_v = "$&diff"
+  set half_v = "$&vdd_v"
+  set vref_s = "$&vref_v"
+  setplot const
+  destroy all
+  let high = $decision_v gt ($half_v / 2)
+  if count < 11
+    if high
+      let hi = trial
+      let moved_hi = 1
+      let diff_hi = $diff_v
+    else
+      let lo = trial
+      let moved_lo = 1
+      let diff_lo = $diff_v
+    end
+  else
+    let last_lo = high
+  end
+  let count = count + 1
+end
+if moved_lo * moved_hi > 0
+  if last_lo eq 0
+    let vin_offset_mv = 1000 * (lo + hi) / 2
+    let offset_mv = 1000 * (diff_lo + diff_hi) / 2
+    let offset_lsb = offset_mv / (1000 * $vref_s / 1024)
+    echo "vin_offset_mv = $&vin_offset_mv"
+    echo "offset_mv = $&offset_mv"
+    echo "offset_lsb = $&offset_lsb"
+  else
+    echo "search: the lower bound decided high when repeated"
+  end
+else
+  echo "search: the threshold lies outside +-20 mV"
+end
+.endc
+.end
