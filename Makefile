@@ -9,7 +9,7 @@ RUNS     := $(filter-out signoff/%.limits.toml,$(CONFIGS))
 COSIM    := build/cosim/sar_cosim.so
 RTL      := rtl/sar_ctrl.sv rtl/sar_cosim.sv
 
-.PHONY: all codes cosim test unit signoff pending crossings clean
+.PHONY: all codes codes-mc cosim test unit signoff pending crossings clean
 
 all: codes
 
@@ -42,6 +42,13 @@ signoff: $(COSIM)
 	  $(SIGNOFF) run $$config || status=1; \
 	done; echo "=== signoff/pending"; cat signoff/pending; exit $$status
 
+# THE CONVERTER UNDER MISMATCH (outside CI)
+# Three fixed draws at typical; each sample's folder keeps its codes in post.log.
+codes-mc: $(COSIM)
+	$(SIGNOFF) sim offline/codes_mc.toml codes --corner tt --samples 3
+	@for sample in 1 2 3; do echo "=== draw $$sample"; \
+	  cat build/signoff/codes_mc.sim.codes/spec/codes/tt_sample_$$sample/post.log; done
+
 # CROSSINGS (outside CI)
 # Each block's shortest bench at the crossings of the specification's ranges.
 CROSSING_BENCHES := sampler_tau dac_step comparator_noise comparator_offset vcm_start vcm_loop pwr_wake
@@ -50,7 +57,7 @@ crossings: $(COSIM)
 	@mkdir -p build/crossings
 	@for bench in $(CROSSING_BENCHES); do \
 	  echo "=== $$bench"; \
-	  $(SIGNOFF) sim crossings/crossings.toml $$bench 2>&1 | tee build/crossings/$$bench.log; \
+	  $(SIGNOFF) sim offline/crossings.toml $$bench 2>&1 | tee build/crossings/$$bench.log; \
 	  cp build/signoff/crossings.sim.$$bench/spec/values.csv build/crossings/$$bench.csv; \
 	done
 
