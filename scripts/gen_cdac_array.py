@@ -4,15 +4,12 @@
 Main half M8..M0 (256..1 units) and MD (1 unit), copy half C8..C0 and CD the
 same: 1024 units of sky130_fd_pr__cap_mim_m3_1, 1 x 1 um, each its own
 instance so that each unit takes its own mismatch draw. Top plates (c0, capm)
-on TOP, bottom plates (c1, met3) on the plate nets. A ring of dummy units tied
-to VSS stands for the layout's dummy ring around the 32 x 32 array.
+on TOP, bottom plates (c1, met3) on the plate nets. The ring of 132 dummy
+units around the 32 x 32 array (layout/cdac_array.tcl) has both plates on
+VSS, as drawn.
 
-Estimated wire loads (plain C, no layout yet):
-  unit pitch about 2.4 um (1 um plate, 1.2 um between bottom plates, margin);
-  bottom-plate net: 2.4 um of met2 a unit at about 0.1 fF/um, plus about
-  80 um of route from the array edge to the drivers and sampler;
-  TOP: 2.4 um of met4 a unit at about 0.04 fF/um to VSS, plus about 250 um
-  of route to the comparator at the same rate.
+The wiring is drawn: the extracted netlist carries it, so no wire load is
+estimated here.
 
 Usage: python3 scripts/gen_cdac_array.py [output path]
 """
@@ -21,11 +18,6 @@ import sys
 
 UNIT_W = 1.0            # um, unit plate width and length
 ARRAY_SIDE = 32         # 32 x 32 = 1024 units
-PITCH_UM = 2.4          # estimated unit pitch
-C_MET2_FF_UM = 0.1      # bottom-plate route, fF/um
-C_MET4_FF_UM = 0.04     # TOP route to VSS, fF/um
-ROUTE_UM = 80.0         # plate route from array edge to the drivers
-TOP_ROUTE_UM = 250.0    # TOP route to the comparator
 
 BITS = list(range(8, -1, -1))
 PLATES = ([("M%d" % k, 1 << k) for k in BITS] + [("MD", 1)]
@@ -51,19 +43,9 @@ def main():
         for i in range(n):
             lines.append(cap("U%s_%03d" % (plate, i), "TOP", plate))
     ring = 4 * (ARRAY_SIDE + 1)
-    lines.append("* DUMMY RING: %d units tied to VSS (layout dummy ring)" % ring)
+    lines.append("* DUMMY RING: %d units, both plates on VSS as drawn" % ring)
     for i in range(ring):
         lines.append(cap("UDUM_%03d" % i, "VSS", "VSS"))
-    lines.append("* ESTIMATED WIRE LOADS (no layout yet)")
-    lines.append("* plates: %.1f um met2 a unit at %.2f fF/um + %.0f um route"
-                 % (PITCH_UM, C_MET2_FF_UM, ROUTE_UM))
-    for plate, n in PLATES:
-        c_ff = C_MET2_FF_UM * (n * PITCH_UM + ROUTE_UM)
-        lines.append("CW%s %s VSS %.1ff" % (plate, plate, c_ff))
-    c_top = C_MET4_FF_UM * (units * PITCH_UM + TOP_ROUTE_UM)
-    lines.append("* TOP: %.1f um met4 a unit at %.2f fF/um + %.0f um route"
-                 % (PITCH_UM, C_MET4_FF_UM, TOP_ROUTE_UM))
-    lines.append("CWTOP TOP VSS %.1ff" % c_top)
     lines.append(".ends cdac_array")
     with open(out, "w") as f:
         f.write("\n".join(lines) + "\n")

@@ -1,0 +1,171 @@
+# Run: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/cdac_array.tcl
+# 32 x 32 units of 1 x 1 um and a ring of shorted dummies. Each row holds one main half-row
+# and its copy's mirror image; row 31-y holds the point image of row y, so every plate is
+# centred on the array and the copy half is the main half mirrored. Half-rows leave through
+# their own side; met2 plate lines run only under met3 plates, and TOP (met4) only over units.
+
+# GRID, um
+set px 2.48
+set py 3.2
+set mirror [expr {31 * $px + 1.0}]
+set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/gds/cdac_array.gds"}]
+
+# PLATE TRACKS: bottom and top margin (any slot), three inner (gaps between units only)
+array set track {B -0.3 I1 0.05 I2 0.4 I3 0.75 T 1.3}
+
+# NETS: left buses outward from the array; the right side carries each one's mirror
+set buses {M8 C8 M7 C7 M6 C6 M5 C5 M4 C4 M3 C3 M2 C2 M1 C1 M0 CD}
+set joined [lrange $buses 0 15]
+proc twin {net} {
+    string map {M C C M} $net
+}
+proc busx {k} { expr {-4.6 - 0.8 * $k} }
+
+drc off
+load cdac_array
+
+# Draw a rectangle on the left, or its mirror image on the right
+proc rect {layer side x1 y1 x2 y2} {
+    global mirror
+    if {$side eq "R"} { lassign [list [expr {$mirror - $x2}] [expr {$mirror - $x1}]] x1 x2 }
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+proc cx {s} { global px; expr {$s * $px} }
+proc via2 {side x y} {
+    rect metal2 $side [expr {$x - 0.045}] [expr {$y - 0.14}] [expr {$x + 0.325}] [expr {$y + 0.14}]
+    rect via2 $side $x [expr {$y - 0.14}] [expr {$x + 0.28}] [expr {$y + 0.14}]
+}
+
+# UNITS: capm, contact at the outer edge, top plate strip drawn later
+proc unit {side s cy} {
+    set x [cx $s]
+    rect mimcap $side $x $cy [expr {$x + 1}] [expr {$cy + 1}]
+    rect mimcc $side [expr {$x + 0.08}] [expr {$cy + 0.08}] [expr {$x + 0.4}] [expr {$cy + 0.92}]
+}
+
+# PLATE VIA at a gap between two units (g) or under one unit (u), line out to its bus
+proc tap {side kind s tk cy net} {
+    global track buses
+    set y [expr {$cy + $track($tk)}]
+    set x [expr {$kind eq "g" ? [cx $s] + 1.6 : [cx $s] + 0.36}]
+    set k [lsearch $buses [expr {$side eq "L" ? $net : [twin $net]}]]
+    set bx [busx $k]
+    rect metal2 $side $bx [expr {$y - 0.07}] $x [expr {$y + 0.07}]
+    via2 $side $x $y
+    via2 $side [expr {$bx + 0.06}] $y
+}
+
+# HALF-ROW: segments {net first last track via-kind via-slot}, slots counted from the outer edge
+proc halfrow {side cy segments} {
+    foreach seg $segments {
+        lassign $seg net a b tk kind s
+        for {set i $a} {$i <= $b} {incr i} { unit $side $i $cy }
+        rect metal3 $side [expr {[cx $a] - 0.14}] [expr {$cy - 0.5}] [expr {[cx $b] + 1.14}] [expr {$cy + 1.5}]
+        tap $side $kind $s $tk $cy $net
+    }
+}
+
+# ROWS: r = distance from the nearer edge row
+proc family {r} {
+    if {$r < 8} { return 8 } elseif {$r < 12} { return 7 } elseif {$r < 14} { return 6 }
+    return mix
+}
+for {set y 0} {$y < 32} {incr y} {
+    set cy [expr {$y * $py}]
+    set r [expr {min($y, 31 - $y)}]
+    set f [family $r]
+    foreach side {L R} {
+        set p [expr {($y < 16) == ($side eq "L") ? "M" : "C"}]
+        if {$f ne "mix"} {
+            halfrow $side $cy [list [list $p$f 0 15 I2 g 0]]
+            continue
+        }
+        if {$r == 14} { set single ${p}1 } elseif {$p eq "M"} { set single [expr {$y < 16 ? "M0" : "MD"}] } else {
+            set single [expr {$y < 16 ? "C0" : "CD"}]
+        }
+        halfrow $side $cy [list [list ${p}5 0 7 I2 g 0] [list ${p}4 8 11 I1 g 8] \
+            [list ${p}3 12 13 I3 g 12] [list ${p}2 14 14 B u 14] [list $single 15 15 T u 15]]
+    }
+}
+
+# DUMMY RING: shorted units; the top row is offset so TOP's strips pass beside its contacts
+set yb [expr {-$py}]
+set yt [expr {32 * $py}]
+foreach side {L R} {
+    set x [cx -1]
+    for {set j -1} {$j <= 32} {incr j} {
+        set cy [expr {$j * $py}]
+        rect mimcap $side $x $cy [expr {$x + 1}] [expr {$cy + 1}]
+        rect mimcc $side [expr {$x + 0.08}] [expr {$cy + 0.08}] [expr {$x + 0.92}] [expr {$cy + 0.92}]
+        if {$j < 32} {
+            rect via3 $side [expr {$x + 0.13}] [expr {$cy + 1.94}] [expr {$x + 0.87}] [expr {$cy + 2.26}]
+        }
+    }
+    rect metal3 $side [expr {$x - 0.14}] [expr {$yb - 0.5}] [expr {$x + 1.14}] [expr {$yt + 1.8}]
+    rect metal4 $side [expr {$x + 0.065}] [expr {$yb + 0.065}] [expr {$x + 0.935}] [expr {$yt + 0.935}]
+    for {set s 0} {$s < 16} {incr s} {
+        set x [cx $s]
+        rect mimcap $side $x $yb [expr {$x + 1}] [expr {$yb + 1}]
+        rect mimcc $side [expr {$x + 0.08}] [expr {$yb + 0.08}] [expr {$x + 0.92}] [expr {$yb + 0.92}]
+        rect mimcap $side [expr {$x + 0.12}] $yt [expr {$x + 1.12}] [expr {$yt + 1}]
+        rect mimcc $side [expr {$x + 0.72}] [expr {$yt + 0.08}] [expr {$x + 1.04}] [expr {$yt + 0.92}]
+        rect metal4 $side [expr {$x + 0.715}] [expr {$yt + 0.07}] [expr {$x + 1.105}] [expr {$yt + 1.51}]
+        rect via3 $side [expr {$x + 0.72}] [expr {$yt + 1.14}] [expr {$x + 1.04}] [expr {$yt + 1.46}]
+    }
+    rect metal3 $side [cx -1] [expr {$yb - 0.5}] [expr {$mirror / 2}] [expr {$yb + 1.5}]
+    rect metal3 $side [cx -1] [expr {$yt - 0.5}] [expr {$mirror / 2}] [expr {$yt + 1.8}]
+    rect metal4 $side [cx -1] [expr {$yb + 0.065}] [expr {$mirror / 2}] [expr {$yb + 0.935}]
+}
+
+# TOP: one met4 strip a column over the contacts, joined above the top dummy row
+foreach side {L R} {
+    for {set s 0} {$s < 16} {incr s} {
+        set x [cx $s]
+        rect metal4 $side [expr {$x + 0.065}] -0.5 [expr {$x + 0.415}] [expr {$yt + 3.0}]
+    }
+    rect metal4 $side 0.065 [expr {$yt + 2.0}] [expr {$mirror / 2}] [expr {$yt + 3.0}]
+}
+
+# BUSES (met3) and the joins below the array (met2)
+set ylow [expr {$yb - 5.0}]
+foreach side {L R} {
+    for {set k 0} {$k < [llength $buses]} {incr k} {
+        set bx [busx $k]
+        set net [lindex $buses $k]
+        rect metal3 $side $bx [expr {$ylow - 0.6 * 17}] [expr {$bx + 0.4}] [expr {31 * $py + 1.5}]
+    }
+}
+for {set j 0} {$j < [llength $joined]} {incr j} {
+    set net [lindex $joined $j]
+    set xl [busx [lsearch $buses $net]]
+    set xr [expr {$mirror - [busx [lsearch $buses [twin $net]]] - 0.4}]
+    set y [expr {$ylow - 0.6 * $j}]
+    rect metal2 L $xl [expr {$y - 0.1}] [expr {$xr + 0.2}] [expr {$y + 0.1}]
+    via2 L [expr {$xl + 0.06}] $y
+    via2 L [expr {$xr + 0.06}] $y
+}
+
+# PORTS: plates at their bus's foot, the right side for the two nets that exist only there
+proc pin {name layer side x1 y1 x2 y2 idx} {
+    global mirror
+    if {$side eq "R"} { lassign [list [expr {$mirror - $x2}] [expr {$mirror - $x1}]] x1 x2 }
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    label $name c $layer
+    port make $idx
+}
+set ports {TOP M8 M7 M6 M5 M4 M3 M2 M1 M0 MD C8 C7 C6 C5 C4 C3 C2 C1 C0 CD VSS}
+set ybot [expr {$ylow - 0.6 * 17}]
+foreach net [lrange $ports 1 end-1] {
+    set side [expr {[lsearch $buses $net] < 0 ? "R" : "L"}]
+    set bx [busx [lsearch $buses [expr {$side eq "L" ? $net : [twin $net]}]]]
+    pin $net metal3 $side $bx $ybot [expr {$bx + 0.4}] [expr {$ybot + 0.4}] [expr {[lsearch $ports $net] + 1}]
+}
+pin TOP metal4 L 10 [expr {$yt + 2.0}] 11 [expr {$yt + 3.0}] 1
+pin VSS metal4 L [cx -1] [expr {$yb + 0.08}] [expr {[cx -1] + 0.84}] [expr {$yb + 0.92}] 22
+
+# OUTPUT
+file mkdir [file dirname $out]
+select top cell
+gds write $out
+quit -noprompt
