@@ -1,8 +1,9 @@
 # Run: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/cdac_array.tcl
-# 32 x 32 units of 1 x 1 um and a ring of shorted dummies. Each row holds one main half-row
+# 32 x 32 units of 1 x 1 um, each on its own met3 plate, and a ring of shorted dummies.
+# Each row holds one main half-row
 # and its copy's mirror image; row 31-y holds the point image of row y, so every plate is
 # centred on the array and the copy half is the main half mirrored. Half-rows leave through
-# their own side; met2 plate lines run only under met3 plates, and TOP (met4) only over units.
+# their own side on met1 lines under a VSS met2 shield; TOP (met4) runs only over units.
 
 # GRID, um
 set px 2.48
@@ -10,7 +11,7 @@ set py 3.2
 set mirror [expr {31 * $px + 1.0}]
 set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/gds/cdac_array.gds"}]
 
-# PLATE TRACKS: bottom and top margin (any slot), three inner (gaps between units only)
+# PLATE TRACKS (met1, under the plates): bottom and top margin, three under the units
 array set track {B -0.3 I1 0.05 I2 0.4 I3 0.75 T 1.3}
 
 # NETS: left buses outward from the array; the right side carries each one's mirror
@@ -24,45 +25,58 @@ proc busx {k} { expr {-4.6 - 0.8 * $k} }
 drc off
 load cdac_array
 
-# Draw a rectangle on the left, or its mirror image on the right
-proc rect {layer side x1 y1 x2 y2} {
+# Draw (or erase) a rectangle on the left, or its mirror image on the right
+proc rect {layer side x1 y1 x2 y2 {how paint}} {
     global mirror
     if {$side eq "R"} { lassign [list [expr {$mirror - $x2}] [expr {$mirror - $x1}]] x1 x2 }
     box ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
+    $how $layer
 }
 proc cx {s} { global px; expr {$s * $px} }
 proc via2 {side x y} {
     rect metal2 $side [expr {$x - 0.045}] [expr {$y - 0.14}] [expr {$x + 0.325}] [expr {$y + 0.14}]
     rect via2 $side $x [expr {$y - 0.14}] [expr {$x + 0.28}] [expr {$y + 0.14}]
 }
+# met1 up to met3, through a hole in the shield when asked
+proc stack {side x y {hole 0}} {
+    if {$hole} {
+        rect metal2 $side [expr {$x - 0.185}] [expr {$y - 0.28}] [expr {$x + 0.465}] [expr {$y + 0.28}] erase
+    }
+    rect metal1 $side [expr {$x - 0.03}] [expr {$y - 0.13}] [expr {$x + 0.31}] [expr {$y + 0.13}]
+    rect via1 $side [expr {$x + 0.01}] [expr {$y - 0.13}] [expr {$x + 0.27}] [expr {$y + 0.13}]
+    via2 $side $x $y
+}
 
-# UNITS: capm, contact at the outer edge, top plate strip drawn later
-proc unit {side s cy} {
+# UNIT: capm, top plate contact at the outer edge, its own met3 plate, via down to a margin track
+proc unit {side s cy tk} {
+    global track
     set x [cx $s]
     rect mimcap $side $x $cy [expr {$x + 1}] [expr {$cy + 1}]
     rect mimcc $side [expr {$x + 0.08}] [expr {$cy + 0.08}] [expr {$x + 0.4}] [expr {$cy + 0.92}]
+    rect metal3 $side [expr {$x - 0.14}] [expr {$cy - 0.5}] [expr {$x + 1.14}] [expr {$cy + 1.5}]
+    stack $side [expr {$x + 0.36}] [expr {$cy + $track($tk)}] 1
 }
 
-# PLATE VIA at a gap between two units (g) or under one unit (u), line out to its bus
-proc tap {side kind s tk cy net} {
-    global track buses
-    set y [expr {$cy + $track($tk)}]
-    set x [expr {$kind eq "g" ? [cx $s] + 1.6 : [cx $s] + 0.36}]
-    set k [lsearch $buses [expr {$side eq "L" ? $net : [twin $net]}]]
-    set bx [busx $k]
-    rect metal2 $side $bx [expr {$y - 0.07}] $x [expr {$y + 0.07}]
-    via2 $side $x $y
-    via2 $side [expr {$bx + 0.06}] $y
-}
-
-# HALF-ROW: segments {net first last track via-kind via-slot}, slots counted from the outer edge
+# HALF-ROW: segments {net first last margin-track inner-track}, slots counted from the outer edge.
+# A segment's margin line runs outward under its units; where others lie outside it, the line
+# steps to its inner track in the gap before its first unit and runs out under theirs.
 proc halfrow {side cy segments} {
+    global track buses
     foreach seg $segments {
-        lassign $seg net a b tk kind s
-        for {set i $a} {$i <= $b} {incr i} { unit $side $i $cy }
-        rect metal3 $side [expr {[cx $a] - 0.14}] [expr {$cy - 0.5}] [expr {[cx $b] + 1.14}] [expr {$cy + 1.5}]
-        tap $side $kind $s $tk $cy $net
+        lassign $seg net a b tk inner
+        for {set i $a} {$i <= $b} {incr i} { unit $side $i $cy $tk }
+        set y [expr {$cy + $track($tk)}]
+        set xend [expr {[cx $b] + 0.5}]
+        if {$inner ne ""} {
+            set xg [expr {[cx [expr {$a - 1}]] + 1.64}]
+            set yi [expr {$cy + $track($inner)}]
+            rect metal1 $side $xg [expr {$y - 0.07}] $xend [expr {$y + 0.07}]
+            rect metal1 $side $xg [expr {min($y, $yi) - 0.07}] [expr {$xg + 0.2}] [expr {max($y, $yi) + 0.07}]
+            lassign [list $yi [expr {$xg + 0.2}]] y xend
+        }
+        set bx [busx [lsearch $buses [expr {$side eq "L" ? $net : [twin $net]}]]]
+        rect metal1 $side $bx [expr {$y - 0.07}] $xend [expr {$y + 0.07}]
+        stack $side [expr {$bx + 0.06}] $y
     }
 }
 
@@ -71,6 +85,14 @@ proc family {r} {
     if {$r < 8} { return 8 } elseif {$r < 12} { return 7 } elseif {$r < 14} { return 6 }
     return mix
 }
+# SHIELD: a met2 sheet on VSS over each row's met1 lines, tied to the ring at both ends
+for {set y 0} {$y < 32} {incr y} {
+    set cy [expr {$y * $py}]
+    foreach side {L R} {
+        rect metal2 $side [expr {[cx -1] - 0.14}] [expr {$cy - 0.75}] [expr {$mirror / 2}] [expr {$cy + 1.75}]
+        via2 $side [expr {[cx -1] + 0.36}] [expr {$cy + 1.4}]
+    }
+}
 for {set y 0} {$y < 32} {incr y} {
     set cy [expr {$y * $py}]
     set r [expr {min($y, 31 - $y)}]
@@ -78,14 +100,14 @@ for {set y 0} {$y < 32} {incr y} {
     foreach side {L R} {
         set p [expr {($y < 16) == ($side eq "L") ? "M" : "C"}]
         if {$f ne "mix"} {
-            halfrow $side $cy [list [list $p$f 0 15 I2 g 0]]
+            halfrow $side $cy [list [list $p$f 0 15 B ""]]
             continue
         }
         if {$r == 14} { set single ${p}1 } elseif {$p eq "M"} { set single [expr {$y < 16 ? "M0" : "MD"}] } else {
             set single [expr {$y < 16 ? "C0" : "CD"}]
         }
-        halfrow $side $cy [list [list ${p}5 0 7 I2 g 0] [list ${p}4 8 11 I1 g 8] \
-            [list ${p}3 12 13 I3 g 12] [list ${p}2 14 14 B u 14] [list $single 15 15 T u 15]]
+        halfrow $side $cy [list [list ${p}5 0 7 B ""] [list ${p}4 8 11 T ""] \
+            [list ${p}3 12 13 B I1] [list ${p}2 14 14 T I3] [list $single 15 15 B I2]]
     }
 }
 
