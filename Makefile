@@ -9,7 +9,13 @@ RUNS     := $(filter-out signoff/%.limits.toml,$(CONFIGS))
 COSIM    := build/cosim/sar_cosim.so
 RTL      := rtl/sar_ctrl.sv rtl/sar_cosim.sv
 
-.PHONY: all codes cosim test unit signoff pending clean
+MAGIC    ?= magic
+KLAYOUT  ?= klayout
+PDK_ROOT ?= /opt/pdk
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+GDS      := build/gds/cdac_array.gds
+
+.PHONY: all codes cosim gds png test unit signoff pending clean
 
 all: codes
 
@@ -25,18 +31,32 @@ $(COSIM): $(RTL)
 	  ../../rtl/sar_ctrl.sv sar_cosim.v > vlnggen.log 2>&1 || { tail -n 30 vlnggen.log; exit 1; }
 	@test -f $(COSIM) || { tail -n 30 build/cosim/vlnggen.log; exit 1; }
 
+# LAYOUT: the drawn array and its picture
+gds: $(GDS)
+
+$(GDS): layout/cdac_array.tcl
+	mkdir -p build/gds
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/cdac_array.tcl > build/gds/magic.log 2>&1 \
+	  || { tail -n 30 build/gds/magic.log; exit 1; }
+	@test -f $@ || { tail -n 30 build/gds/magic.log; exit 1; }
+
+png: doc/cdac_array.png
+
+doc/cdac_array.png: $(GDS) scripts/layout_png.py
+	$(KLAYOUT) -zz -r scripts/layout_png.py -rd gds=$(GDS) -rd png=$@
+
 # THE CONVERTER AT TYPICAL
-codes: $(COSIM)
+codes: $(COSIM) $(GDS)
 	$(SIGNOFF) sim signoff/orgel_split.toml codes --corner tt --schematic
 	@cat build/signoff/orgel_split.sim.codes/spec/codes/tt/post.log
 
 # TESTS
-test: $(COSIM) unit signoff
+test: $(COSIM) $(GDS) unit signoff
 
 unit:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
 
-signoff: $(COSIM)
+signoff: $(COSIM) $(GDS)
 	@status=0; for config in $(RUNS); do \
 	  echo "=== signoff run $$config"; \
 	  $(SIGNOFF) run $$config || status=1; \

@@ -1,15 +1,15 @@
 # Run: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/cdac_array.tcl
 # 32 x 32 units of 1 x 1 um, each on its own met3 plate, and a ring of shorted dummies.
-# Each row holds one main half-row
-# and its copy's mirror image; row 31-y holds the point image of row y, so every plate is
-# centred on the array and the copy half is the main half mirrored. Half-rows leave through
-# their own side on met1 lines under a VSS met2 shield; TOP (met4) runs only over units.
+# Each row holds one main half-row and its copy's mirror image; row 31-y holds the point
+# image of row y, so every plate is centred on the array and the copy half is the main half
+# mirrored. Half-rows leave through their own side on met1 lines under a VSS met2 shield;
+# TOP (met4) runs only over the units.
 
 # GRID, um
 set px 2.48
 set py 3.2
 set mirror [expr {31 * $px + 1.0}]
-set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/gds/cdac_array.gds"}]
+set out build/gds/cdac_array.gds
 
 # PLATE TRACKS (met1, under the plates): bottom and top margin, three under the units
 array set track {B -0.3 I1 0.05 I2 0.4 I3 0.75 T 1.3}
@@ -17,9 +17,7 @@ array set track {B -0.3 I1 0.05 I2 0.4 I3 0.75 T 1.3}
 # NETS: left buses outward from the array; the right side carries each one's mirror
 set buses {M8 C8 M7 C7 M6 C6 M5 C5 M4 C4 M3 C3 M2 C2 M1 C1 M0 CD}
 set joined [lrange $buses 0 15]
-proc twin {net} {
-    string map {M C C M} $net
-}
+proc twin {net} { string map {M C C M} $net }
 proc busx {k} { expr {-4.6 - 0.8 * $k} }
 
 drc off
@@ -30,7 +28,7 @@ proc rect {layer side x1 y1 x2 y2 {how paint}} {
     global mirror
     if {$side eq "R"} { lassign [list [expr {$mirror - $x2}] [expr {$mirror - $x1}]] x1 x2 }
     box ${x1}um ${y1}um ${x2}um ${y2}um
-    $how $layer
+    {*}$how $layer
 }
 proc cx {s} { global px; expr {$s * $px} }
 proc via2 {side x y} {
@@ -85,18 +83,15 @@ proc family {r} {
     if {$r < 8} { return 8 } elseif {$r < 12} { return 7 } elseif {$r < 14} { return 6 }
     return mix
 }
-# SHIELD: a met2 sheet on VSS over each row's met1 lines, tied to the ring at both ends
-for {set y 0} {$y < 32} {incr y} {
-    set cy [expr {$y * $py}]
-    foreach side {L R} {
-        rect metal2 $side [expr {[cx -1] - 0.14}] [expr {$cy - 0.75}] [expr {$mirror / 2}] [expr {$cy + 1.75}]
-        via2 $side [expr {[cx -1] + 0.36}] [expr {$cy + 1.4}]
-    }
-}
 for {set y 0} {$y < 32} {incr y} {
     set cy [expr {$y * $py}]
     set r [expr {min($y, 31 - $y)}]
     set f [family $r]
+    foreach side {L R} {
+        # shield: a met2 sheet on VSS over the row's met1 lines, tied to the ring
+        rect metal2 $side [expr {[cx -1] - 0.14}] [expr {$cy - 0.75}] [expr {$mirror / 2}] [expr {$cy + 1.75}]
+        via2 $side [expr {[cx -1] + 0.36}] [expr {$cy + 1.4}]
+    }
     foreach side {L R} {
         set p [expr {($y < 16) == ($side eq "L") ? "M" : "C"}]
         if {$f ne "mix"} {
@@ -154,7 +149,6 @@ set ylow [expr {$yb - 5.0}]
 foreach side {L R} {
     for {set k 0} {$k < [llength $buses]} {incr k} {
         set bx [busx $k]
-        set net [lindex $buses $k]
         rect metal3 $side $bx [expr {$ylow - 0.6 * 17}] [expr {$bx + 0.4}] [expr {31 * $py + 1.5}]
     }
 }
@@ -170,10 +164,7 @@ for {set j 0} {$j < [llength $joined]} {incr j} {
 
 # PORTS: plates at their bus's foot, the right side for the two nets that exist only there
 proc pin {name layer side x1 y1 x2 y2 idx} {
-    global mirror
-    if {$side eq "R"} { lassign [list [expr {$mirror - $x2}] [expr {$mirror - $x1}]] x1 x2 }
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    label $name c $layer
+    rect $layer $side $x1 $y1 $x2 $y2 [list label $name c]
     port make $idx
 }
 set ports {TOP M8 M7 M6 M5 M4 M3 M2 M1 M0 MD C8 C7 C6 C5 C4 C3 C2 C1 C0 CD VSS}
