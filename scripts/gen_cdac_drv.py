@@ -3,7 +3,7 @@
 
 import sys
 
-HOLD_UNITS = 1061  # C_H in DAC units, equal to TOP's total capacitance at tt
+HOLD_UNITS = 1147  # C_H in DAC units, equal to the extracted TOP at tt
 
 
 def fet(name, drain, gate, source, bulk, model, width, length):
@@ -127,8 +127,8 @@ XMPD2 TPRD TPRE VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=1 ad=0.2436 as=0.24
 * 2 um: 150 ohm against 2.8 pF, symmetric between its two ends
 XMEQ TOP TPRD VH VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMEQP TOP TPRE VH VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* C_H: 1061 DAC units, 1 x 1 um
-* equals TOP's total (2.82 pF at tt)
+* C_H: 1147 DAC units, 1 x 1 um
+* equals the extracted TOP (3.05 pF at tt)
 * tracks it across the cap corners
 @CH@
 * estimated wire load: VH route
