@@ -9,6 +9,8 @@ import sys
 BITS = 10
 DATA_NAMES = [f"v(d{bit})" for bit in range(BITS - 1, -1, -1)]
 RAIL_MARGIN = 0.1  # share of the supply a latch output may sit from its rail
+SLEEP_NOT_GATED = ("v(xadc.vdds)", "v(xadc.cmp)", "v(xadc.cmpb)", "v(xadc.top)", "v(xadc.vh)",
+                   "v(xadc.vcm)")
 
 
 class MeasureError(Exception):
@@ -208,27 +210,47 @@ def wake_bench(table, vdd, log, clock_period):
     return rows, {"first_err_lsb": max(first_errors), "first_code_periods": max(periods)}
 
 
-def sleep_bench(table, vdd, log, clock_period, cycles):
-    """Supply plus reference current averaged over whole clock cycles at the end of the run."""
+def sleep_bench(table, vdd, log, clock_period, cycles, decisions=None):
+    """Power-down entered from a conversion: the lowest and highest TOP and VH from EN's fall on,
+    and supply plus reference current averaged over whole clock cycles at the end of the run."""
     check_log(log)
     _, columns = load_table(table)
     time = column(columns, next(iter(columns)))
+    falls = crossings(time, column(columns, "v(en)"), vdd / 2, "fall")
+    if len(falls) != 1:
+        raise MeasureError(f"{len(falls)} falling edges of EN, one expected")
+    entry = falls[0]
+    if decisions is not None:
+        rises = [t for t in crossings(time, column(columns, "v(en)"), vdd / 2, "rise") if t < entry]
+        if not rises:
+            raise MeasureError("no enable before the power-down")
+        strobes = [t for t in crossings(time, column(columns, "v(xadc.cclk)"), vdd / 2, "rise")
+                   if rises[-1] < t < entry]
+        if len(strobes) != decisions:
+            raise MeasureError(f"{len(strobes)} decisions before the power-down, {decisions} expected")
     stop = time[-1]
     start = stop - cycles * clock_period
-    if start <= time[0]:
-        raise MeasureError("run shorter than the averaging window")
+    if start <= entry:
+        raise MeasureError("averaging window starts before the power-down")
     current = average(time, column(columns, "itot"), start, stop)
-    gated = [name for name in columns if name.startswith("v(xadc.") and name != "v(xadc.vdds)"
-             and name not in ("v(xadc.cmp)", "v(xadc.cmpb)")]
+    window = [index for index, t in enumerate(time) if t >= start]
+    after = [index for index, t in enumerate(time) if t >= entry]
+    gated = [name for name in columns if name.startswith("v(xadc.") and name not in SLEEP_NOT_GATED]
     if not gated:
         raise MeasureError("no gated control saved")
     check_latch(time, columns, vdd, [start, (start + stop) / 2, stop])
     if value_at(time, column(columns, "v(xadc.cmp)"), stop) > vdd / 2:
         raise MeasureError("comparator output high in power-down")
+    top = column(columns, "v(xadc.top)")
+    hold = column(columns, "v(xadc.vh)")
+    vdds = column(columns, "v(xadc.vdds)")
     return {
         "i_sleep_na": current * 1e9,
-        "vdds_v": max(column(columns, "v(xadc.vdds)")),
-        "gated_max_v": max(max(column(columns, name)) for name in gated),
+        "vdds_v": max(vdds[index] for index in window),
+        "gated_max_v": max(columns[name][index] for name in gated for index in window),
+        "entry_top_min_v": min(top[index] for index in after),
+        "entry_vh_min_v": min(hold[index] for index in after),
+        "entry_below_vdd_v": vdd - max(max(top[index], hold[index]) for index in after),
     }
 
 
@@ -264,6 +286,8 @@ def main(argv=None):
     parser.add_argument("--vdd", type=float, default=None)
     parser.add_argument("--clock", type=float, default=1 / 2.6e6, help="clock period in s")
     parser.add_argument("--cycles", type=int, default=13, help="sleep: cycles averaged")
+    parser.add_argument("--decisions", type=int, default=None,
+                        help="sleep: decisions strobed between EN's rise and its fall")
     args = parser.parse_args(argv)
     args.table = in_run_folder(args.table)
     args.log = in_run_folder(args.log)
@@ -283,7 +307,7 @@ def main(argv=None):
                 print(f"enable at {enable * 1e6:8.3f} us: first {first:4d}  settled {settled:4d}  "
                       f"after {periods:.3f} periods")
         else:
-            figures = sleep_bench(args.table, vdd, args.log, args.clock, args.cycles)
+            figures = sleep_bench(args.table, vdd, args.log, args.clock, args.cycles, args.decisions)
     except (MeasureError, ValueError) as error:
         print(f"adcmeas: {error}", file=sys.stderr)
         return 1

@@ -51,7 +51,7 @@ about [drdy_d d9_d d8_d d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d
 
 .model sar_logic d_cosim simulation="$ROOT/build/cosim/sar_cosim.so"
 .model bridge_in adc_bridge in_low=0.6 in_high=1.2 rise_delay=20p fall_delay=20p
-.model bridge_out dac_bridge out_low=0 out_high=1.8 t_rise=150p t_fall=150p
+.model bridge_out dac_bridge out_low=0 out_high={vdd} t_rise=150p t_fall=150p
 
 * CONTROL BUFFERS
 Xbtpr TPRL VSS VSS VDD VDDS TPRK sky130_fd_sc_hd__buf_2

@@ -96,8 +96,11 @@ XCD1 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 XCD2 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 XCD3 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 XCD4 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-* clamp when off
-XCL VCM ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* CLAMP WHEN OFF
+* Weak on purpose: at power-down the plates park onto TOP and VH, which are held to VCM, and
+* push it down by about 0.5 V. VCM must still be near its level then, so it decays over about
+* 0.5 us instead of being pulled to VSS at once.
+XCL VCM ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends vcm_gen_core
 
 .subckt vcm_gen EN VCM VDD VSS

@@ -1,7 +1,10 @@
-orgel-split sleep: power-down with the clock running and the input at full scale
+orgel-split sleep: power-down entered mid-conversion at full scale, then the clock left running
 .include $ROOT/spice/adc_top.spice
 
 .param tclk = {1/2.6e6}
+.param tdel = 100n
+.param ton = {tdel + 3*tclk - 1n}
+.param toff = {tdel + 22.25*tclk}
 
 * SUPPLY AND REFERENCE
 Vdd vdd 0 {vdd}
@@ -11,9 +14,13 @@ Rref vref_src vref 2
 * INPUT AND CLOCK
 Vin vin_src 0 1.5
 Rin vin_src vin 500
-Vclk clk_src 0 PULSE(0 {vdd} 100n 1n 1n {tclk/2-1n} {tclk})
+Vclk clk_src 0 PULSE(0 {vdd} {tdel} 1n 1n {tclk/2-1n} {tclk})
 Rclk clk_src clk 100
-Ven en 0 0
+
+* ENABLE
+* EN falls a quarter cycle after the rising edge that switches the plates by the sixth decision.
+Ven en_src 0 PWL(0 0 {ton-0.5n} 0 {ton+0.5n} {vdd} {toff-0.5n} {vdd} {toff+0.5n} 0)
+Ren en_src en 100
 
 * CONVERTER
 Xadc vdd 0 vref vin clk en d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 drdy adc_top
@@ -31,16 +38,18 @@ Cd1 d1 0 50f
 Cd0 d0 0 50f
 Cdrdy drdy 0 50f
 
+* The step is held at 1 ns while converting, as in the other converter decks.
 .control
-save v(vdd) v(vref_src) i(vdd) i(vref) v(xadc.vdds) v(xadc.cmp) v(xadc.cmpb)
+save v(en) v(vdd) v(vref_src) i(vdd) i(vref) v(xadc.vdds) v(xadc.cmp) v(xadc.cmpb)
++ v(xadc.top) v(xadc.vh) v(xadc.vcm)
 + v(xadc.tprk) v(xadc.smpk) v(xadc.denk) v(xadc.cclk) v(xadc.clki) v(xadc.clkt)
 + v(xadc.dmk8) v(xadc.dck8) v(xadc.dmk0) v(xadc.dck0)
-tran 2n 12u
+tran 2n 14u
 let itot = -(i(vdd) + i(vref))
 set wr_singlescale
 set wr_vecnames
-wrdata sleep.dat itot v(xadc.vdds) v(xadc.cmp) v(xadc.cmpb)
-+ v(xadc.tprk) v(xadc.smpk) v(xadc.denk) v(xadc.cclk) v(xadc.clki) v(xadc.clkt)
+wrdata sleep.dat itot v(en) v(xadc.vdds) v(xadc.cmp) v(xadc.cmpb) v(xadc.top) v(xadc.vh)
++ v(xadc.vcm) v(xadc.tprk) v(xadc.smpk) v(xadc.denk) v(xadc.cclk) v(xadc.clki) v(xadc.clkt)
 + v(xadc.dmk8) v(xadc.dck8) v(xadc.dmk0) v(xadc.dck0)
 .endc
 .end

@@ -249,42 +249,116 @@ class WakeTest(unittest.TestCase):
 
 
 class SleepTest(unittest.TestCase):
+    """EN high from 0.5 us to 4 us with six strobes in it, then power-down to 10 us."""
+
+    ENTRY = 4e-6
 
     def setUp(self):
         self.folder = tempfile.mkdtemp()
         self.log = write_log(self.folder)
 
-    def table(self, current, levels):
-        names = ["time", "itot", "v(xadc.vdds)", "v(xadc.cmp)", "v(xadc.cmpb)",
+    def table(self, current, levels=(0.0, 0.0), top=None, hold=None, strobes=6, falls=1):
+        names = ["time", "itot", "v(en)", "v(xadc.vdds)", "v(xadc.cmp)", "v(xadc.cmpb)",
+                 "v(xadc.top)", "v(xadc.vh)", "v(xadc.vcm)", "v(xadc.cclk)",
                  "v(xadc.tprk)", "v(xadc.smpk)"]
+        top = top or (lambda t: 0.8 if t < self.ENTRY else 0.0)
+        hold = hold or (lambda t: 0.8 if t < self.ENTRY else 0.0)
         rows = []
         for index in range(2001):
             time = index * 5e-9
-            rows.append([time, current(time), 0.01, 0.0, VDD, levels[0], levels[1]])
+            enabled = 0.5e-6 < time < self.ENTRY or (falls == 2 and 2e-6 < time < 3e-6)
+            if falls == 2 and 1.9e-6 < time < 2e-6:
+                enabled = False
+            awake = time < self.ENTRY
+            strobe = any(1e-6 + k * 0.4e-6 <= time < 1.1e-6 + k * 0.4e-6 for k in range(strobes))
+            rows.append([time, current(time), VDD if enabled else 0.0,
+                         VDD if awake else 0.01, 0.0, VDD, top(time), hold(time),
+                         0.8 if awake else 0.0, VDD if strobe else 0.0,
+                         VDD if awake else levels[0], VDD if awake else levels[1]])
         return write_table(self.folder, names, rows)
 
+    def sleep(self, table, cycles=13, decisions=6):
+        return adcmeas.sleep_bench(table, VDD, self.log, PERIOD, cycles, decisions)
+
     def test_known_current(self):
-        table = self.table(lambda t: 42e-9, (0.0, 0.0))
-        figures = adcmeas.sleep_bench(table, VDD, self.log, PERIOD, 13)
+        figures = self.sleep(self.table(lambda t: 42e-9))
         self.assertAlmostEqual(figures["i_sleep_na"], 42.0, places=6)
         self.assertAlmostEqual(figures["vdds_v"], 0.01)
 
     def test_window_at_end(self):
-        # 100 nA until 4 us, then 10 nA: the window of 13 cycles (5 us) ends the run at 10 us
-        table = self.table(lambda t: 100e-9 if t < 4e-6 else 10e-9, (0.0, 0.0))
-        figures = adcmeas.sleep_bench(table, VDD, self.log, PERIOD, 13)
+        # 100 nA until just before 5 us, then 10 nA: the window of 13 cycles (5 us) ends the run at 10 us
+        figures = self.sleep(self.table(lambda t: 100e-9 if t < 4.99e-6 else 10e-9))
         self.assertAlmostEqual(figures["i_sleep_na"], 10.0, places=3)
 
     def test_gated_max_both_orders(self):
         for levels in ((0.3, 0.05), (0.05, 0.3)):
-            table = self.table(lambda t: 1e-9, levels)
-            figures = adcmeas.sleep_bench(table, VDD, self.log, PERIOD, 13)
+            figures = self.sleep(self.table(lambda t: 1e-9, levels))
             self.assertAlmostEqual(figures["gated_max_v"], 0.3)
 
-    def test_short_run_fails(self):
-        table = self.table(lambda t: 1e-9, (0.0, 0.0))
+    def test_awake_levels_not_counted(self):
+        # controls and VDDS sit at VDD before EN falls; only the window counts
+        figures = self.sleep(self.table(lambda t: 1e-9, (0.02, 0.0)))
+        self.assertAlmostEqual(figures["gated_max_v"], 0.02)
+
+    def test_entry_dip_known_answer(self):
+        def dip(t):
+            if t < self.ENTRY:
+                return 0.8
+            return -0.2 if self.ENTRY + 20e-9 < t < self.ENTRY + 60e-9 else 0.0
+        figures = self.sleep(self.table(lambda t: 1e-9, top=dip))
+        self.assertAlmostEqual(figures["entry_top_min_v"], -0.2)
+        self.assertAlmostEqual(figures["entry_vh_min_v"], 0.0)
+
+    def test_entry_dips_both_orders(self):
+        def dip(depth):
+            return lambda t: 0.8 if t < self.ENTRY else (depth if t < self.ENTRY + 50e-9 else 0.0)
+        for first, second in ((-0.1, -0.3), (-0.3, -0.1)):
+            figures = self.sleep(self.table(lambda t: 1e-9, top=dip(first), hold=dip(second)))
+            self.assertAlmostEqual(figures["entry_top_min_v"], first)
+            self.assertAlmostEqual(figures["entry_vh_min_v"], second)
+
+    def test_highest_of_both_orders(self):
+        def peak(height):
+            return lambda t: 0.8 if t < self.ENTRY else (height if t < self.ENTRY + 50e-9 else 0.0)
+        for first, second in ((1.7, 1.2), (1.2, 1.7)):
+            figures = self.sleep(self.table(lambda t: 1e-9, top=peak(first), hold=peak(second)))
+            self.assertAlmostEqual(figures["entry_below_vdd_v"], VDD - 1.7)
+
+    def test_dip_before_entry_not_counted(self):
+        def early(t):
+            return -0.4 if 2e-6 < t < 2.1e-6 else (0.8 if t < self.ENTRY else 0.0)
+        figures = self.sleep(self.table(lambda t: 1e-9, top=early))
+        self.assertAlmostEqual(figures["entry_top_min_v"], 0.0)
+
+    def test_wrong_decision_count_fails(self):
         with self.assertRaises(adcmeas.MeasureError):
-            adcmeas.sleep_bench(table, VDD, self.log, PERIOD, 40)
+            self.sleep(self.table(lambda t: 1e-9, strobes=5))
+
+    def test_no_power_down_fails(self):
+        self.ENTRY = 20e-6
+        with self.assertRaises(adcmeas.MeasureError):
+            self.sleep(self.table(lambda t: 1e-9))
+
+    def test_two_power_downs_fail(self):
+        with self.assertRaises(adcmeas.MeasureError):
+            self.sleep(self.table(lambda t: 1e-9, falls=2), decisions=None)
+
+    def test_window_before_entry_fails(self):
+        with self.assertRaises(adcmeas.MeasureError):
+            self.sleep(self.table(lambda t: 1e-9), cycles=20)
+
+    def test_missing_top_fails(self):
+        names = ["time", "itot", "v(en)", "v(xadc.vdds)", "v(xadc.cmp)", "v(xadc.cmpb)",
+                 "v(xadc.tprk)"]
+        rows = [[index * 5e-9, 1e-9, VDD if index < 800 else 0.0, 0.0, 0.0, VDD, 0.0]
+                for index in range(2001)]
+        table = write_table(self.folder, names, rows)
+        with self.assertRaises(adcmeas.MeasureError):
+            self.sleep(table, decisions=None)
+
+    def test_garbled_table_fails(self):
+        with self.assertRaises(adcmeas.MeasureError):
+            self.sleep(os.path.join(CASES, "garbled_table.dat"))
 
 
 if __name__ == "__main__":
