@@ -74,16 +74,17 @@ XM17 X G VCM VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=
 
 * FVF SHUNT
 XM2 VCM XG S VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 250k: X 0.6 V higher, lower loop gm
+* 250k: X 0.6 V higher, lower loop gm, sets the unity-gain frequency with XCC
 XRS0 S T VSS sky130_fd_pr__res_high_po_0p35 l=100
 XRS1 T VSS VSS sky130_fd_pr__res_high_po_0p35 l=150
 * 1 pF: dominant pole at X
 XCC X VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XXC X ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* SINK BOOST
-* off when settled, sinks top-plate charge
-XM3 VCM T VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* SINK
+* No boost on the shunt's degeneration tap: a sink driven from inside the loop multiplies the
+* loop gain when it conducts, and left 13 deg of phase margin at ff_hot while sinking 5 uA.
+* A step up is taken by the decap and the shunt alone.
 
 * SOURCE BOOST
 * standard vt: nA settled, uA on a step

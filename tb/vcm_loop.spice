@@ -1,78 +1,82 @@
-vcm_loop: FVF loop gain at the shunt gate, reset switches on and off
+vcm_loop: Vcm buffer loop gain at the shunt gate, loaded by the converter's reset path
+.include $ROOT/spice/pwr_switch.spice
 .include $ROOT/spice/vcm_gen.spice
+.include $ROOT/spice/cdac_drv.spice
+.include $ROOT/spice/cdac_array.spice
+.include $ROOT/spice/sampler.spice
+.include $ROOT/spice/comparator.spice
 
-* SUPPLY AND ENABLE
+* SUPPLY, REFERENCE, ENABLE
 vdd vdd 0 {vdd}
+vref vref 0 {vref}
 ven en 0 {vdd}
+xpwr en vdd vdds eni enb rgood 0 pwr_switch
 
 * GENERATOR, LOOP BROKEN AT THE SHUNT GATE
-xg en vcm xa xb vdd 0 vcm_gen_core
+xg eni vcm xa xb vdd 0 vcm_gen_core
 * series injection (Middlebrook)
 vz xb xa dc 0 ac 0
 * shunt injection
 iz 0 xa dc 0 ac 0
+* DC kick: 0.5 uA into VCM raises the shunt's current, 1 uA out of it turns the source boost
+* on. Both keep the loop regulating at every corner; beyond them the shunt saturates or cuts off.
+ikick 0 vcm dc 0
 
-* RESET LOAD
+* CONVERTER LOAD
+* Sampling (reset switches and sampler on) or converting (both off, plates on the drivers).
 vtpr tp 0 {vdd}
-rtpr tp tg 1k
-* reset switch to the DAC top plate
-xst top tg vcm 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* reset switch to the hold capacitor
-xsh vh tg vcm 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 2.8 pF DAC top plate
-xct top 0 sky130_fd_pr__cap_mim_m3_1 w=37.27 l=37.27
-* 3 pF hold capacitor
-xch vh 0 sky130_fd_pr__cap_mim_m3_1 w=38.58 l=38.58
+rtpr tp tpr 1k
+rsmp tp smp 1k
+vden dn 0 0
+rden dn den 1k
+vin vin_src 0 {vref/2}
+rin vin_src vin 500
+xdrv 0 0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd vdd den tpr eni enb
++ m8 m7 m6 m5 m4 m3 m2 m1 m0 md c8 c7 c6 c5 c4 c3 c2 c1 c0 cd top vh vcm vref vdd 0 cdac_drv
+xarr top m8 m7 m6 m5 m4 m3 m2 m1 m0 md c8 c7 c6 c5 c4 c3 c2 c1 c0 cd 0 cdac_array
+xsmp vin m8 m7 m6 m5 m4 m3 m2 m1 m0 md c8 c7 c6 c5 c4 c3 c2 c1 c0 cd smp eni vdd 0 sampler
+xcmp vh top 0 eni out outb vdd 0 comparator
 
 .control
 set num_threads=1
-save xa xb vz#branch
-* switches on
-alter vz acmag=1
-alter iz acmag=0
-ac dec 40 10 1e9
-let tv = -v(xa)/v(xb)
-alter vz acmag=0
-alter iz acmag=1
-ac dec 40 10 1e9
-let il = -i(vz)
-let ti = (1 - il)/il
-let t = ({ac1.tv}*ti - 1)/({ac1.tv} + ti + 2)
-let tmag = abs(t)
-let tph = 180/pi*cph(t)
-meas ac ugf_on when tmag=1 fall=1
-meas ac ph_on find tph at=$&ugf_on
-let pm_on_deg = 180 + ph_on
-* switches off
-alter vtpr dc=0
-alter vz acmag=1
-alter iz acmag=0
-ac dec 40 10 1e9
-let tv = -v(xa)/v(xb)
-alter vz acmag=0
-alter iz acmag=1
-ac dec 40 10 1e9
-let il = -i(vz)
-let ti = (1 - il)/il
-let t = ({ac3.tv}*ti - 1)/({ac3.tv} + ti + 2)
-let tmag = abs(t)
-let tph = 180/pi*cph(t)
-meas ac ugf_off when tmag=1 fall=1
-meas ac ph_off find tph at=$&ugf_off
-let pm_off_deg = 180 + ph_off
-let pm_on_deg = ac2.pm_on_deg
-let pm_deg = pm_on_deg
-if pm_off_deg < pm_deg
-  let pm_deg = pm_off_deg
+save xa xb vz#branch vdd
+op
+let supply = v(vdd)
+set pm_worst = 180
+set supply_plot = $curplot
+* STATES: load by kick
+* load 1 is sampling (reset switches and sampler on), 0 converting (both off, drivers on)
+foreach sampling 1 0
+  if $sampling = 0
+    alter vtpr dc=0
+    alter vden dc={$supply_plot}.supply
+  end
+  foreach kick 0 0.5u -1u
+    alter ikick dc=$kick
+    alter vz acmag=1
+    alter iz acmag=0
+    ac dec 40 100 1e9
+    let tv = -v(xa)/v(xb)
+    set voltage_plot = $curplot
+    alter vz acmag=0
+    alter iz acmag=1
+    ac dec 40 100 1e9
+    let il = -i(vz)
+    let ti = (1 - il)/il
+    let t = ({$voltage_plot}.tv*ti - 1)/({$voltage_plot}.tv + ti + 2)
+    let tmag = abs(t)
+    let tph = 180/pi*cph(t)
+    meas ac ugf when tmag=1 fall=1
+    meas ac ph find tph at=$&ugf
+    let pm = 180 + ph
+    let ugf_khz = ugf/1e3
+    let gain_db = db(tmag[0])
+    echo "sampling $sampling, kick $kick A: $&pm deg at $&ugf_khz kHz, dc loop gain $&gain_db dB"
+    if pm < $pm_worst
+      set pm_worst = $&pm
+    end
+  end
 end
-let ugf_on_khz = ac2.ugf_on/1e3
-let ugf_off_khz = ugf_off/1e3
-let dc_gain_db = db(ac4.tmag[0])
-echo "pm_on_deg = $&pm_on_deg"
-echo "pm_off_deg = $&pm_off_deg"
-echo "ugf_on_khz = $&ugf_on_khz"
-echo "ugf_off_khz = $&ugf_off_khz"
-echo "loop_dc_gain_db = $&dc_gain_db"
-echo "pm_deg = $&pm_deg"
+echo "pm_deg = $pm_worst"
 .endc
 .end
