@@ -80,7 +80,9 @@ module sar_ctrl #(
 
   // SUCCESSIVE APPROXIMATION
   // The decision strobed in cycle p (2..11) is bit 11-p. Up sets main plate b-1 to VREF, down
-  // takes copy plate b-1 to VSS. den is high in cycles 2..11 alone.
+  // takes copy plate b-1 to VSS. den is high in cycles 2..11 alone. dm and dc take their start
+  // values on the rising edge into cycle 1, while den is low and the plates still track, so no
+  // driver sees a stale bit when den rises and the data buffers settle away from the hold edge.
   logic [9:0] code;
   logic [3:0] bit_index;
 
@@ -96,10 +98,11 @@ module sar_ctrl #(
       drdy <= 1'b0;
     end else begin
       drdy <= 1'b0;
-      if (next_phase == 4'd2) begin
+      if (next_phase == 4'd1) begin
+        dm <= '0;
+        dc <= '1;
+      end else if (next_phase == 4'd2) begin
         den  <= 1'b1;
-        dm   <= '0;
-        dc   <= '1;
         code <= '0;
       end else if (phase >= 4'd2 && phase <= 4'd11) begin
         code[bit_index] <= cmp;

@@ -151,9 +151,79 @@ def check_log(path):
             raise MeasureError(f"simulation log: {mark}")
 
 
+# DRIVER TIMING AND TOP PLATE
+
+def driver_margins(time, columns, vdd, vref):
+    """Time from the sampler turning off to the first plate driver conducting, at each start.
+
+    The sampler is off once its NMOS gate line (smp_gn) is below RAIL_MARGIN of the supply and
+    its PMOS gate line (smp_gp) above VREF, so no input in range passes either half. A driver
+    conducts from its NMOS gate (ng_*) above RAIL_MARGIN of the supply or its PMOS gate (pg_*)
+    below VREF less that margin. A driver that conducts while the sampler is still on gives a
+    negative margin.
+    """
+    margin = RAIL_MARGIN * vdd
+    signals = [("smp_gn", "sampler", margin, True), ("smp_gp", "sampler", vref, False)]
+    nmos = sorted(name for name in columns if name.startswith("ng_"))
+    pmos = sorted(name for name in columns if name.startswith("pg_"))
+    if not nmos or not pmos:
+        raise MeasureError("no driver gates saved")
+    signals += [(name, "driver", margin, True) for name in nmos]
+    signals += [(name, "driver", vref - margin, False) for name in pmos]
+
+    # every crossing of a conducting level, in time order
+    conducting, members, events = {}, {"sampler": [], "driver": []}, []
+    for name, group, level, high_conducts in signals:
+        values = column(columns, name)
+        conducting[name] = values[0] > level if high_conducts else values[0] < level
+        members[group].append(name)
+        for when in crossings(time, values, level, "rise"):
+            events.append((when, name, group, high_conducts))
+        for when in crossings(time, values, level, "fall"):
+            events.append((when, name, group, not high_conducts))
+    events.sort(key=lambda event: event[0])
+
+    def group_on(group):
+        return any(conducting[name] for name in members[group])
+
+    sampler_on, driver_on = group_on("sampler"), group_on("driver")
+    sampler_off_at, tracked, waiting, margins = None, False, None, []
+    for when, name, group, now in events:
+        conducting[name] = now
+        if group == "sampler":
+            on = group_on("sampler")
+            if sampler_on and not on:
+                sampler_off_at = when
+                if waiting is not None:
+                    margins.append(waiting - when)
+                    waiting = None
+            elif on and not sampler_on:
+                tracked = True
+            sampler_on = on
+        else:
+            on = group_on("driver")
+            if on and not driver_on and tracked:
+                tracked = False
+                if sampler_on:
+                    waiting = when
+                else:
+                    margins.append(when - sampler_off_at)
+            driver_on = on
+    if waiting is not None:
+        raise MeasureError(f"a driver conducts from {waiting:g} s with the sampler on to the end")
+    if not margins:
+        raise MeasureError("no conversion start: the sampler never turned off before a driver")
+    return margins
+
+
+def top_lowest(columns):
+    """Lowest top-plate voltage over the run."""
+    return min(column(columns, "v(xadc.top)"))
+
+
 # BENCHES
 
-def codes_bench(table, expected, vdd, log, clock_period):
+def codes_bench(table, expected, vdd, vref, log, clock_period):
     check_log(log)
     _, columns = load_table(table)
     time = column(columns, next(iter(columns)))
@@ -174,8 +244,9 @@ def codes_bench(table, expected, vdd, log, clock_period):
     figures = {
         "err_max_lsb": error,
         "p_total_uw": average(time, power, start, stop) * 1e6,
-        "top_min_v": min(top),
+        "top_min_v": top_lowest(columns),
         "top_max_v": max(top),
+        "drv_margin_ns": min(driver_margins(time, columns, vdd, vref)) * 1e9,
     }
     return codes, figures
 
@@ -205,7 +276,8 @@ def wake_bench(table, vdd, log, clock_period):
     for enable, ready in zip(enables, [min(r for r in readies if r > e) for e in enables]):
         strobes += [t - 1e-9 for t in reads if ready - 10 * clock_period < t < ready]
     check_latch(time, columns, vdd, strobes)
-    return rows, {"first_err_lsb": max(first_errors), "first_code_periods": max(periods)}
+    return rows, {"first_err_lsb": max(first_errors), "first_code_periods": max(periods),
+                  "top_min_v": top_lowest(columns)}
 
 
 def sleep_bench(table, vdd, log, clock_period, cycles):
@@ -255,6 +327,13 @@ def supply_voltage(given):
     return vdd
 
 
+def reference_voltage(given):
+    vref = given if given is not None else float(os.environ.get("SIGNOFF_VREF", "nan"))
+    if not math.isfinite(vref) or vref <= 0:
+        raise MeasureError("no reference voltage (SIGNOFF_VREF or --vref)")
+    return vref
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench", choices=["codes", "wake", "sleep"])
@@ -262,6 +341,7 @@ def main(argv=None):
     parser.add_argument("--log", required=True)
     parser.add_argument("--expect", help="codes: ideal codes in order, comma separated")
     parser.add_argument("--vdd", type=float, default=None)
+    parser.add_argument("--vref", type=float, default=None, help="codes: reference voltage")
     parser.add_argument("--clock", type=float, default=1 / 2.6e6, help="clock period in s")
     parser.add_argument("--cycles", type=int, default=13, help="sleep: cycles averaged")
     args = parser.parse_args(argv)
@@ -273,7 +353,8 @@ def main(argv=None):
             if not args.expect:
                 raise MeasureError("codes needs --expect")
             expected = [int(text) for text in args.expect.split(",")]
-            codes, figures = codes_bench(args.table, expected, vdd, args.log, args.clock)
+            vref = reference_voltage(args.vref)
+            codes, figures = codes_bench(args.table, expected, vdd, vref, args.log, args.clock)
             for (when, code), ideal in zip(codes, expected):
                 print(f"code at {when * 1e6:8.3f} us: {code:4d}  ideal {ideal:4d}  "
                       f"error {code - ideal:+d}")

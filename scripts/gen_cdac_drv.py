@@ -17,23 +17,33 @@ def nmos(name, drain, gate, source, width=0.42, length=0.5):
     return fet(name, drain, gate, source, "VSS", "nfet_01v8", width, length)
 
 
-def pmos(name, drain, gate, source, width=0.42, length=0.5, bulk="VDD"):
-    return fet(name, drain, gate, source, bulk, "pfet_01v8_hvt", width, length)
+# HVT 0.42 x 0.35: the kit's HVT PMOS at 0.42 x 0.45 to 0.6 has invalid ss parameters and
+# conducts 0.6 uA at Vsg = 0 at ss 85 C
+def pmos(name, drain, gate, source, width=0.42, length=0.35, bulk="VDD", model="pfet_01v8_hvt"):
+    return fet(name, drain, gate, source, bulk, model, width, length)
+
+
+# Output devices: PMOS width, NMOS width and length. When a conversion starts the main plates
+# fall while the copy plates hold at VREF (high inputs), or the copy plates rise while the main
+# plates hold at VSS (low inputs); a faster half drags the holding half along and TOP overshoots
+# its final value. Each PMOS is sized a little faster than its NMOS at ss_cold, where the ratio
+# is lowest (the PMOS speeds up with temperature, the NMOS slows down). The NMOS stay short: their
+# channel charge lands on the plates when ENI rises at wake.
+OUTPUT = {8: (2.4, 0.5, 0.15)}
+SMALL = (1.9, 0.42, 0.15)
 
 
 def output_stage(plate, bit):
-    if bit == 8:
-        sizes, note = (2, 1), "2 um P, 1 um N: tau ~1 ns on 0.5 pF"
-    elif bit == 7:
-        sizes, note = (1, 0.5), "half of bit 8"
-    else:
-        sizes, note = (0.42, 0.42), "minimum: tau under 1 ns"
+    width_p, width_n, length_n = OUTPUT.get(bit, SMALL)
+    note = ("t50 2.9 ns P, 3.2 ns N on 0.7 pF at ss_cold" if bit == 8
+            else "minimum N, P 10 % faster at ss_cold")
     return [f"* {note}",
-            pmos(f"XMO{plate}P", plate, f"{plate}PG", "VREF", sizes[0], 0.15, bulk="VREF"),
-            nmos(f"XMO{plate}N", plate, f"{plate}NG", "VSS", sizes[1], 0.15)]
+            pmos(f"XMO{plate}P", plate, f"{plate}PG", "VREF", width_p, 0.15, bulk="VREF",
+                 model="pfet_01v8"),
+            nmos(f"XMO{plate}N", plate, f"{plate}NG", "VSS", width_n, length_n)]
 
 
-def driver(plate, data, bit):
+def driver(plate, data, bit, enable_low):
     units = 2 ** bit
     lines = [f"* {plate}: {units} unit{'s' if units > 1 else ''}",
              f"* PMOS gate: NAND({data}, DENQ), low for VREF",
@@ -41,19 +51,19 @@ def driver(plate, data, bit):
              nmos(f"XMN{plate}PB", f"{plate}PX", data, "VSS"),
              pmos(f"XMP{plate}PA", f"{plate}PG", "DENQ", "VDD"),
              pmos(f"XMP{plate}PB", f"{plate}PG", data, "VDD"),
-             f"* NMOS gate: OAI({data} or DENB, ENI), high for VSS and when parked",
+             f"* NMOS gate: OAI({data} or {enable_low}, ENI), high for VSS and when parked",
              nmos(f"XMN{plate}GA", f"{plate}NG", "ENI", f"{plate}GX"),
              nmos(f"XMN{plate}GB", f"{plate}GX", data, "VSS"),
-             nmos(f"XMN{plate}GC", f"{plate}GX", "DENB", "VSS"),
+             nmos(f"XMN{plate}GC", f"{plate}GX", enable_low, "VSS"),
              pmos(f"XMP{plate}GA", f"{plate}NG", "ENI", "VDD"),
              pmos(f"XMP{plate}GB", f"{plate}NG", data, f"{plate}GY"),
-             pmos(f"XMP{plate}GC", f"{plate}GY", "DENB", "VDD")]
+             pmos(f"XMP{plate}GC", f"{plate}GY", enable_low, "VDD")]
     return lines + output_stage(plate, bit)
 
 
 def netlist():
     ports = ([f"DM{bit}" for bit in range(8, -1, -1)] + [f"DC{bit}" for bit in range(8, -1, -1)]
-             + ["DEN", "TPR", "ENI", "ENB"]
+             + ["DEN", "TPR", "ENI", "ENB", "GN", "GP"]
              + [f"M{bit}" for bit in range(8, -1, -1)] + ["MD"]
              + [f"C{bit}" for bit in range(8, -1, -1)] + ["CD"]
              + ["TOP", "VH", "VCM", "VREF", "VDD", "VSS"])
@@ -68,40 +78,65 @@ def netlist():
     lines.append("* PLATE DRIVERS")
     lines.append("* Every input from the gated rail meets ENI or DENQ (itself qualified by ENI) in a")
     lines.append("* stack that is open in power-down, so a floating VDDS draws no current here.")
+    lines.append("* Main plates take DENBM, copy plates DENB.")
     for bit in range(8, -1, -1):
-        lines += driver(f"M{bit}", f"DM{bit}", bit)
+        lines += driver(f"M{bit}", f"DM{bit}", bit, "DENBM")
     lines += ["* MD: dummy, VSS when enabled",
-              nmos("XMNMDGA", "MDNG", "DENB", "MDGX"),
+              nmos("XMNMDGA", "MDNG", "DENBM", "MDGX"),
               nmos("XMNMDGB", "MDGX", "ENI", "VSS"),
-              pmos("XMPMDGA", "MDNG", "DENB", "VDD"),
+              pmos("XMPMDGA", "MDNG", "DENBM", "VDD"),
               pmos("XMPMDGB", "MDNG", "ENI", "VDD"),
               "* always off, load as C0's",
-              pmos("XMOMDP", "MD", "VDD", "VREF", 0.42, 0.15, bulk="VREF"),
-              nmos("XMOMDN", "MD", "MDNG", "VSS", 0.42, 0.15)]
+              pmos("XMOMDP", "MD", "VDD", "VREF", SMALL[0], 0.15, bulk="VREF", model="pfet_01v8"),
+              nmos("XMOMDN", "MD", "MDNG", "VSS", SMALL[1], SMALL[2])]
     for bit in range(8, -1, -1):
-        lines += driver(f"C{bit}", f"DC{bit}", bit)
+        lines += driver(f"C{bit}", f"DC{bit}", bit, "DENB")
     lines += ["* CD: dummy, VREF when enabled",
-              pmos("XMOCDP", "CD", "DENB", "VREF", 0.42, 0.15, bulk="VREF"),
-              nmos("XMOCDN", "CD", "ENB", "VSS", 0.42, 0.15),
+              pmos("XMOCDP", "CD", "DENB", "VREF", SMALL[0], 0.15, bulk="VREF", model="pfet_01v8"),
+              nmos("XMOCDN", "CD", "ENB", "VSS", SMALL[1], SMALL[2]),
               ".ends cdac_drv"]
     return "\n".join(lines) + "\n"
 
 
 HEAD = """@SUBCKT@
-* logic on VDD: L 0.5, PMOS hvt for ff_hot leakage
-* ENABLE, QUALIFIED BY ENI
+* logic on VDD: N L 0.5, P HVT 0.42 x 0.35, for ff_hot leakage
+* SAMPLER-OFF INTERLOCK
+* The plates are driven only once both halves of every sampling switch are off, whatever the
+* delay of the sampler's gate lines: GN and GP are sensed at the far end of their routes.
+* GPB: GP inverted, threshold skewed high
+XMPSG GPB GP VDD VDD sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNSG GPB GP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* SOFF = NOR(GN, GPB): sampler off
+* Long pull-ups slow the rising edge alone: the drivers start a few ns after the sampler's
+* gate lines pass the sense thresholds and stop at once when it turns on.
+XMNSA SOFF GN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNSB SOFF GPB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPSA SOFF GN SX VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPSB SX GPB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* ENABLE, QUALIFIED BY ENI AND SOFF
+* DENB = NAND(DEN, ENI, SOFF)
 XMNDEA DENB DEN DEX VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMNDEB DEX ENI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPDEA DENB DEN VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPDEB DENB ENI VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNDEB DEX ENI DEY VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNDEC DEY SOFF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPDEA DENB DEN VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPDEB DENB ENI VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPDEC DENB SOFF VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * 1 um: fans out to 36 gates
 XMNDE DENQ DENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPDE DENQ DENB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* MAIN-PLATE ENABLE, DELAYED
+* The main plates' pull-downs take DENB through two more stages, so the copy plates lead and
+* TOP never dips below its final value when a conversion starts.
+XMND3 DENE DENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPD3 DENE DENB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* 1 um: fans out to 20 gates
+XMND4 DENBM DENE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPD4 DENBM DENE VDD VDD sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * TOP RESET AND HOLD SWITCHES
 XMNTPA TPRB TPR TPX VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNTPB TPX ENI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPTPA TPRB TPR VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPTPB TPRB ENI VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPTPA TPRB TPR VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPTPB TPRB ENI VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * both switch gates, one node
 XMNTP TPRQ TPRB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMPTP TPRQ TPRB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94

@@ -9,14 +9,14 @@ Xpwr EN VDD VDDS ENI ENB RGOOD VSS pwr_switch
 Xvcm ENI VCM VDD VSS vcm_gen
 
 * SAMPLER
-Xsmp VIN M8 M7 M6 M5 M4 M3 M2 M1 M0 MD C8 C7 C6 C5 C4 C3 C2 C1 C0 CD SMPK ENI VDD VSS sampler
+Xsmp VIN M8 M7 M6 M5 M4 M3 M2 M1 M0 MD C8 C7 C6 C5 C4 C3 C2 C1 C0 CD SMPK ENI GN GP VDD VSS sampler
 
 * CAPACITOR ARRAY
 Xarr TOP M8 M7 M6 M5 M4 M3 M2 M1 M0 MD C8 C7 C6 C5 C4 C3 C2 C1 C0 CD VSS cdac_array
 
 * REFERENCE DRIVERS, TOP-PLATE RESET AND HOLD
 Xdrv DMK8 DMK7 DMK6 DMK5 DMK4 DMK3 DMK2 DMK1 DMK0 DCK8 DCK7 DCK6 DCK5 DCK4 DCK3 DCK2 DCK1 DCK0
-+ DENK TPRK ENI ENB M8 M7 M6 M5 M4 M3 M2 M1 M0 MD C8 C7 C6 C5 C4 C3 C2 C1 C0 CD TOP VH VCM VREF VDD VSS
++ DENK TPRK ENI ENB GN GP M8 M7 M6 M5 M4 M3 M2 M1 M0 MD C8 C7 C6 C5 C4 C3 C2 C1 C0 CD TOP VH VCM VREF VDD VSS
 + cdac_drv
 
 * COMPARATOR
@@ -113,5 +113,8 @@ Cwdc3 DCK3 VSS 20f
 Cwdc2 DCK2 VSS 20f
 Cwdc1 DCK1 VSS 20f
 Cwdc0 DCK0 VSS 20f
+* sampler gate lines to the drivers' interlock
+Cwgn GN VSS 20f
+Cwgp GP VSS 20f
 
 .ends

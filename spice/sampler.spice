@@ -1,4 +1,4 @@
-.subckt sampler VIN M8 M7 M6 M5 M4 M3 M2 M1 M0 MD C8 C7 C6 C5 C4 C3 C2 C1 C0 CD SMP ENI VDD VSS
+.subckt sampler VIN M8 M7 M6 M5 M4 M3 M2 M1 M0 MD C8 C7 C6 C5 C4 C3 C2 C1 C0 CD SMP ENI GN GP VDD VSS
 * GATE DRIVE, PMOS hvt: ff_hot leakage
 * SMPB = NAND(SMP, ENI): VDDS may float
 XMN1 SB SMP N1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

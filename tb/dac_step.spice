@@ -23,9 +23,9 @@ VDM8 dm8 0 PWL(0 0 1026.6n 0 1026.8n {vdd})
 VDC8 dc8 0 PWL(0 {vdd} 1411.2n {vdd} 1411.4n 0)
 VDC1 dchi 0 {vdd}
 
-XS vin m8 m7 m6 m5 m4 m3 m2 m1 m0 md c8 c7 c6 c5 c4 c3 c2 c1 c0 cd smp eni vdd 0 sampler
+XS vin m8 m7 m6 m5 m4 m3 m2 m1 m0 md c8 c7 c6 c5 c4 c3 c2 c1 c0 cd smp eni gn gp vdd 0 sampler
 XA top m8 m7 m6 m5 m4 m3 m2 m1 m0 md c8 c7 c6 c5 c4 c3 c2 c1 c0 cd 0 cdac_array
-XD dm8 0 0 0 0 0 0 0 0 dc8 dchi dchi dchi dchi dchi dchi dchi dchi den tpr eni enb
+XD dm8 0 0 0 0 0 0 0 0 dc8 dchi dchi dchi dchi dchi dchi dchi dchi den tpr eni enb gn gp
 + m8 m7 m6 m5 m4 m3 m2 m1 m0 md c8 c7 c6 c5 c4 c3 c2 c1 c0 cd top vh vcm vref vdd 0 cdac_drv
 CTOP top 0 20f
 CVH vh 0 20f

@@ -28,9 +28,9 @@ VIN vs 0 PWL(0 0 400n 0 400.1n 0.005 600n 0.005 620n 0.25 1000n 0.25
 RIN vs vin 500
 
 * DEVICE UNDER TEST
-XS vin m8 m7 m6 m5 m4 m3 m2 m1 m0 md c8 c7 c6 c5 c4 c3 c2 c1 c0 cd smp eni vdd 0 sampler
+XS vin m8 m7 m6 m5 m4 m3 m2 m1 m0 md c8 c7 c6 c5 c4 c3 c2 c1 c0 cd smp eni gn gp vdd 0 sampler
 XA top m8 m7 m6 m5 m4 m3 m2 m1 m0 md c8 c7 c6 c5 c4 c3 c2 c1 c0 cd 0 cdac_array
-XD 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 den tpr eni enb
+XD 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 den tpr eni enb gn gp
 + m8 m7 m6 m5 m4 m3 m2 m1 m0 md c8 c7 c6 c5 c4 c3 c2 c1 c0 cd top vh vcm vref vdd 0 cdac_drv
 * comparator inputs
 CTOP top 0 20f

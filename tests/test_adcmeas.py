@@ -8,6 +8,7 @@ import adcmeas  # noqa: E402
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 VDD = 1.8
+VREF = 1.5
 PERIOD = 1 / 2.6e6
 CONVERSION = 13 * PERIOD
 
@@ -25,11 +26,16 @@ def edge(time, start, low, high, rise=1e-9):
 
 def conversion_table(codes, first_ready=5e-6, extra=None, step=2e-9, ptot=10e-6,
                      latch=None):
-    """DRDY high for one clock period per code; the data change on DRDY's rising edge."""
+    """DRDY high for one clock period per code; the data change on DRDY's rising edge.
+
+    The sampler tracks for two cycles and turns off 20 ns before the drivers take the plates,
+    ten cycles before DRDY."""
     stop = first_ready + len(codes) * CONVERSION + 2 * PERIOD
     readies = [first_ready + index * CONVERSION for index in range(len(codes))]
+    starts = [ready - 10 * PERIOD for ready in readies]
     names = ["time", "v(clk)", "v(en)", "v(drdy)"] + adcmeas.DATA_NAMES + [
-        "v(xadc.top)", "v(xadc.cmp)", "v(xadc.cmpb)", "ptot"]
+        "v(xadc.top)", "v(xadc.cmp)", "v(xadc.cmpb)", "ptot", "smp_gn", "smp_gp", "ng_m8",
+        "pg_c8"]
     rows = []
     count = int(stop / step)
     for index in range(count + 1):
@@ -44,8 +50,12 @@ def conversion_table(codes, first_ready=5e-6, extra=None, step=2e-9, ptot=10e-6,
                 drdy = VDD
         bits = [VDD * ((code >> bit) & 1) for bit in range(9, -1, -1)]
         cmp_high, cmpb = (VDD, 0.0) if latch is None else latch(time)
+        tracking = any(start - 2 * PERIOD <= time < start - 20e-9 for start in starts)
+        driving = any(start <= time < ready for start, ready in zip(starts, readies))
         row = [time, clock, VDD if time > 1e-6 else 0.0, drdy] + bits + [
-            0.8, cmp_high, cmpb, ptot if not callable(ptot) else ptot(time)]
+            0.8, cmp_high, cmpb, ptot if not callable(ptot) else ptot(time),
+            VDD if tracking else 0.0, 0.0 if tracking else VDD,
+            VDD if driving else 0.0, 0.0 if driving else VDD]
         rows.append(row)
     if extra:
         extra(names, rows)
@@ -80,7 +90,7 @@ class CodesTest(unittest.TestCase):
     def run_codes(self, codes, **options):
         names, rows = conversion_table(codes, **options)
         table = write_table(self.folder, names, rows)
-        return adcmeas.codes_bench(table, EXPECTED, VDD, self.log, PERIOD)
+        return adcmeas.codes_bench(table, EXPECTED, VDD, VREF, self.log, PERIOD)
 
     def test_exact_codes(self):
         codes, figures = self.run_codes(EXPECTED)
@@ -126,6 +136,12 @@ class CodesTest(unittest.TestCase):
     def test_missing_code_fails(self):
         with self.assertRaises(adcmeas.MeasureError):
             self.run_codes(EXPECTED[:-1])
+
+    def test_driver_margin(self):
+        # sampler off 20 ns before the drivers, on a 2 ns grid: 18 to 20 ns with the thresholds
+        _, figures = self.run_codes(EXPECTED)
+        self.assertGreater(figures["drv_margin_ns"], 17.5)
+        self.assertLess(figures["drv_margin_ns"], 20.5)
 
     def test_mid_rail_data_fails(self):
         def half_bit(names, rows):
@@ -205,14 +221,14 @@ class WakeTest(unittest.TestCase):
         self.log = write_log(self.folder)
 
     def two_wakes(self, first_codes, settled_codes, enables=(1e-6, 30e-6), ready_delay=6.5e-6,
-                  stop=None):
+                  stop=None, top=lambda time: 0.8):
         step = 2e-9
         stop = stop or enables[1] + ready_delay + CONVERSION + 2 * PERIOD
         readies = []
         for enable, first, settled in zip(enables, first_codes, settled_codes):
             readies += [(enable + ready_delay, first), (enable + ready_delay + CONVERSION, settled)]
         names = ["time", "v(clk)", "v(en)", "v(drdy)"] + adcmeas.DATA_NAMES + [
-            "v(xadc.cmp)", "v(xadc.cmpb)"]
+            "v(xadc.cmp)", "v(xadc.cmpb)", "v(xadc.top)"]
         rows = []
         for index in range(int(stop / step) + 1):
             time = index * step
@@ -225,7 +241,8 @@ class WakeTest(unittest.TestCase):
                 if ready <= time < ready + PERIOD:
                     drdy = VDD
             rows.append([time, clock, VDD if enabled else 0.0, drdy]
-                        + [VDD * ((code >> bit) & 1) for bit in range(9, -1, -1)] + [0.0, VDD])
+                        + [VDD * ((code >> bit) & 1) for bit in range(9, -1, -1)]
+                        + [0.0, VDD, top(time)])
         return write_table(self.folder, names, rows)
 
     def test_known_answer(self):
@@ -240,6 +257,18 @@ class WakeTest(unittest.TestCase):
             table = self.two_wakes(firsts, settled)
             _, figures = adcmeas.wake_bench(table, VDD, self.log, PERIOD)
             self.assertEqual(figures["first_err_lsb"], 4)
+
+    def test_top_lowest_both_wakes(self):
+        for dips in ((-0.02, -0.12), (-0.12, -0.02)):
+            def top(time):
+                if 8e-6 < time < 8.01e-6:
+                    return dips[0]
+                if 37e-6 < time < 37.01e-6:
+                    return dips[1]
+                return 0.8
+            table = self.two_wakes([3, 1020], [3, 1020], top=top)
+            _, figures = adcmeas.wake_bench(table, VDD, self.log, PERIOD)
+            self.assertAlmostEqual(figures["top_min_v"], -0.12)
 
     def test_one_code_fails(self):
         # the run ends before the second wake's settled code
