@@ -30,9 +30,9 @@ VCLK clk 0 PWL(0 {vdd} 394n {vdd} 394.5n 0 584n 0 584.5n {vdd})
 VDC dchi 0 {vdd}
 
 * FRONT END AS IN THE CONVERTER
-XS vin m8 m7 m6 m5 m4 m3 m2 m1 m0 md c8 c7 c6 c5 c4 c3 c2 c1 c0 cd smp eni vdd 0 sampler
+XS vin m8 m7 m6 m5 m4 m3 m2 m1 m0 md c8 c7 c6 c5 c4 c3 c2 c1 c0 cd smp eni gn gp vdd 0 sampler
 XA top m8 m7 m6 m5 m4 m3 m2 m1 m0 md c8 c7 c6 c5 c4 c3 c2 c1 c0 cd 0 cdac_array
-XD 0 0 0 0 0 0 0 0 0 dchi dchi dchi dchi dchi dchi dchi dchi dchi den tpr eni enb
+XD 0 0 0 0 0 0 0 0 0 dchi dchi dchi dchi dchi dchi dchi dchi dchi den tpr eni enb gn gp
 + m8 m7 m6 m5 m4 m3 m2 m1 m0 md c8 c7 c6 c5 c4 c3 c2 c1 c0 cd top vh vcm vref vdd 0 cdac_drv
 Xstb clk den 0 0 vdd vdd cclk sky130_fd_sc_hd__and2b_1
 Cwstb cclk 0 20f
