@@ -28,9 +28,13 @@ def pmos(name, drain, gate, source, width=0.42, length=0.35, bulk="VDD", model="
 # plates hold at VSS (low inputs); a faster half drags the holding half along and TOP overshoots
 # its final value. Each PMOS is sized a little faster than its NMOS at ss_cold, where the ratio
 # is lowest (the PMOS speeds up with temperature, the NMOS slows down). The NMOS stay short: their
-# channel charge lands on the plates when ENI rises at wake.
-OUTPUT = {8: (2.4, 0.5, 0.15)}
-SMALL = (1.9, 0.42, 0.15)
+# channel charge lands on the plates when ENI rises at wake. The PMOS are HVT: their gate sits at
+# VDD, only 0.21 V above their VREF source at 1.71 V, where a standard PMOS of L 0.15 conducts
+# 1.4 nA/um at ff 85 C (46 nA of sleep current over the array's drivers). HVT drives 0.64 times a
+# standard PMOS at ss_cold, so the widths are 1/0.64 of the standard sizes that set the order.
+OUTPUT = {8: (3.8, 0.5, 0.15)}
+SMALL = (3.0, 0.42, 0.15)
+OUTPUT_P = "pfet_01v8_hvt"
 
 
 def output_stage(plate, bit):
@@ -39,7 +43,7 @@ def output_stage(plate, bit):
             else "minimum N, P 10 % faster at ss_cold")
     return [f"* {note}",
             pmos(f"XMO{plate}P", plate, f"{plate}PG", "VREF", width_p, 0.15, bulk="VREF",
-                 model="pfet_01v8"),
+                 model=OUTPUT_P),
             nmos(f"XMO{plate}N", plate, f"{plate}NG", "VSS", width_n, length_n)]
 
 
@@ -87,12 +91,12 @@ def netlist():
               pmos("XMPMDGA", "MDNG", "DENBM", "VDD"),
               pmos("XMPMDGB", "MDNG", "ENI", "VDD"),
               "* always off, load as C0's",
-              pmos("XMOMDP", "MD", "VDD", "VREF", SMALL[0], 0.15, bulk="VREF", model="pfet_01v8"),
+              pmos("XMOMDP", "MD", "VDD", "VREF", SMALL[0], 0.15, bulk="VREF", model=OUTPUT_P),
               nmos("XMOMDN", "MD", "MDNG", "VSS", SMALL[1], SMALL[2])]
     for bit in range(8, -1, -1):
         lines += driver(f"C{bit}", f"DC{bit}", bit, "DENB")
     lines += ["* CD: dummy, VREF when enabled",
-              pmos("XMOCDP", "CD", "DENB", "VREF", SMALL[0], 0.15, bulk="VREF", model="pfet_01v8"),
+              pmos("XMOCDP", "CD", "DENB", "VREF", SMALL[0], 0.15, bulk="VREF", model=OUTPUT_P),
               nmos("XMOCDN", "CD", "ENB", "VSS", SMALL[1], SMALL[2]),
               ".ends cdac_drv"]
     return "\n".join(lines) + "\n"

@@ -19,9 +19,9 @@ XMT TL CLKI VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 
 * kick error into 300 ohm top plate 0.12 mV, not 0.37
 XM1 XP INP TL VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XM2 XN INN TL VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* integration caps: 102 fF sets the noise
-XCXP XP VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-XCXN XN VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+* integration caps: 10 x 10 um (about 205 fF) set the noise and an integration of 7.5 ns at ff_hot
+XCXP XP VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCXN XN VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * cross-coupled pair
 XM3 DP DN XP VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM4 DN DP XN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

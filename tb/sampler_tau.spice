@@ -40,15 +40,18 @@ CVH vh 0 20f
 set num_threads=1
 save v(vs) v(vin)
 tran 0.1n 4.2u 0 0.5n
-* tau = mean delay of the input current after each step
+* tau = mean delay of the input current after each step, less the settled current that flows
+* before it (leakage into the plates, which would bias the delay by I T^2 / 2q)
 let iin = (v(vs) - v(vin)) / 500
 let taus = vector(7)
 let k = 0
 while k < 7
   let ts = 400n + k * 600n
+  let wpre = (time ge (ts - 50n)) * (time lt (ts - 1n))
+  let ipre = mean(iin * wpre) / mean(wpre)
   let w = (time ge ts) * (time lt (ts + 200n))
-  let q = integ(iin * w)
-  let qt = integ((time - ts) * iin * w)
+  let q = integ((iin - ipre) * w)
+  let qt = integ((time - ts) * (iin - ipre) * w)
   let taus[k] = qt[length(qt) - 1] / q[length(q) - 1]
   let tns = taus[k] * 1e9
   echo "tau_$&k = $&tns ns"
