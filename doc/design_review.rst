@@ -82,3 +82,63 @@ Each case below failed on the plan as first written. The test column names what 
      - sar_ctrl and its clock tree run from VDDS. ``adc_top`` loads VDDS with the logic's
        estimated clock load, rail capacitance and leakage, and the header was sized for them.
      - codes, wake and sleep benches (all carry the load)
+
+Design review of the schematic converter
+----------------------------------------
+
+A second review read the converter as built on the schematic, with its last CI run, against the
+architecture's windows and budgets (D). Each case below was found in that converter; the fixes
+are described in ``doc/design-notes.md`` and the runs in ``doc/review-table.md``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - pfet_01v8_hvt 0.42 x 0.5, the drivers' default pull-up, has invalid ss parameters and
+       conducts about 0.6 uA at Vsg = 0 at ss 85 C, so power was 45.5 uW at ss_hot and the supply
+       current follows the code.
+     - Serious
+     - No such size: the logic's PMOS are 0.42 x 0.35 HVT; the output PMOS are HVT too (found at
+       a crossing).
+     - device_leak bench and row at every corner, with a planted fault; power_all row;
+       sleep_low_supply row with a planted fault
+   * - D2
+     - Power-down from an active conversion parks the plates under a floating TOP: -0.57 V.
+     - Serious
+     - ENB closes the reset switches and equaliser 18 to 35 ns before ENI parks the plates; weak
+       VCM clamp.
+     - sleep bench entering from a conversion at full scale; rows sleep_entry_top,
+       sleep_entry_hold, sleep_entry_high
+   * - D3
+     - TOP undershoots to -0.28 V at each conversion start.
+     - Medium
+     - dm and dc loaded while den is low; copy plates lead (main pull-downs two stages later).
+     - rows top_min_codes and top_min_wake at every corner
+   * - D4
+     - smp falls and den rises on one clock edge: 1.3 ns of margin at ss_hot.
+     - Medium
+     - Interlock: DEN qualified by the sampler's own gate lines.
+     - codes bench prints drv_margin_ns at every corner
+   * - D5
+     - ff_hot reads about -0.5 LSB.
+     - Medium
+     - Found numerical (1 ns step against a 4.2 ns integration); integration caps 10 x 10 um.
+     - codes and wake at ff_hot; a recorded 0.5 ns run
+   * - D6
+     - Logic bridges drive 1.8 V at every corner; VCM benches load VCM with a stand-in; VCM loop
+       phase margin 48.8 deg at ff_hot.
+     - Medium
+     - Bridges at the corner's supply; VCM benches load the real reset path; sink boost removed.
+     - vcm_loop at every corner in both loads, settled, with 0.5 uA sunk and with 1 uA sourced
+       (source boost on); vcm_start at every corner
+   * - D7
+     - C_H matched to TOP's estimated 2.82 pF.
+     - Low
+     - C_H of 1147 units, equal to the extracted TOP.
+     - dac_step, row injection at every corner

@@ -1,9 +1,12 @@
 # Design notes
 
-Each failure met while building the converter, with its symptom, cause and fix. Every figure
-here is from the schematic. Block figures come from block decks run while designing, several of
-which are scratch decks outside the project; converter figures come from `signoff sim
-signoff/orgel_split.toml BENCH --corner CORNER --schematic` or from the CI run named in the README.
+Each failure met while building the converter, with its symptom, cause and fix. Figures in the
+first five sections are from the schematic, with the array's wiring estimated; figures in
+"Corners, mismatch and the drawn array" are from converter benches that simulate the extracted
+array (every other block is its schematic), unless a note says otherwise. Block figures come from
+block decks run while designing, several of which are scratch decks outside the project;
+converter figures come from `signoff sim signoff/orgel_split.toml BENCH --corner CORNER` or
+from the CI run named in the README.
 
 ## Logic and top level
 
@@ -25,7 +28,8 @@ signoff/orgel_split.toml BENCH --corner CORNER --schematic` or from the CI run n
   at most 8. The first hold comes at least 3.5 + WAKE_CYCLES cycles after EN (one edge to catch
   RGOOD, two to release reset, phases 0 and 1). With 2 pF of VCM decap vcm_start took 2.44 us at
   ss_cold and 5 cycles served; with 10 pF it takes 3.64 us, which would need 9 for the full 30 %.
-  WAKE_CYCLES is 8: the first hold comes at least 4.42 us after EN (21 % margin) and the first
+  WAKE_CYCLES is 8: the first hold comes at least 4.42 us after EN (21 % margin; 17 % against
+  vcm_start's 3.76 us since the VCM loop lost its sink boost, D6 below) and the first
   code at most 23 cycles (1.77 periods) after it. The wake bench judges the result at every
   corner.
 - **Repeated time points.** Symptom: the measurement script rejected a wrdata table. Cause:
@@ -35,14 +39,15 @@ signoff/orgel_split.toml BENCH --corner CORNER --schematic` or from the CI run n
 ## Sampler and DAC
 
 - **Power-down current of 836 nA at ff_hot in cdac_drv.** Cause: pfet_01v8 at L 0.15 leaks about
-  3.4 nA per 0.42 um there. Fix: HVT PMOS and L 0.5 in the driver logic (0.59 nA).
+  3.4 nA per 0.42 um there. Fix: HVT PMOS and L 0.5 in the driver logic (0.59 nA). At 0.42 um that size is a kit bin
+  with invalid slow-corner parameters; see D1 below.
 - **VIN leakage of 10 nA in power-down.** Cause: LVT NMOS of the TGs at L 0.15. Fix: L 0.25 with
   widths 1.5 times (1.67 nA).
 - **10 LSB sampling error one cycle after SMP at ss_cold.** Cause: a 2 um reset NMOS limited the
   current when a full-scale plate step kicked TOP. Fix: 4 um reset and hold switches.
 - **TOP and VH capacitances 12 % apart at the cap corners.** Cause: C_H was made of a few large
   MIM caps, which do not follow the unit caps' edge term. Fix: C_H is 1061 unit caps (within
-  1.2 % of TOP at every corner).
+  1.2 % of TOP at every corner); 1147 since the array was drawn (D7 below).
 - **tau(VIN) of 3.7 ns at ss_hot in the first sampler deck.** Cause: the deck stepped before the
   previous ramp's charge had settled. Fix: 380 ns of settling before each step.
 - **Codes off by up to 3 LSB at tt (first converter run).** Symptom: TOP - VH at the hold edge
@@ -93,10 +98,121 @@ signoff/orgel_split.toml BENCH --corner CORNER --schematic` or from the CI run n
 - **vcm_loop printed no phase margin.** Cause: results read from an AC plot no longer current.
   Fix: read as `ac2.*`; a missing crossing leaves the figure undefined, which voids the run.
 
-## Seen and not yet explained
 
-- **Power at ss_hot.** The codes run drew 45.5 uW at ss_hot against 16.3 uW at tt, 19.0 uW at
-  ss_cold and 20.2 uW at ff_hot (CI run). The power row is judged at tt alone, so nothing fails,
-  but the cause is not known yet; leakage is ruled out by ff_hot's lower figure.
-- **TOP at -0.28 V.** At ss_cold the first conversion after wake takes TOP to -0.28 V for a few ns
-  when the drivers take the plates (CI run, top_min_v). It sits outside the plan's -0.05 V.
+## Corners, mismatch and the drawn array
+
+Findings D1 to D7 are those of the design review of the schematic converter (the review table
+names each with its run). Unless a note says otherwise, "now" figures are from
+`signoff sim signoff/orgel_split.toml BENCH --corner tt,ss_cold,ss_hot,ff_hot --samples 0` on
+2026-12-25, with the extracted array.
+
+- **D1: a kit bin that leaks, so power was 45.5 uW at ss_hot.** Symptom: in the last schematic
+  CI run power was 16.3 uW at tt and 45.5 uW at ss_hot, and at ss_hot the supply current rose
+  by about 2.2 uA for each plate at VREF (30.8 to 60 uW a conversion). Cause: the gate logic of
+  cdac_drv, DENB, TPRB and the MD dummy used pfet_01v8_hvt of 0.42 x 0.5, chosen in the earlier
+  fix of the drivers' power-down current below. That bin's ss parameters are invalid (alone it
+  stops ngspice with "Dsub is negative" and "Pclm is not positive") and it conducts about 0.6 uA
+  at Vsg = 0 at ss 85 C (0.26 uA at 27 C), where every other size conducts picoamperes. The
+  earlier note in "Seen and not yet explained" that ruled leakage out because ff_hot drew less
+  was wrong: the leak is a slow-corner parameter fault, not fast-corner physics. Fix: the logic
+  uses HVT PMOS of 0.42 x 0.35, and the new `device_leak` bench holds every MOS size of the leaf
+  blocks off at the full supply at every corner (row device_leak, 100 nA/um, with a planted
+  fault that puts the bin back). Now: worst standard or HVT size 43.9 nA/um (pfet_01v8
+  1 x 0.15 at ff_hot), 0.99 nA/um at ss_hot; power 18.2 / 15.8 / 16.3 / 22.1 uW at tt /
+  ss_cold / ss_hot / ff_hot (row power_all, 45 uW at every corner).
+- **Sleep of 46 nA at ff, 85 C, 1.71 V.** Symptom: found at a crossing (see `doc/crossings.md`);
+  the locked ff_hot at 1.89 V read 3.2 nA. Cause: to let the copy plates lead (D3) the output
+  PMOS had become standard-threshold at L 0.15; their gate sits at VDD, only 0.21 V above their
+  VREF source at 1.71 V, where they conduct 1.4 nA/um. Fix: HVT output PMOS, 1/0.64 as wide
+  (3.8 um for bit 8, 3 um for the others) to keep the drive at ss_cold. Now 1.26 nA at that
+  crossing (row sleep_low_supply) and 0.72 / 0.66 / 0.86 / 1.40 nA at the four corners.
+- **D2: power-down from a conversion drove TOP to -0.58 V.** Symptom: with a full-scale input and
+  EN falling after the sixth decision, TOP fell to -0.5785 V (ss_hot) and stayed below -0.05 V for
+  74 ns. Cause: ENI opened the reset switches and parked every plate at VSS within 4 ns, under a
+  floating TOP. Fix: the power switch delays ENI's fall 18 to 35 ns behind ENB's rise; ENB closes
+  the reset switches and the equaliser (the TPR logic is an AOI with ENB), so TOP and VH follow
+  the running VCM while the plates park, and they stay closed in power-down. Now the sleep bench
+  enters power-down that way at every corner: TOP and VH stay at or above 0 V (rows
+  sleep_entry_top, sleep_entry_hold) and at least 0.90 V below VDD (sleep_entry_high).
+- **VCM pulled to VSS before the plates parked.** Symptom: in the first try of the D2 fix TOP
+  still went below VSS, following VCM. Cause: VCM's clamp to VSS (1/0.15 um, gate on ENB) pulled
+  VCM down at once, so when the parking plates pushed TOP and VH, held to VCM, down by about
+  0.5 V, VCM was no longer there to hold them. Fix: a weak clamp (0.42/1 um): VCM decays over
+  about 0.5 us.
+- **D6: the VCM loop lost its margin with the sink boost on.** Symptom: with vcm_loop loaded by
+  cdac_drv, the array, the sampler and the comparator as built, and checked with the sink boost
+  conducting (kicked state), the phase margin fell to 22.8 and 12.6 deg at ff_hot while sinking 2
+  to 5 uA. Cause: the sink transistor on the shunt's degeneration tap adds loop gain whenever it
+  conducts. Fix: the sink boost is gone; the margin is now 62.7 / 60.0 / 61.4 / 64.6 deg at tt /
+  ss_cold / ss_hot / ff_hot (crossings 61.0 to 64.6). Cost: VCM recovers more slowly after the sampling
+  kick (tt 460 to 729 ns, ss_hot 577 to 904 ns, ff_hot 191 to 634 ns); the equaliser keeps that
+  out of the codes, and vcm_start now takes 3.76 us at ss_cold, so WAKE_CYCLES 8 leaves about
+  18 % margin against the architecture's 30 % aim. The logic's output bridges now drive the
+  corner's supply.
+- **D3: TOP undershot at each conversion start.** Symptom: TOP reached -0.28 V (ss_cold), -0.17 V
+  (ss_hot) and -0.11 V (tt) for about 5 ns when the drivers took the plates. Cause: the main
+  plates' NMOS pulled down about 0.5 ns before the weaker copy PMOS pulled up, and den rose on
+  the edge that loaded dc. Fix: the logic loads dm and dc on the edge into cycle 1, while den is
+  low; the main plates' pull-downs take DEN through two more stages (DENBM) so the copy plates
+  lead; each output PMOS drives a little more than its NMOS at ss_cold, where the ratio is
+  lowest. Now TOP's lowest is -5.3 / -4.1 / -4.5 / -6.7 mV at tt / ss_cold / ss_hot / ff_hot
+  in codes and wake (rows top_min_codes, top_min_wake, -0.05 V).
+- **D4: the sampler turned off and the drivers turned on on one edge.** Symptom: at ss_hot the
+  drivers conducted 1.3 ns after the sampler was off (schematic). Cause: smp falls and den rises
+  on the same clock edge, and only gate delays kept them apart. Fix: an interlock in cdac_drv:
+  DEN is qualified by the sampler's own gate lines (GN low, GP high, sensed at the far end of
+  their routes) through a NOR with slow-rising long pull-ups. Now the time from the sampler off to
+  the first driver conducting (codes, drv_margin_ns) is 3.95 / 4.86 / 5.83 / 3.47 ns at tt /
+  ss_cold / ss_hot / ff_hot, and it cannot go negative whatever the wiring delays.
+- **D5: ff_hot read about -0.5 LSB, a numerical error.** Symptom: every ff_hot miss of the
+  schematic CI run (853 to 852, 682 to 681, 511 to 510) was a down decision at a +0.43 to
+  +0.45 LSB residue; after the repairs above, the 1 ns deck at ff_hot read 200 as 201 and 511 as
+  510, wrong both ways at residues of -0.54 and +0.35 LSB while residues of +0.34 and +0.40 LSB
+  decided right. Cause: found by writing TOP, VH and the strobe (scratch probe deck, a copy of
+  `tb/codes.spice` with three more vectors) and taking VH - TOP 1 ns before each strobe: the
+  residues matched the ideal within 0.16 LSB every time, so the DAC, the hold and the injection
+  were right and the decisions were not. At ff_hot the comparator integrated for only 4.2 ns,
+  four time steps of 1 ns, and its decision at residues under about 0.55 LSB followed the step.
+  The same decks at a 0.5 ns step read every code exactly, on the earlier schematic converter
+  (commit 8750d03, 765 s) and on the repaired one with the extracted array (568 s). Fix: the
+  comparator's integration caps grow from 7 x 7 to 10 x 10 um, so it integrates for 7.8 ns at
+  ff_hot (9.9 ns at tt); its noise also falls (below). Now the 1 ns codes and wake decks read
+  every code exactly at every corner. The error budget carries the term.
+- **Comparator noise of 175 uV rms at ff_hot.** Symptom: over the error budget's 150 uV at a
+  locked corner (the budget had been checked at tt and ss_hot), and 163.5 and 167.5 uV at the
+  crossings ff_hot_lv and ss_hot_rclow. Cause: the short integration at fast corners. Fix: the
+  10 x 10 um integration caps above: 101 / 79 / 110 / 130 uV at tt / ss_cold / ss_hot / ff_hot
+  (.noise estimate). Power at tt went from 16.9 to 18.2 uW with this and the HVT output PMOS.
+  The decision at 0.1 LSB now takes 23.5 / 32.7 / 34.5 / 19.4 ns after the clock edge (scratch
+  deck: the comparator alone, 20 fF on each output), within the architecture's 40 ns at ss_cold.
+- **D7: C_H matched to an estimate.** Symptom: C_H of 1061 units was matched to TOP's estimated
+  2.82 pF; the extracted TOP is 3.05 pF at tt (the array alone 3045 fF). Fix: C_H is 1147 units.
+  Now the reset and hold injection difference (dac_step) is 0.091 / 0.021 / 0.023 / 0.151 LSB at
+  tt / ss_cold / ss_hot / ff_hot (row injection, 0.3 LSB).
+- **Shared plates coupled by fringe.** Symptom: in the first drawn array bit 8's weight was
+  0.21 LSB off. Cause: units of one bit shared a met3 plate, whose fringe to the next bit's plate
+  came out of the array's weights. Fix: each unit has its own met3 plate (`layout/cdac_array.tcl`).
+- **Plate lines in the gaps between units.** Symptom: bit 2's weight 0.069 LSB off. Cause: plate
+  lines on met2 in the gaps ran beside TOP's plates. Fix: plate lines on met1 under a VSS met2
+  shield; TOP on met4 runs only over units. Now the worst weight error of the extracted array is
+  0.021 / 0.016 / 0.016 / 0.027 LSB at tt / ss_cold / ss_hot / ff_hot (row weight_error,
+  `signoff run signoff/cdac_array.toml`).
+- **KLayout m4.3 errors.** Symptom: 4160 errors of rule m4.3 in KLayout's DRC. Cause: met4 did
+  not reach far enough beyond the contact below it. Fix: met4 reaches 0.065 um beyond each contact.
+- **Shorted dummies are invisible to LVS.** A dummy ring whose units are shorted to VSS extracts
+  as nothing, so LVS cannot see a missing dummy; the ring is judged by the array's weights and
+  the picture, not by LVS.
+- **ngspice control-block traps.** In the comparator's input search `>` in a control-block
+  expression was taken as output redirection; the search compares with `gt` and `eq`. Its state
+  is kept in the constant plot so that it survives each `tran`.
+- **sampler_tau biased by leakage.** Symptom: negative delays (tau at 0 V of -61 ns) at
+  ff_hot_lv, and at ff_hot a 2.8 ns spread from 0 to 1.5 V. Cause: the bench took the first
+  moment of the input current without removing the settled current, so 2 nA of leakage into the
+  plates shifted it by I T^2 / 2q (about 2.7 ns). Fix: the bench subtracts the mean current of
+  the 50 ns before each step. Now tau(VIN) moves 0.65 / 1.60 / 1.27 / 0.47 ns at tt / ss_cold /
+  ss_hot / ff_hot. The sampler is sized for 1.5 ns at ss_hot; ss_cold, at 1.60 ns, is over it
+  and goes to the model as a distortion term.
+- **Gated clock nets float after power-down from a conversion.** The clock buffers' outputs CLKI
+  and CLKT, on VDDS, sit at 0.42 to 0.83 V after EN falls mid-conversion and decay slowly (the
+  sleep bench's gated_max_v; 10 mV when power-down was entered from reset). They drive only
+  gates on VDDS, so no current flows from VDD (sleep current above); no fix.

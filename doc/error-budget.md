@@ -1,31 +1,48 @@
 # Error budget
 
-We split the LSB (1.465 mV) among the random terms that set the converter's noise and the static
-terms that set its DC error. Every figure below is from the schematic at tt (27 C, 1.8 V), from
-the run named beside it. A row of the table that no run has measured yet says so.
+We split the LSB (1.465 mV at the input; 1.39 mV at TOP, where TOP's parasitic capacitance
+attenuates the DAC's steps) among the random terms that set the converter's noise and the static
+terms that set its DC error. Figures are from `signoff sim signoff/orgel_split.toml BENCH` runs
+of 2026-12-25 at the four corners (tt; ss_cold -20 C 1.71 V; ss_hot 85 C 1.71 V; ff_hot 85 C
+1.89 V). Benches that load the array simulate the extracted array; every other block is its
+schematic. A term that no run has measured says so.
 
 ## Random terms
 
 | term | figure | LSB rms | budget | run |
 |---|---|---|---|---|
-| kT/C, TOP and VH sampled | 38 uV rms on each node of 2.82 pF | 0.037 | 0.04 | C_TOP from the array's netlist (1024 units of 2.645 fF and 108 fF of estimated wiring), checked by the bit-8 step of 357.5 mV in `dac_step` at tt |
-| capacitor mismatch, mid-code transition | sigma_u 0.38 % at 1 x 1 um | 0.12 (sigma_DNL) | 0.12 | the kit's mismatch formula for cap_mim_m3_1; no mismatch run has been made |
-| comparator noise (.noise estimate) | 137 uV rms | 0.093 | 0.10 | `comparator_noise` at tt: input-referred density in the integration phase weighted by the integration window (5.4 ns); regeneration noise is left out. 149 uV at ss_hot |
-| reference settling, bit 8 step at 180 ns | below 0.0002 LSB | 0.0002 | 0.05 | `dac_step` at tt (m8_err_lsb and c8_err_lsb; VREF through 10 ohm) |
+| kT/C, TOP and VH sampled | 37 uV rms on each node of 3.05 pF | 0.037 | 0.04 | C_TOP of the extracted array at tt (`signoff run signoff/cdac_array.toml`, 3045 fF) and C_H of 1147 units; bit-8 step 356.1 mV in `dac_step` at tt |
+| capacitor mismatch, mid-code transition | sigma of the mid-code DNL 0.089 (tt), 0.084 (ss_hot); quarter codes 0.065 and 0.061 | 0.089 | 0.12 | `dac_mismatch`, 30 fixed-seed samples, extracted array (row dac_mismatch) |
+| comparator noise (.noise estimate) | 101 uV (tt), 79 (ss_cold), 110 (ss_hot), 130 (ff_hot) | 0.069 at tt, 0.089 at ff_hot | 0.10 | `comparator_noise`: input-referred density in the integration phase weighted by the integration window (9.9 ns at tt, 7.8 ns at ff_hot); regeneration noise left out |
+| reference settling, bit 8 step at 180 ns | below 0.0007 LSB at every corner | 0.0007 | 0.05 | `dac_step` (m8_err_lsb and c8_err_lsb; VREF through 10 ohm) |
 
 The comparator figure is an estimate from `.noise`, because ngspice has no periodic noise analysis
-and its devices are silent in a transient. The three measured random terms add (RSS) to 0.10 LSB
-rms beside the 0.289 LSB of quantisation.
+and its devices are silent in a transient. The measured random terms add (RSS) to 0.12 LSB rms
+at tt beside the 0.289 LSB of quantisation.
 
-## Static terms
+## Static terms, nominal devices
 
 | term | figure | budget (LSB) | run |
 |---|---|---|---|
-| comparator offset with kickback | stand-alone offset 0.03 to 0.04 mV with hysteresis of 0.01 mV; against the DAC's 300 ohm top-plate impedance about 0.12 mV (0.08 LSB) | 0.5 | the comparator's offset and kickback decks at tt (block decks outside the project's benches, not rerun by CI) |
-| reset and hold injection difference | 0.07 LSB (TOP -0.84 mV, VH -0.95 mV) | 0.3 | `dac_step` at tt (inj_diff_lsb), with the equaliser and transmission-gate switches |
-| sampling and settling gain | 5e-6 LSB after 2 cycles; tau(VIN) moves 0.65 ns over 0 to 1.5 V | 0.3 | `sampler_tau` at tt and the sampler's settling deck |
-| DAC weights, extracted | not run; the schematic array has exact weights | 0.15 | needs the drawn array |
+| comparator offset with kickback | VH - TOP at the flip -0.054 / -0.085 / -0.075 / -0.030 mV (at most 0.06 LSB); referred to VIN through the sampler 0.088 / 0.400 / 0.049 / 0.205 mV (at most 0.27 LSB) at tt / ss_cold / ss_hot / ff_hot | 0.5 | `comparator_offset` without mismatch: the comparator as loaded in the converter (TOP's impedance, C_H, the kit strobe gate), found by an input search |
+| decision error of the 1 ns time step | none since the integration caps are 10 x 10 um; before, up to 0.55 LSB at ff_hot, wrong both ways (finding D5) | none: numerical | residues written before each strobe by a probe copy of the codes deck at ff_hot, 1 ns and 0.5 ns steps (design notes, D5) |
+| reset and hold injection difference | 0.091 / 0.021 / 0.023 / 0.151 LSB | 0.3 | `dac_step` (inj_diff_lsb), row injection |
+| sampling and settling gain | 5e-6 LSB after 2 cycles; tau(VIN) moves 0.65 / 1.60 / 1.27 / 0.47 ns over 0 to 1.5 V | 0.3 | `sampler_tau`; the settling figure is from the sampler's settling deck at tt (a block deck outside the project's benches) |
+| DAC weights, extracted | worst systematic weight error 0.021 / 0.016 / 0.016 / 0.027 LSB | 0.15 | `array_weights` in `signoff run signoff/cdac_array.toml` (row weight_error) |
 | VH droop by leakage over a conversion | not run | 0.1 | none yet |
 
-The DAC's attenuation by TOP's parasitic capacitance (the bit-8 step is 357.5 mV against 375 mV
-ideal) scales the input and the reference alike, so it is no gain error.
+The DAC's attenuation by TOP's parasitic capacitance scales the input and the reference alike, so
+it is no gain error.
+
+## Under mismatch
+
+The DC rows are for nominal devices; mismatch moves the comparator's offset far more than any
+nominal term:
+
+- `comparator_offset`, 30 fixed-seed samples: sigma 4.57 mV (tt) and 4.65 mV (ss_hot) of
+  VH - TOP at the flip, 3.1 LSB, against the project's own budget of 5 mV (row
+  comparator_offset). It shifts every code alike.
+- `make codes-mc` (the whole converter at tt for three fixed seeds, extracted array, outside
+  CI), 2026-12-25: draw 1 read every code 3 LSB high, draw 2 every code 2 LSB high, draw 3 read
+  2 to 3 LSB low (mean -2.5 LSB); so the draws' offsets are +3, +2 and -2.5 LSB, and the codes
+  are otherwise exact.

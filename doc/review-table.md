@@ -2,20 +2,29 @@
 
 One row for each finding of the plan's review (the cases themselves are in
 `doc/design_review.rst`), with the bench, row or test that covers it and what its run showed.
-All figures are from the schematic. "CI run" is the whole `signoff run` of
-`signoff/orgel_split.toml` that `.ci/run` made in a clean clone on 2026-12-24 (the README's
-results table); the others are `signoff sim` runs of one bench at one corner.
+"CI run" is the whole `signoff run` of `signoff/orgel_split.toml` that `.ci/run` made in a clean
+clone on 2026-12-24, on the schematic with the array's wiring estimated. "Corner runs" are
+`signoff sim signoff/orgel_split.toml BENCH --corner tt,ss_cold,ss_hot,ff_hot --samples 0` of
+2026-12-25 on the repaired converter, whose benches simulate the extracted array (the other blocks
+are schematic); the four figures are given in that order.
 
 | finding | covered by | what the run showed |
 |---|---|---|
-| L1 VCM cannot carry the top-plate charge | codes (inputs 1020, 3, 853, 200, 682, 341, 512, 511, every conversion judged), wake | The first run missed codes_typ (3 LSB): VCM was kicked by 0.2 to 0.4 V at the start of sampling and still moved by up to 0.4 mV/ns at the hold edge, so TOP and VH left it 0.9 mV apart. The first whole run then missed codes_all by 254 LSB at ss_cold, where VCM was still at 1.04 V at the hold edge and the NMOS-only switches barely conducted. With the TOP-VH equaliser, 10 pF on VCM and transmission-gate switches, the CI run gives 0 LSB at tt, ss_cold and ss_hot and 1 LSB at ff_hot. |
+| L1 VCM cannot carry the top-plate charge | codes (inputs 1020, 3, 853, 200, 682, 341, 512, 511, every conversion judged), wake | The first run missed codes_typ (3 LSB): VCM was kicked by 0.2 to 0.4 V at the start of sampling and still moved by up to 0.4 mV/ns at the hold edge, so TOP and VH left it 0.9 mV apart. The first whole run then missed codes_all by 254 LSB at ss_cold, where VCM was still at 1.04 V at the hold edge and the NMOS-only switches barely conducted. With the TOP-VH equaliser, 10 pF on VCM and transmission-gate switches, the CI run gives 0 LSB at tt, ss_cold and ss_hot and 1 LSB at ff_hot. Corner runs on the extracted array: every code exact at every corner. |
 | L2 reset released by the edge that powers the rail | wake (EN 1 ns before and after a rising edge); rail_good row | CI run: the first code equal to the settled one at every corner, 1.77 periods after EN for both EN timings. RGOOD follows EN by 3.1 to 4.6 ns (pwr_wake). The logic's reset test from unknown states is not built yet. |
-| L3 no isolation between the gated rail and always-on gates | sleep (i_sleep_na, vdds_v, gated_max_v) | CI run at ff_hot: 1.07 nA, VDDS 0.1 mV, highest gated control 10 mV. The planted header fault (minimum-length header) was caught by the CI run's faults check; a `signoff sim` of the patched copy at ff_hot, before the last changes to the drivers and VCM, read 537 nA. |
+| L3 no isolation between the gated rail and always-on gates | sleep (i_sleep_na, vdds_v, gated_max_v) | CI run at ff_hot: 1.07 nA, VDDS 0.1 mV, highest gated control 10 mV. The planted header fault (minimum-length header) was caught by the CI run's faults check; a `signoff sim` of the patched copy at ff_hot, before the last changes to the drivers and VCM, read 537 nA. Corner runs: sleep 0.72 / 0.66 / 0.86 / 1.40 nA, entered from a conversion; the gated clock nets float at up to 0.83 V after such an entry and drive only gates on VDDS (design notes). |
 | L4 power-down state undefined | sleep and wake fail on a transient operating point and on off-rail latch outputs (`scripts/adcmeas.py`, tested in `tests/test_adcmeas.py`) | Both benches ran with a converged operating point and the latch on its rails at every read. |
-| L5 VCM window set by a follower's V_GS | vcm_start (vcm_v) at every corner | VCM 0.852 V (tt), 0.798 V (ss_cold), 0.813 V (ss_hot), 0.906 V (ff_hot). During sampling after a full-scale step VCM leaves the window for up to 2 cycles; the equaliser makes that harmless to the codes. |
-| O1 sampling distortion | `tb/sampler_tau.spice` (bench sampler_tau) | tau(VIN) moves 0.65 ns at tt and 1.06 ns at ss_hot over 0 to 1.5 V (limit 1.5 ns). The model and the near-Nyquist transistor run are not built yet. |
-| O2 the wake rule | wake at every corner | WAKE_CYCLES 8 (see the design notes): the first code came 1.77 periods after EN at every corner and equal to the settled code (CI run). |
-| O3 parking drives TOP outside the rails | codes (top_min_v, top_max_v) | Parking is safe. In the CI run TOP stayed within -0.28 and 1.56 V. The low end comes at the first conversion after wake at ss_cold and is below the plan's -0.05 V: a junction at 0.28 V forward conducts little, but the figure is outside the plan's window and is still open. |
-| B1 no DNL/INL budget | the drawn array's configuration, the model's linearity run | Not built yet (the array is not drawn, the model is not written). |
+| L5 VCM window set by a follower's V_GS | vcm_start (vcm_v) at every corner | VCM 0.852 V (tt), 0.798 V (ss_cold), 0.813 V (ss_hot), 0.906 V (ff_hot). During sampling after a full-scale step VCM leaves the window for up to 2 cycles; the equaliser makes that harmless to the codes. Corner runs: 0.852 / 0.798 / 0.813 / 0.907 V; crossings 0.810 to 0.894 V. |
+| O1 sampling distortion | `tb/sampler_tau.spice` (bench sampler_tau) | tau(VIN) moves 0.65 ns at tt and 1.06 ns at ss_hot over 0 to 1.5 V (limit 1.5 ns). The model and the near-Nyquist transistor run are not built yet. Corner runs (the bench now removes the settled current): 0.65 / 1.60 / 1.27 / 0.47 ns; ss_cold is over the 1.5 ns sizing aim. |
+| O2 the wake rule | wake at every corner | WAKE_CYCLES 8 (see the design notes): the first code came 1.77 periods after EN at every corner and equal to the settled code (CI run). Corner runs: 1.77 periods and first code equal to the settled one at every corner. |
+| O3 parking drives TOP outside the rails | codes (top_min_v, top_max_v); rows top_min_codes, top_min_wake | Parking is safe. In the CI run TOP stayed within -0.28 and 1.56 V; the low end was the start of a conversion (D3). Corner runs: TOP within -6.7 mV and 1.554 V. |
+| B1 no DNL/INL budget | `signoff/cdac_array.toml` (row weight_error), dac_mismatch row; the model's linearity run | The array is drawn with mirrored halves and shielded plate lines: worst systematic weight error 0.021 / 0.016 / 0.016 / 0.027 LSB (extracted, `signoff run signoff/cdac_array.toml`); sigma of the mid-code DNL 0.089 (tt) and 0.084 (ss_hot) in 30 draws. The model's linearity run is not built yet. |
 | B2 bench times over the CI aim | the CI log keeps each bench's time (deck_wall_s) | The whole CI run took 503 s on 8 cores. Each codes deck took 434 to 458 s and each wake deck 294 to 318 s, over their budgets of 6 and 4 minutes; listed in `signoff/pending`. |
 | R1 the logic's supply rail | codes, wake, sleep carry the logic's estimated load on VDDS; rail_good row | Header sized for it: VDDS at 90 % in 4.2 ns and RGOOD in 4.2 ns at ss_cold; sleep at ff_hot 1.07 nA with the load in place (CI run). |
+| D1 a kit bin leaks: 45.5 uW at ss_hot | device_leak (row device_leak, planted fault), codes (row power_all), sleep (row sleep_low_supply, planted fault) | Corner runs: worst standard or HVT size off 43.9 nA/um (pfet_01v8 1 x 0.15 at ff_hot), 0.99 nA/um at ss_hot; power 18.2 / 15.8 / 16.3 / 22.1 uW. A crossing then found the output PMOS leaking from VREF at 1.71 V (46.1 nA of sleep at ff, 85 C); with HVT output PMOS it reads 1.26 nA. |
+| D2 power-down from a conversion drives TOP to -0.57 V | sleep, entered after the sixth decision at full scale (rows sleep_entry_top, sleep_entry_hold, sleep_entry_high) | Before the fix TOP reached -0.5785 V. Corner runs: TOP and VH stay at or above 0 V after EN falls and at least 0.90 V below VDD; sleep 0.72 / 0.66 / 0.86 / 1.40 nA. |
+| D3 TOP undershoots at each conversion start | codes and wake (rows top_min_codes, top_min_wake) | Before: -0.28 V (ss_cold). Corner runs: lowest TOP -5.3 / -4.1 / -4.5 / -6.7 mV in codes and the same in wake. |
+| D4 smp and den on one edge | codes (drv_margin_ns: sampler off to the first driver conducting) | Before: 1.3 ns at ss_hot. With the interlock, corner runs: 3.95 / 4.86 / 5.83 / 3.47 ns. |
+| D5 ff_hot reads about -0.5 LSB | codes and wake at ff_hot; a probe copy of the codes deck at 1 ns and 0.5 ns steps (outside CI) | The residues before each strobe were right within 0.16 LSB; the decisions at residues under 0.55 LSB followed the 1 ns step. At 0.5 ns every code read exactly, on the earlier schematic converter and on the repaired one. With 10 x 10 um integration caps the 1 ns decks read every code exactly at every corner (corner runs: codes 0 / 0 / 0 / 0 LSB, wake 0 LSB). |
+| D6 bench fidelity; VCM loop margin 48.8 deg at ff_hot | vcm_loop (both loads, 0.5 uA sunk, 1 uA sourced), vcm_start, loaded by the converter's reset path | With the sink boost conducting the margin fell to 12.6 to 22.8 deg at ff_hot; without it, corner runs: 62.7 / 60.0 / 61.4 / 64.6 deg; vcm_start 2.76 / 3.76 / 3.72 / 2.03 us. The logic's bridges drive the corner's supply. |
+| D7 C_H matched to an estimate | dac_step (row injection) | C_H 1147 units against the extracted TOP of 3.05 pF. Corner runs: injection difference 0.091 / 0.021 / 0.023 / 0.151 LSB. |
