@@ -25,8 +25,8 @@ conversion, input 0 to 1.5 V through the hub's source (1 LSB = 1.465 mV).
 | block | file | job |
 |---|---|---|
 | sampler | `spice/sampler.spice` | LVT transmission gates sized by weight, gate drive qualified by ENI |
-| cdac_array | `spice/cdac_array.spice` | 1024 cap_mim_m3_1 units of 1 x 1 um, one instance each, and a dummy ring (typed out by `scripts/gen_cdac_array.py`) |
-| cdac_drv | `spice/cdac_drv.spice` | binary-sized tri-state drivers from VREF and VSS, NMOS reset of TOP and VH, equaliser, C_H of 1061 units, power-down clamps (typed out by `scripts/gen_cdac_drv.py`) |
+| cdac_array | `spice/cdac_array.spice`, `layout/cdac_array.tcl` | 1024 cap_mim_m3_1 units of 1 x 1 um, one instance each, and a dummy ring (schematic typed out by `scripts/gen_cdac_array.py`); drawn common-centroid by a Magic Tcl script, main and copy halves mirrored, plate lines shielded from TOP (picture: `doc/cdac_array.png`) |
+| cdac_drv | `spice/cdac_drv.spice` | binary-sized tri-state drivers from VREF and VSS with a sampler-off interlock, transmission-gate reset of TOP and VH closed by ENB before the plates park, equaliser, C_H of 1147 units, power-down clamps (typed out by `scripts/gen_cdac_drv.py`) |
 | comparator | `spice/comparator.spice` | StrongARM latch and NAND SR latch, reset by ENI |
 | vcm_gen | `spice/vcm_gen.spice` | res_high_po divider and flipped-voltage follower with a replica, gated and clamped |
 | pwr_switch | `spice/pwr_switch.spice` | PMOS header for VDDS, pull-down, always-on enable buffers, rail-good detector |
@@ -35,36 +35,52 @@ conversion, input 0 to 1.5 V through the hub's source (1 LSB = 1.465 mV).
 
 ## Results
 
-Figures from the whole sign-off run that `.ci/run` made in a clean clone on 2026-12-24
-(`signoff run signoff/orgel_split.toml`, SIGNOFF OPEN), on the schematic: every block is
-transistors from its SPICE netlist with estimated wire loads, and the array is not drawn yet.
-Worst value over the corners each row is judged at (tt; ss_cold -20 C 1.71 V; ss_hot 85 C 1.71 V;
-ff_hot 85 C 1.89 V).
+Figures from the whole sign-off runs that `.ci/run` made in a clean clone on 2026-12-25
+(`signoff run signoff/orgel_split.toml`, SIGNOFF OPEN: only the pending rows are open;
+`signoff run signoff/cdac_array.toml`, SIGNOFF PASS). The column "netlist" says what was
+simulated. "Extracted array" means the converter's capacitor array is the netlist extracted from
+its layout (`layout/cdac_array.tcl`) and every other block is transistors from its SPICE
+netlist; "schematic" means no extracted layout takes part. signoff prints every row as "met on
+the schematic" because blocks other than the array are not drawn. Worst value over the corners
+each row is judged at (tt; ss_cold -20 C 1.71 V; ss_hot 85 C 1.71 V; ff_hot 85 C 1.89 V).
 
-| row | limit | figure | where | status |
-|---|---|---|---|---|
-| codes_typ: worst code error, eight inputs, tt | 2 LSB | 0 LSB | tt | met (schematic) |
-| codes_all: worst code error, every corner | 3 LSB | 1 LSB | ff_hot (0 at the others) | met on the schematic; the extracted array is pending |
-| wake_first: first code against settled code | 2 LSB | 0 LSB | every corner | met (schematic) |
-| wake_latency: enable to first code | 2 periods | 1.77 periods | every corner | met (schematic) |
-| sleep: power-down supply plus reference current | 100 nA | 1.07 nA | ff_hot | met (schematic) |
-| sleep_stretch | 30 nA | 1.07 nA | ff_hot | met (schematic) |
-| power: supply plus reference, converting | 45 uW | 16.3 uW | tt | met (schematic) |
-| vcm_stability: FVF loop phase margin, both loads | 45 deg | 48.8 deg | ff_hot (60 to 63 at the others) | met (schematic) |
-| vcm_startup: VCM within 1 % after enable | 5 us | 3.64 us | ss_cold | met (schematic) |
-| rail_good: EN to RGOOD with the logic's load on VDDS (project row) | 384 ns | 4.6 ns | ss_hot | met (schematic) |
-| model_lin, model_sndr, model_agree | see the limits | not measured | | pending: the model is not built |
-| logic_bench, logic_reset, flow_setup, flow_hold, flow_route | see the limits | not measured | | pending: the logic's bench and flow are not built |
+| row | limit | figure | where | netlist | status |
+|---|---|---|---|---|---|
+| codes_typ: worst code error, eight inputs, tt | 2 LSB | 0 LSB | tt | extracted array | met |
+| codes_all: worst code error, every corner | 3 LSB | 0 LSB | every corner | extracted array | met |
+| wake_first: first code against settled code | 2 LSB | 0 LSB | every corner | extracted array | met |
+| wake_latency: enable to first code | 2 periods | 1.77 periods | every corner | extracted array | met |
+| sleep: power-down supply plus reference current | 100 nA | 1.40 nA | ff_hot | extracted array | met |
+| sleep_stretch | 30 nA | 1.40 nA | ff_hot | extracted array | met |
+| power: supply plus reference, converting | 45 uW | 18.2 uW | tt | extracted array | met |
+| vcm_stability: FVF loop phase margin, both loads | 45 deg | 60.0 deg | ss_cold (64.6 at ff_hot) | extracted array | met |
+| vcm_startup: VCM within 1 % after enable | 5 us | 3.76 us | ss_cold | extracted array | met |
+| weight_error: worst systematic bit weight, array alone (cdac_array) | 0.15 LSB | 0.028 LSB | ff_hot | extracted array | met; DRC (Magic, KLayout) clean, LVS match |
+| rail_good: EN to RGOOD (project row) | 384 ns | 5.4 ns | ss_hot | schematic | met |
+| power_all: power at every corner (project row) | 45 uW | 22.1 uW | ff_hot (15.8 to 18.2 at the others) | extracted array | met |
+| sleep_low_supply: sleep at ff, 85 C, 1.71 V (project row) | 30 nA | 1.26 nA | ff_hot at 1.71 V | extracted array | met |
+| sleep_entry_top, sleep_entry_hold, sleep_entry_high: TOP and VH from a power-down mid-conversion (project rows) | -0.05 V | 0 V; 0 V; 0.90 V below VDD | every corner | extracted array | met |
+| top_min_codes, top_min_wake: lowest TOP (project rows) | -0.05 V | -6.7 mV | ff_hot | extracted array | met |
+| injection: reset and hold injection difference (project row) | 0.3 LSB | 0.151 LSB | ff_hot | extracted array | met |
+| dac_mismatch: sigma of the mid-code DNL, 30 draws (project row) | 0.12 LSB | 0.089 LSB | tt (0.084 at ss_hot) | extracted array | met |
+| comparator_offset: sigma of the offset as loaded, 30 draws (project row) | 5 mV | 4.65 mV | ss_hot (4.57 at tt) | extracted array | met |
+| device_leak, device_leak_lvt: worst off current per um (project rows) | 100, 1000 nA/um | 43.9, 850 nA/um | ff_hot | schematic | met |
+| model_lin, model_sndr, model_agree | see the limits | not measured | | | pending: the model is not built |
+| logic_bench, logic_reset, flow_setup, flow_hold, flow_route | see the limits | not measured | | | pending: the logic's bench and flow are not built |
 
-At tt the eight codes (1020, 3, 853, 200, 682, 341, 512, 511) all came out exact; at ff_hot 200 and
-682 read one high. TOP stayed within -0.28 and 1.56 V over the runs. The whole CI run took 503 s
-on 8 cores; each codes run took 434 to 458 s and each wake run 294 to 318 s of wall time, one
-ngspice thread each, with another codes run beside them. Everything not yet built or not yet met is listed in `signoff/pending`.
+At every corner the eight codes (1020, 3, 853, 200, 682, 341, 512, 511) came out exact, and the
+planted faults (the header, the drivers' leaking bin, the drivers' standard output PMOS, and in
+the array's configuration a unit wired to its neighbour's plate) were each caught. `make test`
+took 1072 s on 8 cores; a codes deck took 692 to 755 s and a wake deck 419 to 437 s of wall
+time, one ngspice thread each with seven other runs beside them. Outside CI: the crossings are in
+`doc/crossings.md`, the converter under three mismatch draws in `doc/error-budget.md`.
+Everything not yet built or not yet met is listed in `signoff/pending`.
 
 ## Setting up and running
 
 The project needs `signoff` (the sign-off command, installed on the build machines), ngspice 45
-with its XSPICE code models and `vlnggen`, Verilator, GNU make, a C++ compiler and Python 3.
+with its XSPICE code models and `vlnggen`, Verilator, Magic and KLayout with the SKY130 kit under
+`$PDK_ROOT`, GNU make, a C++ compiler and Python 3.
 `.ci/run` installs the Debian packages it uses and checks for the rest. Only a run whose last
 line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every failure is on the pending list
 `signoff/pending`.
@@ -72,17 +88,22 @@ line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every failure is on t
     make            # builds the logic for d_cosim and converts the eight inputs at typical
     make test       # builds everything, runs the script tests, runs signoff on each configuration
 
-`make` prints the eight codes against their ideal values and the bench's figures. `make test`
-is what CI runs; it ends with the pending list.
+`make` draws the array (`make gds`) and prints the eight codes against their ideal values and
+the bench's figures, on the extracted array. `make test` is what CI runs; it ends with the
+pending list. Outside CI, `make crossings` runs each block's shortest bench at the four
+crossings of `offline/crossings.toml` and `make codes-mc` the converter under three fixed
+mismatch draws; `make png` redraws the layout's picture.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | `spice/` | one leaf block a file, and the top level |
+| `layout/` | the Magic Tcl script that draws the capacitor array |
 | `rtl/` | SAR logic and its d_cosim wrapper |
-| `tb/` | ngspice benches (`codes`, `wake`, `sleep`, `vcm_loop`, `vcm_start`) and block checks |
-| `scripts/` | measurement of the converter benches (`adcmeas.py`), the generators of the array and the drivers |
+| `tb/` | ngspice benches (`codes`, `wake`, `sleep`, `vcm_loop`, `vcm_start`), block benches, mismatch benches and the array's weights |
+| `scripts/` | measurement of the converter benches (`adcmeas.py`) and of the array under mismatch (`dacmeas.py`), the generators of the array, the drivers and the device-leak deck, the layout picture |
 | `tests/` | tests of the scripts, with their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review of the plan, review table, error budget, design notes |
+| `signoff/` | the sign-off configurations (converter and drawn array), the locked limits and the pending list |
+| `offline/` | configurations run outside CI: crossings, the converter under mismatch |
+| `doc/` | design reviews, review table, error budget, design notes, crossings, the layout's picture |

@@ -195,7 +195,7 @@ names each with its run). Unless a note says otherwise, "now" figures are from
 - **Plate lines in the gaps between units.** Symptom: bit 2's weight 0.069 LSB off. Cause: plate
   lines on met2 in the gaps ran beside TOP's plates. Fix: plate lines on met1 under a VSS met2
   shield; TOP on met4 runs only over units. Now the worst weight error of the extracted array is
-  0.021 / 0.016 / 0.016 / 0.027 LSB at tt / ss_cold / ss_hot / ff_hot (row weight_error,
+  0.021 / 0.016 / 0.016 / 0.028 LSB at tt / ss_cold / ss_hot / ff_hot (row weight_error,
   `signoff run signoff/cdac_array.toml`).
 - **KLayout m4.3 errors.** Symptom: 4160 errors of rule m4.3 in KLayout's DRC. Cause: met4 did
   not reach far enough beyond the contact below it. Fix: met4 reaches 0.065 um beyond each contact.

@@ -28,7 +28,7 @@ at tt beside the 0.289 LSB of quantisation.
 | decision error of the 1 ns time step | none since the integration caps are 10 x 10 um; before, up to 0.55 LSB at ff_hot, wrong both ways (finding D5) | none: numerical | residues written before each strobe by a probe copy of the codes deck at ff_hot, 1 ns and 0.5 ns steps (design notes, D5) |
 | reset and hold injection difference | 0.091 / 0.021 / 0.023 / 0.151 LSB | 0.3 | `dac_step` (inj_diff_lsb), row injection |
 | sampling and settling gain | 5e-6 LSB after 2 cycles; tau(VIN) moves 0.65 / 1.60 / 1.27 / 0.47 ns over 0 to 1.5 V | 0.3 | `sampler_tau`; the settling figure is from the sampler's settling deck at tt (a block deck outside the project's benches) |
-| DAC weights, extracted | worst systematic weight error 0.021 / 0.016 / 0.016 / 0.027 LSB | 0.15 | `array_weights` in `signoff run signoff/cdac_array.toml` (row weight_error) |
+| DAC weights, extracted | worst systematic weight error 0.021 / 0.016 / 0.016 / 0.028 LSB | 0.15 | `array_weights` in `signoff run signoff/cdac_array.toml` (row weight_error) |
 | VH droop by leakage over a conversion | not run | 0.1 | none yet |
 
 The DAC's attenuation by TOP's parasitic capacitance scales the input and the reference alike, so
