@@ -39,8 +39,8 @@ OUTPUT_P = "pfet_01v8_hvt"
 
 def output_stage(plate, bit):
     width_p, width_n, length_n = OUTPUT.get(bit, SMALL)
-    note = ("t50 2.9 ns P, 3.2 ns N on 0.7 pF at ss_cold" if bit == 8
-            else "minimum N, P 10 % faster at ss_cold")
+    note = ("0.7 pF; P: 1/0.64 of a standard 2.4 um, faster than the N at ss_cold" if bit == 8
+            else "minimum N; P: 1/0.64 of a standard 1.9 um, faster than the N at ss_cold")
     return [f"* {note}",
             pmos(f"XMO{plate}P", plate, f"{plate}PG", "VREF", width_p, 0.15, bulk="VREF",
                  model=OUTPUT_P),
@@ -143,7 +143,7 @@ XMPD4 DENBM DENE VDD VDD sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 
 XMNTPA TPRB TPR TPX VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNTPB TPX ENI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNTPC TPRB ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 1/0.5: hvt 0.42/0.5 has invalid ss parameters and leaks
+* 1/0.5: two in series pull TPRB up; HVT 0.42 wide at L 0.45 to 0.6 is the leaking bin
 XMPTPA TPRY TPR VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPTPB TPRY ENI VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPTPC TPRB ENB TPRY VDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -78,6 +78,16 @@ class Transfer(unittest.TestCase):
 
 
 class Input(unittest.TestCase):
+    def assert_rejected(self, steps, extra=""):
+        """A log with these steps fails to read, and the command exits 1 on it."""
+        path = write_log(steps, extra)
+        try:
+            with self.assertRaises(dacmeas.MeasureError):
+                dacmeas.read_steps(path)
+            self.assertEqual(dacmeas.main(["--log", path]), 1)
+        finally:
+            os.unlink(path)
+
     def test_reads_log(self):
         path = write_log(ideal_steps(), "weight_err = 3\n")
         try:
@@ -89,39 +99,22 @@ class Input(unittest.TestCase):
     def test_missing_plate_fails(self):
         steps = ideal_steps()
         del steps["cd"]
-        path = write_log(steps)
-        try:
-            with self.assertRaises(dacmeas.MeasureError):
-                dacmeas.read_steps(path)
-            self.assertEqual(dacmeas.main(["--log", path]), 1)
-        finally:
-            os.unlink(path)
+        self.assert_rejected(steps)
 
     def test_garbled_value_fails(self):
         with self.assertRaises(dacmeas.MeasureError):
             dacmeas.read_steps(os.path.join(CASES, "dac_steps_garbled.log"))
 
     def test_repeated_plate_fails(self):
-        path = write_log(ideal_steps(), "step_m3 = 2723.4\n")
-        try:
-            with self.assertRaises(dacmeas.MeasureError):
-                dacmeas.read_steps(path)
-        finally:
-            os.unlink(path)
+        self.assert_rejected(ideal_steps(), "step_m3 = 2723.4\n")
 
     def test_non_positive_step_fails(self):
         steps = ideal_steps()
         steps["m2"] = 0.0
-        path = write_log(steps)
-        try:
-            with self.assertRaises(dacmeas.MeasureError):
-                dacmeas.read_steps(path)
-        finally:
-            os.unlink(path)
+        self.assert_rejected(steps)
 
     def test_missing_file_fails(self):
         self.assertEqual(dacmeas.main(["--log", os.path.join(CASES, "no_such.log")]), 1)
-
 
 if __name__ == "__main__":
     unittest.main()
