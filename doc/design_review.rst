@@ -86,8 +86,9 @@ Each case below failed on the plan as first written. The test column names what 
 Design review of the schematic converter
 ----------------------------------------
 
-A second review read the converter as built on the schematic, with its last CI run, against the
-architecture's windows and budgets (D). Each case below was found in that converter; the fixes
+A second review read the converter as built on the schematic, with its last CI run (2026-12-24,
+schematic, the array's wiring estimated), against the architecture's windows and budgets (D); the
+figures in the failing cases are from that run. Each case below was found in that converter; the fixes
 are described in ``doc/design-notes.md`` and the runs in ``doc/review-table.md``.
 
 .. list-table::

@@ -131,6 +131,7 @@ XMPDE DENQ DENB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 p
 * MAIN-PLATE ENABLE, DELAYED
 * The main plates' pull-downs take DENB through two more stages, so the copy plates lead and
 * TOP never dips below its final value when a conversion starts.
+* minimum inverter, P twice N: drives only the next stage
 XMND3 DENE DENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPD3 DENE DENB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * 1 um: fans out to 20 gates
@@ -179,7 +180,8 @@ XMEQP TOP TPRE VH VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 * estimated wire load: VH route
 CWVH VH VSS 10f
 * POWER-DOWN CLAMPS
-* on with ENI, as the plates park
+* on with ENI, as the plates park; minimum N, 1 um HVT P: drives only the two clamp gates,
+* and 0.42 wide at L 0.5 is the leaking HVT bin
 XMNCI ENIB ENI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPCI ENIB ENI VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * long: low leak on TOP

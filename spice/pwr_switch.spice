@@ -16,7 +16,8 @@ XDC ENBL VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 XD2P ENBD ENBL VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XD2N ENBD ENBL VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* ENI = NAND(ENB, ENBD)
+* ENI = NAND(ENB, ENBD); the two NMOS in series are twice the width of the 1 um inverter NMOS
+* they replace, so ENI falls as fast into its fan-out
 XI2PA ENI ENB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XI2PB ENI ENBD VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XI2NA ENI ENB EX VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58

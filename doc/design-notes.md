@@ -212,6 +212,11 @@ names each with its run). Unless a note says otherwise, "now" figures are from
   the 50 ns before each step. Now tau(VIN) moves 0.65 / 1.60 / 1.27 / 0.47 ns at tt / ss_cold /
   ss_hot / ff_hot. The sampler is sized for 1.5 ns at ss_hot; ss_cold, at 1.60 ns, is over it
   and goes to the model as a distortion term.
+- **The array's weight bench carried stale loads.** Symptom: after the drivers' output stages
+  were resized (D3, then HVT), `tb/array_weights.spice` still loaded each plate with the old
+  driver sizes, and nothing failed. Cause: the bench types the drivers' and sampler's output
+  devices out by hand. Fix: the bench follows the netlists, and `tests/test_array_loads.py`
+  holds every plate's four load devices to `spice/cdac_drv.spice` and `spice/sampler.spice`.
 - **Gated clock nets float after power-down from a conversion.** The clock buffers' outputs CLKI
   and CLKT, on VDDS, sit at 0.42 to 0.83 V after EN falls mid-conversion and decay slowly (the
   sleep bench's gated_max_v; 10 mV when power-down was entered from reset). They drive only
