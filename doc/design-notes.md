@@ -221,3 +221,10 @@ names each with its run). Unless a note says otherwise, "now" figures are from
   and CLKT, on VDDS, sit at 0.42 to 0.83 V after EN falls mid-conversion and decay slowly (the
   sleep bench's gated_max_v; 10 mV when power-down was entered from reset). They drive only
   gates on VDDS, so no current flows from VDD (sleep current above); no fix.
+- **Overrange.** A scratch copy of the codes deck (wake, then 1.65 V, -0.1 V, 512.5 and 1020.5
+  LSB through 500 ohm; `signoff sim` at the four corners, 2026-12-25, extracted array) read 1023,
+  0, 512 and 1020 at every corner, so the converter saturates and recovers at once. During the
+  first decision of the 1.65 V conversion TOP sits at VCM less about 0.86 V: -0.070 V at ss_cold
+  and -0.054 V at ss_hot for one clock cycle (-7 mV at tt and ff_hot), 20 mV beyond the
+  architecture's -0.05 V window, which is set for inputs in range. A junction at 70 mV forward
+  conducts femtoamperes; no fix.
