@@ -15,7 +15,7 @@ PDK_ROOT ?= /opt/pdk
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 GDS      := build/gds/cdac_array.gds
 
-.PHONY: all codes codes-mc cosim gds png test unit signoff pending crossings clean
+.PHONY: all codes codes-mc cosim gds png plots test unit signoff pending crossings clean
 
 all: codes
 
@@ -44,6 +44,18 @@ png: doc/cdac_array.png
 
 doc/cdac_array.png: $(GDS) scripts/layout_png.py
 	$(KLAYOUT) -zz -r scripts/layout_png.py -rd gds=$(GDS) -rd png=$@
+
+# DATASHEET PLOTS (outside CI)
+# Drawn from a whole sign-off run's folders; PLOT_RUN names that run in the titles.
+PLOT_VENV := build/plots-venv
+PLOT_RUN  ?= $(error set PLOT_RUN to the name of the sign-off run the plots come from)
+
+$(PLOT_VENV)/bin/python:
+	$(PYTHON) -m venv $(PLOT_VENV)
+	$(PLOT_VENV)/bin/pip install -q matplotlib numpy
+
+plots: $(PLOT_VENV)/bin/python
+	$(PLOT_VENV)/bin/python scripts/plots.py --run build/signoff/orgel_split --label "$(PLOT_RUN)"
 
 # THE CONVERTER AT TYPICAL
 codes: $(COSIM) $(GDS)

@@ -239,6 +239,7 @@ def codes_bench(table, expected, vdd, vref, log, clock_period):
     first_decision = readies[0] - 12 * clock_period
     check_latch(time, columns, vdd, [t - 1e-9 for t in reads if t > first_decision])
     power = column(columns, "ptot")
+    reference = column(columns, "pref")
     start, stop = readies[0], readies[-1]
     if stop <= start:
         raise MeasureError("one conversion only: no window for power")
@@ -246,6 +247,7 @@ def codes_bench(table, expected, vdd, vref, log, clock_period):
     figures = {
         "err_max_lsb": error,
         "p_total_uw": average(time, power, start, stop) * 1e6,
+        "p_ref_uw": average(time, reference, start, stop) * 1e6,
         "top_min_v": top_lowest(columns),
         "top_max_v": max(top),
         "drv_margin_ns": min(driver_margins(time, columns, vdd, vref)) * 1e9,

@@ -65,6 +65,7 @@ save v(clk) v(drdy) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
 + v(xadc.xdrv.c4pg) v(xadc.xdrv.c3pg) v(xadc.xdrv.c2pg) v(xadc.xdrv.c1pg) v(xadc.xdrv.c0pg)
 tran 1n 46.2u
 let ptot = -(v(vdd)*i(vdd) + v(vref_src)*i(vref))
+let pref = -v(vref_src)*i(vref)
 let smp_gn = v(xadc.gn)
 let smp_gp = v(xadc.gp)
 let ng_m8 = v(xadc.xdrv.m8ng)
@@ -109,7 +110,7 @@ let pg_cd = v(xadc.xdrv.denb)
 set wr_singlescale
 set wr_vecnames
 wrdata codes.dat v(clk) v(drdy) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
-+ v(xadc.top) v(xadc.cmp) v(xadc.cmpb) ptot
++ v(xadc.top) v(xadc.cmp) v(xadc.cmpb) ptot pref
 + smp_gn smp_gp ng_m8 ng_m7 ng_m6 ng_m5 ng_m4 ng_m3 ng_m2 ng_m1 ng_m0 ng_md ng_c8 ng_c7 ng_c6
 + ng_c5 ng_c4 ng_c3 ng_c2 ng_c1 ng_c0 ng_cd pg_m8 pg_m7 pg_m6 pg_m5 pg_m4 pg_m3 pg_m2 pg_m1
 + pg_m0 pg_c8 pg_c7 pg_c6 pg_c5 pg_c4 pg_c3 pg_c2 pg_c1 pg_c0 pg_cd

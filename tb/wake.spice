@@ -46,11 +46,11 @@ Cdrdy drdy 0 50f
 * decisions become numerical, so the step is held at 1 ns.
 .control
 save v(clk) v(en) v(drdy) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
-+ v(xadc.cmp) v(xadc.cmpb) v(xadc.top)
++ v(xadc.cmp) v(xadc.cmpb) v(xadc.top) v(xadc.vdds) v(xadc.vcm) v(xadc.rgood)
 tran 1n 31.2u
 set wr_singlescale
 set wr_vecnames
 wrdata wake.dat v(clk) v(en) v(drdy) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
-+ v(xadc.cmp) v(xadc.cmpb) v(xadc.top)
++ v(xadc.cmp) v(xadc.cmpb) v(xadc.top) v(xadc.vdds) v(xadc.vcm) v(xadc.rgood)
 .endc
 .end

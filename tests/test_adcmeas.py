@@ -25,7 +25,7 @@ def edge(time, start, low, high, rise=1e-9):
 
 
 def conversion_table(codes, first_ready=5e-6, extra=None, step=2e-9, ptot=10e-6,
-                     latch=None):
+                     pref=3e-6, latch=None):
     """DRDY high for one clock period per code; the data change on DRDY's rising edge.
 
     The sampler tracks for two cycles and turns off 20 ns before the drivers take the plates,
@@ -34,7 +34,7 @@ def conversion_table(codes, first_ready=5e-6, extra=None, step=2e-9, ptot=10e-6,
     readies = [first_ready + index * CONVERSION for index in range(len(codes))]
     starts = [ready - 10 * PERIOD for ready in readies]
     names = ["time", "v(clk)", "v(en)", "v(drdy)"] + adcmeas.DATA_NAMES + [
-        "v(xadc.top)", "v(xadc.cmp)", "v(xadc.cmpb)", "ptot", "smp_gn", "smp_gp", "ng_m8",
+        "v(xadc.top)", "v(xadc.cmp)", "v(xadc.cmpb)", "ptot", "pref", "smp_gn", "smp_gp", "ng_m8",
         "pg_c8"]
     rows = []
     count = int(stop / step)
@@ -53,7 +53,7 @@ def conversion_table(codes, first_ready=5e-6, extra=None, step=2e-9, ptot=10e-6,
         tracking = any(start - 2 * PERIOD <= time < start - 20e-9 for start in starts)
         driving = any(start <= time < ready for start, ready in zip(starts, readies))
         row = [time, clock, VDD if time > 1e-6 else 0.0, drdy] + bits + [
-            0.8, cmp_high, cmpb, ptot if not callable(ptot) else ptot(time),
+            0.8, cmp_high, cmpb, ptot if not callable(ptot) else ptot(time), pref,
             VDD if tracking else 0.0, 0.0 if tracking else VDD,
             VDD if driving else 0.0, 0.0 if driving else VDD]
         rows.append(row)
@@ -125,6 +125,11 @@ class CodesTest(unittest.TestCase):
 
     def test_power_known_answer(self):
         _, figures = self.run_codes(EXPECTED, ptot=12.5e-6)
+        self.assertAlmostEqual(figures["p_total_uw"], 12.5, places=6)
+
+    def test_reference_power_apart(self):
+        _, figures = self.run_codes(EXPECTED, ptot=12.5e-6, pref=4.25e-6)
+        self.assertAlmostEqual(figures["p_ref_uw"], 4.25, places=6)
         self.assertAlmostEqual(figures["p_total_uw"], 12.5, places=6)
 
     def test_power_ramp_average(self):
