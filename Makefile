@@ -15,7 +15,7 @@ PDK_ROOT ?= /opt/pdk
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 GDS      := build/gds/cdac_array.gds
 
-.PHONY: all codes codes-mc cosim gds png plots test unit signoff pending crossings clean
+.PHONY: all codes codes-mc nyquist cosim gds png plots test unit signoff pending crossings clean
 
 all: codes
 
@@ -80,6 +80,12 @@ codes-mc: $(COSIM) $(GDS)
 	$(SIGNOFF) sim offline/codes_mc.toml codes --corner tt --samples 3
 	@for sample in 1 2 3; do echo "=== draw $$sample"; \
 	  cat build/signoff/codes_mc.sim.codes/spec/codes/tt_sample_$$sample/post.log; done
+
+# THE CONVERTER NEAR NYQUIST (outside CI)
+# 24 conversions of a sine at 11/24 of the sample rate at ss_hot, against the source at each hold.
+nyquist: $(COSIM) $(GDS)
+	$(SIGNOFF) sim offline/nyquist.toml nyquist --corner ss_hot --samples 0
+	@cat build/signoff/nyquist.sim.nyquist/spec/nyquist/ss_hot/post.log
 
 # CROSSINGS (outside CI)
 # Each block's shortest bench at the crossings of the specification's ranges.

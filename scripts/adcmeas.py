@@ -255,6 +255,40 @@ def codes_bench(table, expected, vdd, vref, log, clock_period):
     return codes, figures
 
 
+def nyquist_bench(table, vdd, vref, log, clock_period):
+    """Each code against the source voltage at its sampling instant, the fall of TPR.
+
+    The hold of a conversion is 11.5 cycles before the fall of its DRDY, also after a wake,
+    whose extra cycles come before it. The mean error is offset; its spread about the mean is
+    quantisation and the sampling error.
+    """
+    check_log(log)
+    _, columns = load_table(table)
+    time = column(columns, next(iter(columns)))
+    codes = read_codes(time, columns, vdd)
+    if len(codes) < 2:
+        raise MeasureError(f"{len(codes)} codes: too few for a spread")
+    holds = crossings(time, column(columns, "v(xadc.tprk)"), vdd / 2, "fall")
+    source = column(columns, "v(vin_src)")
+    lsb = vref / 1024
+    errors = []
+    for when, code in codes:
+        aim = when - 11.5 * clock_period
+        hold = min(holds, key=lambda instant: abs(instant - aim), default=None)
+        if hold is None or abs(hold - aim) > clock_period / 2:
+            raise MeasureError(f"no TPR fall near {aim:g} s for the code read at {when:g} s")
+        errors.append(code + 0.5 - value_at(time, source, hold) / lsb)
+    mean = sum(errors) / len(errors)
+    spread = [error - mean for error in errors]
+    figures = {
+        "codes": len(errors),
+        "err_mean_lsb": mean,
+        "err_rms_lsb": math.sqrt(sum(value * value for value in spread) / len(spread)),
+        "err_max_lsb": max(abs(value) for value in spread),
+    }
+    return list(zip(codes, errors)), figures
+
+
 def wake_bench(table, vdd, log, clock_period):
     """Per wake: the first code against the next (settled) one, and enable to first DRDY."""
     check_log(log)
@@ -360,7 +394,7 @@ def reference_voltage(given):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["codes", "wake", "sleep"])
+    parser.add_argument("bench", choices=["codes", "wake", "sleep", "nyquist"])
     parser.add_argument("--table", required=True)
     parser.add_argument("--log", required=True)
     parser.add_argument("--expect", help="codes: ideal codes in order, comma separated")
@@ -389,6 +423,11 @@ def main(argv=None):
             for enable, first, settled, periods in rows:
                 print(f"enable at {enable * 1e6:8.3f} us: first {first:4d}  settled {settled:4d}  "
                       f"after {periods:.3f} periods")
+        elif args.bench == "nyquist":
+            rows, figures = nyquist_bench(args.table, vdd, reference_voltage(args.vref), args.log,
+                                          args.clock)
+            for (when, code), error in rows:
+                print(f"code at {when * 1e6:8.3f} us: {code:4d}  error {error:+.3f} LSB")
         else:
             figures = sleep_bench(args.table, vdd, args.log, args.clock, args.cycles, args.decisions)
     except (MeasureError, ValueError) as error:

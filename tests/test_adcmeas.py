@@ -395,5 +395,104 @@ class SleepTest(unittest.TestCase):
             self.sleep(os.path.join(CASES, "garbled_table.dat"))
 
 
+class NyquistTest(unittest.TestCase):
+    """Codes against the source at each TPR fall, 11.5 cycles before DRDY falls."""
+
+    LSB = VREF / 1024
+    FIRST_READY = 6e-6
+
+    def setUp(self):
+        self.folder = tempfile.mkdtemp()
+        self.log = write_log(self.folder)
+
+    def table(self, codes, source, tpr_rise_only=False):
+        readies = [self.FIRST_READY + index * CONVERSION for index in range(len(codes))]
+        holds = [ready - 10.5 * PERIOD for ready in readies]
+        names = ["time", "v(clk)", "v(drdy)"] + adcmeas.DATA_NAMES + [
+            "v(vin_src)", "v(xadc.tprk)", "v(xadc.cmp)", "v(xadc.cmpb)"]
+        rows = []
+        stop = readies[-1] + 2 * PERIOD
+        step = 2e-9
+        for index in range(int(stop / step) + 1):
+            time = index * step
+            code = 0
+            drdy = 0.0
+            for number, ready in enumerate(readies):
+                if time >= ready:
+                    code = codes[number]
+                if ready <= time < ready + PERIOD:
+                    drdy = VDD
+            tracking = any(hold - 2 * PERIOD <= time < hold for hold in holds)
+            if tpr_rise_only:
+                tracking = tracking or time >= holds[0]
+            bits = [VDD * ((code >> bit) & 1) for bit in range(9, -1, -1)]
+            clock = VDD if (time % PERIOD) < PERIOD / 2 else 0.0
+            rows.append([time, clock, drdy] + bits + [source(time), VDD if tracking else 0.0,
+                                                        VDD, 0.0])
+        return write_table(self.folder, names, rows), holds
+
+    def run_bench(self, table):
+        return adcmeas.nyquist_bench(table, VDD, VREF, self.log, PERIOD)[1]
+
+    def test_known_offset(self):
+        # the source sits at (n + 0.5) LSB at each hold and each code is n + 2
+        levels = [3, 700, 41, 1000, 512, 256]
+        codes = [level + 2 for level in levels]
+        _, holds = self.table(codes, lambda time: 0.0)
+
+        def source(time):
+            index = min(range(len(holds)), key=lambda number: abs(holds[number] - time))
+            return (levels[index] + 0.5) * self.LSB
+
+        table, _ = self.table(codes, source)
+        figures = self.run_bench(table)
+        self.assertEqual(figures["codes"], len(codes))
+        self.assertAlmostEqual(figures["err_mean_lsb"], 2.0, places=3)
+        self.assertAlmostEqual(figures["err_rms_lsb"], 0.0, places=3)
+
+    def test_one_wrong_code(self):
+        # the source at (n + 0.5) LSB at each hold; one code of eight a whole LSB high gives
+        # mean 1/8, a spread of rms sqrt(7/64) and a worst of 7/8
+        levels = [3, 700, 41, 1000, 512, 256, 90, 600]
+        codes = [level + (1 if index == 5 else 0) for index, level in enumerate(levels)]
+        _, holds = self.table(codes, lambda time: 0.0)
+
+        def source(time):
+            index = min(range(len(holds)), key=lambda number: abs(holds[number] - time))
+            return (levels[index] + 0.5) * self.LSB
+
+        table, _ = self.table(codes, source)
+        figures = self.run_bench(table)
+        self.assertAlmostEqual(figures["err_mean_lsb"], 1 / 8, places=3)
+        self.assertAlmostEqual(figures["err_rms_lsb"], (7 / 64) ** 0.5, places=3)
+        self.assertAlmostEqual(figures["err_max_lsb"], 7 / 8, places=3)
+
+    def test_hold_is_the_fall(self):
+        # on a ramp of 3 LSB in two cycles, reading at TPR's rise would move every error by 3 LSB
+        slope = 3 * self.LSB / (2 * PERIOD)
+        _, holds = self.table([0] * 6, lambda time: 0.0)
+        codes = [round(slope * hold / self.LSB - 0.5) for hold in holds]
+        table, _ = self.table(codes, lambda time: slope * time)
+        figures = self.run_bench(table)
+        errors = [code + 0.5 - slope * hold / self.LSB for code, hold in zip(codes, holds)]
+        self.assertAlmostEqual(figures["err_mean_lsb"], sum(errors) / len(errors), delta=0.01)
+
+    def test_missing_hold_fails(self):
+        table, _ = self.table([10, 20, 30], lambda time: 0.1, tpr_rise_only=True)
+        with self.assertRaises(adcmeas.MeasureError):
+            self.run_bench(table)
+
+    def test_missing_source_fails(self):
+        names = ["time", "v(clk)", "v(drdy)"] + adcmeas.DATA_NAMES + [
+            "v(xadc.tprk)", "v(xadc.cmp)", "v(xadc.cmpb)"]
+        rows = [[index * 1e-9, 0.0, 0.0] + [0.0] * 10 + [0.0, VDD, 0.0] for index in range(100)]
+        with self.assertRaises(adcmeas.MeasureError):
+            self.run_bench(write_table(self.folder, names, rows))
+
+    def test_garbled_table_fails(self):
+        with self.assertRaises(adcmeas.MeasureError):
+            self.run_bench(os.path.join(CASES, "garbled_table.dat"))
+
+
 if __name__ == "__main__":
     unittest.main()
