@@ -15,7 +15,7 @@ PDK_ROOT ?= /opt/pdk
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 GDS      := build/gds/cdac_array.gds
 
-.PHONY: all codes codes-mc cosim gds png test unit signoff pending crossings clean
+.PHONY: all codes codes-mc cosim gds png logic flow test unit signoff pending crossings clean
 
 all: codes
 
@@ -49,6 +49,14 @@ doc/cdac_array.png: $(GDS) scripts/layout_png.py
 codes: $(COSIM) $(GDS)
 	$(SIGNOFF) sim signoff/orgel_split.toml codes --corner tt --samples 0
 	@cat build/signoff/orgel_split.sim.codes/spec/codes/tt/post.log
+
+# THE SAR LOGIC
+# The view's self-checking bench and the reset test in Icarus; sar_ctrl through the stock flow
+logic:
+	$(SIGNOFF) sim signoff/orgel_split.toml logic --corner tt --samples 0
+
+flow:
+	$(SIGNOFF) sim signoff/orgel_split.toml flow --corner tt --samples 0
 
 # TESTS
 test: $(COSIM) $(GDS) unit signoff

@@ -12,8 +12,8 @@ cd "$work" || exit 1
 status=0
 
 # COMPILE AND RUN
-# run NAME TOP FILES...: compile into the work folder, run, keep the log
-# A bench that counts failed checks still ends normally; its count is the figure.
+# run NAME FILES...: compile into the work folder, run there, keep the log. A bench that counts
+# failed checks still ends normally; its count is the figure.
 run() {
   local name=$1
   shift
@@ -23,7 +23,7 @@ run() {
     status=1
     return
   fi
-  if ! "$vvp" -n "$name.vvp" +vcd="$work/sar_ctrl_activity.vcd" > "$name.log" 2>&1; then
+  if ! "$vvp" -n "$name.vvp" > "$name.log" 2>&1; then
     tail -n 20 "$name.log"
     echo "logic: $name did not run to its end"
     status=1

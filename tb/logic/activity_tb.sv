@@ -51,7 +51,7 @@ module activity_tb;
   int    wrong = 0;
 
   initial begin
-    if (!$value$plusargs("vcd=%s", vcd)) vcd = "activity.vcd";
+    if (!$value$plusargs("vcd=%s", vcd)) vcd = "sar_ctrl_activity.vcd";
     vin = sample(0);
     #(3.0 * PERIOD_NS) en = 1'b1;
     @(posedge drdy);

@@ -1,0 +1,29 @@
+export DESIGN_NAME = sar_ctrl
+export PLATFORM    = sky130hd
+
+FLOW_DIR := $(dir $(abspath $(lastword $(MAKEFILE_LIST))))
+CELL_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+
+# SOURCES
+# The flow takes the SAR control alone; the converter's view around it is for simulation.
+export VERILOG_FILES = $(FLOW_DIR)../rtl/sar_ctrl.sv
+export SDC_FILE      = $(FLOW_DIR)sar_ctrl.sdc
+
+# CORNERS
+# Slow at 1.60 V and 100 C lies below the supply's 1.71 V and 85 C; fast at 1.95 V and -40 C
+# lies beyond 1.89 V and -20 C, where hold is tightest.
+export CORNERS           = slow fast
+export SLOW_LIB_FILES    = $(CELL_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES    = $(CELL_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export HOLD_SLACK_MARGIN = 0.1
+
+# FLOORPLAN AND PLACEMENT
+export CORE_UTILIZATION = 30
+export PLACE_DENSITY    = 0.6
+
+# CLOCK TREE
+# About 60 flops at 2.6 MHz: small clock buffers serve, where the flow's choice of clkbuf_16
+# spends half the logic's power in the tree.
+export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_4
+
+export NUM_CORES ?= 2

@@ -32,6 +32,7 @@ conversion, input 0 to 1.5 V through the hub's source (1 LSB = 1.465 mV).
 | pwr_switch | `spice/pwr_switch.spice` | PMOS header for VDDS, pull-down, always-on enable buffers, rail-good detector |
 | adc_top | `spice/adc_top.spice` | the converter: leaf blocks, kit buffers, the logic in d_cosim, an estimate of the logic's load on VDDS |
 | sar_ctrl | `rtl/sar_ctrl.sv` | SAR control; `rtl/sar_cosim.sv` wraps it for d_cosim |
+| orgel_split | `rtl/orgel_split.sv` | behavioural Verilog view of the whole converter around the real `sar_ctrl` (`doc/logic.md`) |
 
 ## Results
 
@@ -66,7 +67,8 @@ each row is judged at (tt; ss_cold -20 C 1.71 V; ss_hot 85 C 1.71 V; ff_hot 85 C
 | comparator_offset: sigma of the offset as loaded, 30 draws (project row) | 5 mV | 4.65 mV | ss_hot (4.57 at tt) | extracted array | met |
 | device_leak, device_leak_lvt: worst off current per um (project rows) | 100, 1000 nA/um | 43.9, 850 nA/um | ff_hot | schematic | met |
 | model_lin, model_sndr, model_agree | see the limits | not measured | | | pending: the model is not built |
-| logic_bench, logic_reset, flow_setup, flow_hold, flow_route | see the limits | not measured | | | pending: the logic's bench and flow are not built |
+| logic_bench, logic_reset: failed checks, unknown outputs after reset | 0, 0 | 0 of 96381, 0 | tt (no corner) | RTL in the behavioural view | met in `signoff sim` on 2026-12-25, not yet in a CI run |
+| flow_setup, flow_hold, flow_route: routed sar_ctrl, 5 % derate | 0 ns, 0 ns, 0 | 8.93 ns, 0.124 ns, 0 | slow; fast (hold) | routed netlist, OpenRCX | met in `signoff sim` on 2026-12-25, not yet in a CI run; 11.7 uW at tt against a 10 uW budget (pending) |
 
 At every corner the eight codes (1020, 3, 853, 200, 682, 341, 512, 511) came out exact, and the
 planted faults (the header, the drivers' leaking bin, the drivers' standard output PMOS, and in
@@ -79,7 +81,8 @@ Everything not yet built or not yet met is listed in `signoff/pending`.
 ## Setting up and running
 
 The project needs `signoff` (the sign-off command, installed on the build machines), ngspice 45
-with its XSPICE code models and `vlnggen`, Verilator, Magic and KLayout with the SKY130 kit under
+with its XSPICE code models and `vlnggen`, Verilator, Icarus Verilog 13, the ORFS flow in
+`$FLOW_HOME` with Yosys and OpenROAD, Magic and KLayout with the SKY130 kit under
 `$PDK_ROOT`, GNU make, a C++ compiler and Python 3.
 `.ci/run` installs the Debian packages it uses and checks for the rest. Only a run whose last
 line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every failure is on the pending list
@@ -92,7 +95,8 @@ line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every failure is on t
 the bench's figures, on the extracted array. `make test` is what CI runs; it ends with the
 pending list. Outside CI, `make crossings` runs each block's shortest bench at the four
 crossings of `offline/crossings.toml` and `make codes-mc` the converter under three fixed
-mismatch draws; `make png` redraws the layout's picture.
+mismatch draws; `make png` redraws the layout's picture. `make logic` runs the logic's
+self-checking bench and reset test, `make flow` takes `sar_ctrl` through the stock flow.
 
 ## Layout of the repository
 
@@ -100,10 +104,11 @@ mismatch draws; `make png` redraws the layout's picture.
 |---|---|
 | `spice/` | one leaf block a file, and the top level |
 | `layout/` | the Magic Tcl script that draws the capacitor array |
-| `rtl/` | SAR logic and its d_cosim wrapper |
-| `tb/` | ngspice benches (`codes`, `wake`, `sleep`, `vcm_loop`, `vcm_start`), block benches, mismatch benches and the array's weights |
-| `scripts/` | measurement of the converter benches (`adcmeas.py`) and of the array under mismatch (`dacmeas.py`), the generators of the array, the drivers and the device-leak deck, the layout picture |
+| `rtl/` | SAR logic, its d_cosim wrapper and the converter's behavioural view |
+| `flow/` | the stock ORFS flow's configuration, constraints and OpenSTA script for `sar_ctrl` |
+| `tb/` | ngspice benches (`codes`, `wake`, `sleep`, `vcm_loop`, `vcm_start`), block benches, mismatch benches and the array's weights; `tb/logic/` the logic's SystemVerilog benches |
+| `scripts/` | measurement of the converter benches (`adcmeas.py`) and of the array under mismatch (`dacmeas.py`), the logic bench (`logic_bench.sh`) and the flow's figures (`flowmeas.py`), the generators of the array, the drivers and the device-leak deck, the layout picture |
 | `tests/` | tests of the scripts, with their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations (converter and drawn array), the locked limits and the pending list |
 | `offline/` | configurations run outside CI: crossings, the converter under mismatch |
-| `doc/` | design reviews, review table, error budget, design notes, crossings, the layout's picture |
+| `doc/` | design reviews, review table, error budget, design notes, crossings, the logic's note, the layout's picture |

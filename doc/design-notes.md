@@ -228,3 +228,49 @@ names each with its run). Unless a note says otherwise, "now" figures are from
   and -0.054 V at ss_hot for one clock cycle (-7 mV at tt and ff_hot), 20 mV beyond the
   architecture's -0.05 V window, which is set for inputs in range. A junction at 70 mV forward
   conducts femtoamperes; no fix.
+
+## SAR logic: view, benches and flow
+
+Figures from `signoff sim signoff/orgel_split.toml logic --corner tt --samples 0` and
+`... flow --corner tt --samples 0` (2026-12-25), and from runs of `flow/run.sh` into scratch
+folders while the flow's settings were tried; `doc/logic.md` has the settings and figures.
+
+- **An unknown reset taken as released.** Symptom: with a copy of `sar_ctrl` whose drdy flop had
+  no reset, the first reset test still gave x_outputs = 0. Cause: the test held EN unknown for
+  three clock edges before driving it low, and Icarus takes `if (!rst_n)` with rst_n unknown as
+  false, so the clock cleared every register before reset was first asserted. Fix: the unknown
+  start drives EN and RGOOD low before the first clock edge; the same copy then gives one
+  unknown output.
+- **A reset that ignored RGOOD passed.** Symptom: a copy with the reset taken from EN alone
+  (finding L2 undone) passed the reset test. Cause: RGOOD followed EN by 6 ns with no clock edge
+  between them, and after a rail drop the test looked only for unknown outputs. Fix: each traced
+  start is held to the architecture (first sampling on the third rising edge after RGOOD, the
+  hold after the 12th, the first code on the 23rd) and to the first start's trace, and a traced
+  start follows the rail drop with EN high; the copy now gives 935 mismatched edges.
+- **Failed checks voided both logic rows.** Symptom: a planted 1 LSB comparator offset in the
+  view made signoff report logic_bench and logic_reset as not measured, though the reset test had
+  passed. Cause: the benches ended with `$fatal` on a failed check, so the command exited 1 and
+  signoff kept no figure. Fix: a bench that runs to its end exits 0 and its count is the figure
+  (failures = 1041 for that offset); only a compile failure, a bench that does not reach its end
+  (watchdog) or a missing line fails the command.
+- **Hold of -0.038 ns at the fast corner on cclk.** Cause: the strobe is den & ~clk, so clk
+  reaches the port through one gate, and the output's minimum delay of 0 with 0.5 ns of
+  uncertainty asked it to hold past the clock edge. Fix: cclk is the comparator's clock and
+  nothing samples it with clk, so it has no hold check (`set_false_path -hold -to cclk`).
+- **81 hold buffers and 15.4 uW.** Symptom: the first routed design had 348 cells, 81 of them
+  dlygate4sd3_1, and a clock tree of eight clkbuf_16; power at tt with the routed netlist's own
+  activity was 15.4 uW. Cause: the 0.5 ns clock uncertainty applied to hold as well, and with a
+  0.1 ns HOLD_SLACK_MARGIN at ff, -40 C every short flop-to-flop path needed repair; the tree
+  builder's default buffers are sized for large blocks. Fix: hold uncertainty 0.1 ns (hold sees
+  one edge, so the hub's jitter takes only setup margin; setup keeps 0.5 ns) and CTS_BUF_LIST of
+  clkbuf_2 and clkbuf_4: 268 cells, two hold buffers, 11.7 uW. Larger sink clusters
+  (CTS_CLUSTER_SIZE 30, diameter 60 um) left the tree unchanged and were dropped.
+- **The logic draws 11.7 uW against the architecture's 10 uW.** The flops' own clock pins take
+  6.0 uW (about 55 flops at 2.6 MHz), the tree 3.2 uW and the data logic and port buffers 2.5 uW.
+  Open (see `signoff/pending`): the rest of the budget is below this, and the RTL is not to
+  change its behaviour here; gating the clock of the idle code and output registers would be the
+  next step.
+- **The RTL's VCD annotates only the ports.** Read on the routed netlist, the logic bench's VCD
+  annotates 37 pins (the ports, about 4 % of the pins), since synthesis renames internal nets;
+  OpenSTA's propagated activity then gave 11.58 uW. The flow bench simulates the routed netlist
+  itself (kit cell models, -DFUNCTIONAL -DUNIT_DELAY=#1), which annotates every pin.

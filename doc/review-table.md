@@ -11,7 +11,7 @@ are schematic); the four figures are given in that order.
 | finding | covered by | what the run showed |
 |---|---|---|
 | L1 VCM cannot carry the top-plate charge | codes (inputs 1020, 3, 853, 200, 682, 341, 512, 511, every conversion judged), wake | The first run missed codes_typ (3 LSB): VCM was kicked by 0.2 to 0.4 V at the start of sampling and still moved by up to 0.4 mV/ns at the hold edge, so TOP and VH left it 0.9 mV apart. The first whole run then missed codes_all by 254 LSB at ss_cold, where VCM was still at 1.04 V at the hold edge and the NMOS-only switches barely conducted. With the TOP-VH equaliser, 10 pF on VCM and transmission-gate switches, the CI run gives 0 LSB at tt, ss_cold and ss_hot and 1 LSB at ff_hot. Corner runs on the extracted array: every code exact at every corner. |
-| L2 reset released by the edge that powers the rail | wake (EN 1 ns before and after a rising edge); rail_good row | CI run: the first code equal to the settled one at every corner, 1.77 periods after EN for both EN timings. RGOOD follows EN by 3.1 to 4.6 ns (pwr_wake). The logic's reset test from unknown states is not built yet. |
+| L2 reset released by the edge that powers the rail | wake (EN 1 ns before and after a rising edge); rail_good row; the logic bench's reset test (rows logic_reset, logic_start) | CI run: the first code equal to the settled one at every corner, 1.77 periods after EN for both EN timings. RGOOD follows EN by 3.1 to 4.6 ns (pwr_wake). Reset test in Icarus (`signoff sim ... logic`, 2026-12-25, not yet a CI run): from the unknown state and 16 random states, with EN around clock edges, the clock stopped low and high, RGOOD dropped with EN high and a 3 ns EN pulse, no output bit unknown after reset and every traced start as the architecture's; a copy with the reset taken from EN alone gave 935 mismatched edges. |
 | L3 no isolation between the gated rail and always-on gates | sleep (i_sleep_na, vdds_v, gated_max_v) | CI run at ff_hot: 1.07 nA, VDDS 0.1 mV, highest gated control 10 mV. The planted header fault (minimum-length header) was caught by the CI run's faults check; a `signoff sim` of the patched copy at ff_hot, before the last changes to the drivers and VCM, read 537 nA. Corner runs: sleep 0.72 / 0.66 / 0.86 / 1.40 nA, entered from a conversion; the gated clock nets float at up to 0.83 V after such an entry and drive only gates on VDDS (design notes). |
 | L4 power-down state undefined | sleep and wake fail on a transient operating point and on off-rail latch outputs (`scripts/adcmeas.py`, tested in `tests/test_adcmeas.py`) | Both benches ran with a converged operating point and the latch on its rails at every read. |
 | L5 VCM window set by a follower's V_GS | vcm_start (vcm_v) at every corner | VCM 0.852 V (tt), 0.798 V (ss_cold), 0.813 V (ss_hot), 0.906 V (ff_hot). During sampling after a full-scale step VCM leaves the window for up to 2 cycles; the equaliser makes that harmless to the codes. Corner runs: 0.852 / 0.798 / 0.813 / 0.907 V; crossings 0.810 to 0.894 V. |

@@ -1,0 +1,105 @@
+# The SAR logic: behavioural view, benches and flow
+
+Figures below are from `signoff sim signoff/orgel_split.toml logic --corner tt --samples 0` and
+`signoff sim signoff/orgel_split.toml flow --corner tt --samples 0`, run on 2026-12-25 on this
+branch (`make logic`, `make flow`). They are not yet from a CI run.
+
+## The view
+
+`rtl/orgel_split.sv` is the converter's Verilog view for an integrator: the real `sar_ctrl`
+(WAKE_CYCLES 8, its default, which `sar_cosim` sets too) inside behavioural models of the
+analogue blocks. It is for simulation only; the flow reads `rtl/sar_ctrl.sv` alone.
+
+| port | type | as in `spice/adc_top.spice` |
+|---|---|---|
+| VDD, VSS | inout wire | supplies; the outputs are unknown unless VDD is 1 and VSS 0 |
+| VREF | input real | reference, volts |
+| VIN | input real | input, volts |
+| CLK, EN | input logic | clock, enable |
+| D[9:0], DRDY | output logic | D9..D0 and DRDY |
+
+| block | model |
+|---|---|
+| pwr_switch | RGOOD rises RGOOD_DELAY_NS (6 ns) after EN, falls with it at once; shorter EN pulses are lost |
+| sampler, TOP and VH reset | on tpr's fall VIN is held and VH takes VCM_V (0.8 V) |
+| split-MSB DAC | TOP = VCM + sum w (plate - VIN) / 1024, main and copy plates 256..1 and a dummy each: TOP = VCM - VIN + VREF/2 at the start, a main plate up on an up decision, a copy plate down on a down decision |
+| comparator | decides VH > TOP on the strobe's rise, output DECIDE_NS (10 ns) later, held until the next strobe, reset by EN |
+
+Offset, noise, settling and VCM's movement are left to the transistor benches and the model.
+
+## The self-checking bench
+
+`tb/logic/orgel_split_tb.sv` (Icarus 13, -g2012) wakes the view with EN 1 ns before a rising
+clock edge and converts every code at (k + 0.5) LSB, k = 0..1023, then the architecture's
+eight inputs in its order, then overrange inputs (VREF + 0.1 V, VREF + 0.5 LSB, -0.1 V,
+-0.5 LSB), each followed by a far in-range code. It then powers down mid-conversion and wakes
+with EN 1 ns after a rising edge, and again 1 ns before one. Every conversion is judged,
+the first after each wake too. On every change of the controls it checks:
+
+- the code against floor(VIN / LSB), saturated at 0 and 1023;
+- tpr never high with den, den never high with smp, the strobe only while den is high and only on
+  a falling edge, with ten strobes in a conversion;
+- tpr falls on a falling edge with dm and dc at their start values; smp rises on a falling edge
+  while tpr is high and falls half a cycle after the hold; den rises half a cycle after the hold
+  and at least half a cycle after dm or dc last moved;
+- drdy rises on the rising edge of cycle 12 (10.5 cycles after the hold) with tpr up and den
+  down, and lasts one cycle;
+- the first code at most 24 cycles after EN;
+- in power-down every control low, the plates parked, D and DRDY low.
+
+Figures: checks = 96381, failures = 0, first_code_cycles = 23.003 (the latest first code).
+
+## The reset test
+
+`tb/logic/sar_ctrl_reset_tb.sv` drives `sar_ctrl` alone in Icarus with no initial values. The
+first start is from Icarus's unknown state, with EN and RGOOD falling from unknown before the
+first clock edge; 16 more start from seeded random values deposited in every register while EN
+and RGOOD are high. After each start it moves EN just after and just before a rising edge, stops
+the clock low and then high while EN falls and rises, drops RGOOD for a cycle with EN high, raises
+EN and RGOOD on a clock edge, and pulses EN for 3 ns. It looks at all 33 output bits after every
+input change and every 40 ns once reset has first been asserted. Each traced start (EN or the
+rail rising 1 ns before an edge) must give the first sampling on the third rising edge after
+RGOOD, the hold after the 12th and the first code on the 23rd, and the same outputs at each edge
+as the first start.
+
+Figures: x_outputs = 0, start_mismatches = 0 (project row logic_start), looks = 44805.
+
+`tb/logic/activity_tb.sv` wakes the view and dumps `sar_ctrl` over 64 conversions of a
+full-scale sine at 200 kS/s (2.6 MHz clock), from one drdy to the last, and checks their codes.
+The logic bench writes this VCD from the RTL (`sar_ctrl_activity.vcd` in its run folder).
+
+## The flow
+
+`flow/run.sh` runs the kit's stock ORFS flow for sky130hd on `sar_ctrl` with `flow/config.mk`
+and `flow/sar_ctrl.sdc`, in `$SIGNOFF_DIR` under signoff or `build/flow` by hand, with the yosys,
+openroad and sta on PATH. It then simulates the routed netlist in Icarus inside the view
+(`activity_tb`, the kit's cell models with -DFUNCTIONAL -DUNIT_DELAY=#1), runs OpenSTA
+(`flow/sta.tcl`) on `6_final.v` and the flow's OpenRCX SPEF with one Liberty corner loaded at a
+time, and reads the figures with `scripts/flowmeas.py`.
+
+| setting | value | why |
+|---|---|---|
+| clock | 384.615 ns (2.6 MHz) | the hub's clock |
+| corners | slow ss_100C_1v60, fast ff_n40C_1v95 | beyond 1.71 V, 85 C and 1.89 V, -20 C |
+| derate | -early 0.95, -late 1.05 | |
+| uncertainty | setup 0.5 ns, hold 0.1 ns | the hub's jitter takes setup margin only |
+| HOLD_SLACK_MARGIN | 0.1 ns | |
+| en, rgood | false path | asynchronous; the two-flop synchroniser takes the release |
+| cmp | input delay 0 to 60 ns after clk's fall | strobe on the fall, decision within 40 ns at ss_cold, read on the next rise |
+| outputs | settled within 12 ns of either clock edge, load 25 fF | the drivers keep 180 ns to settle before the strobe |
+| cclk | no hold check | it is the comparator's clock; nothing samples it with clk |
+| CTS_BUF_LIST | clkbuf_2, clkbuf_4 | about 55 flops at 2.6 MHz |
+| CORE_UTILIZATION, PLACE_DENSITY | 30 %, 0.6 | |
+| NUM_CORES | 2 | |
+
+| figure | slow | fast | worst |
+|---|---|---|---|
+| setup slack (ns) | 8.929 | 10.793 | 8.929 (the 12 ns output budget) |
+| hold slack (ns) | 0.497 | 0.124 | 0.124 (sync[0] to sync[1]; the reset removal paths 0.168) |
+
+Routing violations: 0 (33 after the router's first pass). 268 cells on a 91.4 x 91.4 um die.
+Power at tt (tt_025C_1v80) with the routed netlist's own activity, every pin annotated from its
+VCD: power_uw = 11.71 (flops 5.99, data logic and port buffers 2.54, clock tree 3.18). The
+architecture budgets 10 uW for the logic; this is open in `signoff/pending`. The RTL's VCD
+annotates only the 37 ports of the routed netlist and gives 11.58 uW. The flow bench took 144 s
+(stock flow, gate-level simulation and three OpenSTA runs) with two cores.
