@@ -83,7 +83,8 @@ module sar_ctrl #(
   // takes copy plate b-1 to VSS. den is high in cycles 2..11 alone. dm and dc take their start
   // values on the rising edge into cycle 1, while den is low and the plates still track, so no
   // driver sees a stale bit when den rises and the data buffers settle away from the hold edge.
-  logic [9:0] code;
+  // dm holds bits 9..1 of the code by then, since only an up decision sets a main plate, so no
+  // code register is kept: the output register takes dm and the last decision.
   logic [3:0] bit_index;
 
   assign bit_index = 4'd11 - phase;
@@ -93,7 +94,6 @@ module sar_ctrl #(
       den  <= 1'b0;
       dm   <= '0;
       dc   <= '0;
-      code <= '0;
       dout <= '0;
       drdy <= 1'b0;
     end else begin
@@ -102,17 +102,15 @@ module sar_ctrl #(
         dm <= '0;
         dc <= '1;
       end else if (next_phase == 4'd2) begin
-        den  <= 1'b1;
-        code <= '0;
+        den <= 1'b1;
       end else if (phase >= 4'd2 && phase <= 4'd11) begin
-        code[bit_index] <= cmp;
         if (bit_index != 4'd0) begin
           if (cmp) dm[bit_index-4'd1] <= 1'b1;
           else dc[bit_index-4'd1] <= 1'b0;
         end
         if (phase == 4'd11) begin
           den  <= 1'b0;
-          dout <= {code[9:1], cmp};
+          dout <= {dm, cmp};
           drdy <= 1'b1;
         end
       end

@@ -102,7 +102,6 @@ module sar_ctrl_reset_tb;
     dut.den        = $random(state_seed);
     dut.dm         = $random(state_seed);
     dut.dc         = $random(state_seed);
-    dut.code       = $random(state_seed);
     dut.dout       = $random(state_seed);
     dut.drdy       = $random(state_seed);
   endtask

@@ -68,7 +68,7 @@ each row is judged at (tt; ss_cold -20 C 1.71 V; ss_hot 85 C 1.71 V; ff_hot 85 C
 | device_leak, device_leak_lvt: worst off current per um (project rows) | 100, 1000 nA/um | 43.9, 850 nA/um | ff_hot | schematic | met |
 | model_lin, model_sndr, model_agree | see the limits | not measured | | | pending: the model is not built |
 | logic_bench, logic_reset: failed checks, unknown outputs after reset | 0, 0 | 0 of 96381, 0 | tt (no corner) | RTL in the behavioural view | met in `signoff sim` on 2026-12-25, not yet in a CI run |
-| flow_setup, flow_hold, flow_route: routed sar_ctrl, 5 % derate | 0 ns, 0 ns, 0 | 8.93 ns, 0.124 ns, 0 | slow; fast (hold) | routed netlist, OpenRCX | met in `signoff sim` on 2026-12-25, not yet in a CI run; 11.7 uW at tt against a 10 uW budget (pending) |
+| flow_setup, flow_hold, flow_route: routed sar_ctrl, 5 % derate | 0 ns, 0 ns, 0 | 9.00 ns, 0.125 ns, 0 | slow; fast (hold) | routed netlist, OpenRCX | met in `signoff sim` on 2026-12-25, not yet in a CI run; 9.83 uW at tt |
 
 At every corner the eight codes (1020, 3, 853, 200, 682, 341, 512, 511) came out exact, and the
 planted faults (the header, the drivers' leaking bin, the drivers' standard output PMOS, and in

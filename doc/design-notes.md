@@ -265,11 +265,13 @@ folders while the flow's settings were tried; `doc/logic.md` has the settings an
   one edge, so the hub's jitter takes only setup margin; setup keeps 0.5 ns) and CTS_BUF_LIST of
   clkbuf_2 and clkbuf_4: 268 cells, two hold buffers, 11.7 uW. Larger sink clusters
   (CTS_CLUSTER_SIZE 30, diameter 60 um) left the tree unchanged and were dropped.
-- **The logic draws 11.7 uW against the architecture's 10 uW.** The flops' own clock pins take
-  6.0 uW (about 55 flops at 2.6 MHz), the tree 3.2 uW and the data logic and port buffers 2.5 uW.
-  Open (see `signoff/pending`): the rest of the budget is below this, and the RTL is not to
-  change its behaviour here; gating the clock of the idle code and output registers would be the
-  next step.
+- **The logic drew 11.7 uW against the architecture's 10 uW.** Cause: the flops' own clock pins
+  took 6.0 uW (about 55 flops at 2.6 MHz), the tree 3.2 uW and the data logic and port buffers
+  2.5 uW, and ten of the flops were a code register that only repeated dm. An up decision for
+  bit k is the only thing that sets main plate k-1, so by cycle 11 dm holds bits 9..1 of the
+  code. Fix: the output register takes {dm, cmp} and the code register is gone; its outputs are
+  unchanged in every cycle (logic bench: 0 failures). 198 cells, 9.83 uW at tt (flops 5.11, tree
+  2.95, data 1.77).
 - **The RTL's VCD annotates only the ports.** Read on the routed netlist, the logic bench's VCD
   annotates 37 pins (the ports, about 4 % of the pins), since synthesis renames internal nets;
   OpenSTA's propagated activity then gave 11.58 uW. The flow bench simulates the routed netlist

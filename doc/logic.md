@@ -1,8 +1,9 @@
 # The SAR logic: behavioural view, benches and flow
 
 Figures below are from `signoff sim signoff/orgel_split.toml logic --corner tt --samples 0` and
-`signoff sim signoff/orgel_split.toml flow --corner tt --samples 0`, run on 2026-12-25 on this
-branch (`make logic`, `make flow`). They are not yet from a CI run.
+`signoff sim signoff/orgel_split.toml flow --corner tt --samples 0`, run on 2026-12-25
+(`make logic`, `make flow`), after `sar_ctrl` lost its code register. They are not yet from a
+CI run.
 
 ## The view
 
@@ -88,18 +89,20 @@ time, and reads the figures with `scripts/flowmeas.py`.
 | cmp | input delay 0 to 60 ns after clk's fall | strobe on the fall, decision within 40 ns at ss_cold, read on the next rise |
 | outputs | settled within 12 ns of either clock edge, load 25 fF | the drivers keep 180 ns to settle before the strobe |
 | cclk | no hold check | it is the comparator's clock; nothing samples it with clk |
-| CTS_BUF_LIST | clkbuf_2, clkbuf_4 | about 55 flops at 2.6 MHz |
+| CTS_BUF_LIST | clkbuf_2, clkbuf_4 | about 45 flops at 2.6 MHz |
 | CORE_UTILIZATION, PLACE_DENSITY | 30 %, 0.6 | |
 | NUM_CORES | 2 | |
 
 | figure | slow | fast | worst |
 |---|---|---|---|
-| setup slack (ns) | 8.929 | 10.793 | 8.929 (the 12 ns output budget) |
-| hold slack (ns) | 0.497 | 0.124 | 0.124 (sync[0] to sync[1]; the reset removal paths 0.168) |
+| setup slack (ns) | 9.002 | 10.819 | 9.002 (the 12 ns output budget) |
+| hold slack (ns) | 0.480 | 0.125 | 0.125 (sync[0] to sync[1] and the reset removal paths) |
 
-Routing violations: 0 (33 after the router's first pass). 268 cells on a 91.4 x 91.4 um die.
-Power at tt (tt_025C_1v80) with the routed netlist's own activity, every pin annotated from its
-VCD: power_uw = 11.71 (flops 5.99, data logic and port buffers 2.54, clock tree 3.18). The
-architecture budgets 10 uW for the logic; this is open in `signoff/pending`. The RTL's VCD
-annotates only the 37 ports of the routed netlist and gives 11.58 uW. The flow bench took 144 s
-(stock flow, gate-level simulation and three OpenSTA runs) with two cores.
+Routing violations: 0. 198 cells. Power at tt (tt_025C_1v80) with the routed netlist's own
+activity, all 698 pins annotated from its VCD: power_uw = 9.83 (flops 5.11, clock tree 2.95,
+data logic and port buffers 1.77), within the architecture's 10 uW for the logic. The RTL's VCD
+annotates only the ports of the routed netlist. The flow bench took 78 s (stock flow,
+gate-level simulation and three OpenSTA runs) with two cores.
+
+Before the code register was dropped, the design had 268 cells and drew 11.71 uW (setup 8.929
+ns, hold 0.124 ns); see the design notes.
