@@ -259,34 +259,51 @@ def nyquist_bench(table, vdd, vref, log, clock_period):
     """Each code against the source voltage at its sampling instant, the fall of TPR.
 
     The hold of a conversion is 11.5 cycles before the fall of its DRDY, also after a wake,
-    whose extra cycles come before it. The mean error is offset; its spread about the mean is
-    quantisation and the sampling error.
+    whose extra cycles come before it. The plates lag the source by the sampler's time
+    constant, so each error is fitted as an offset plus a common delay times the source's
+    slope at the hold; what is left is quantisation and the sampling error that moves with
+    the input.
     """
     check_log(log)
     _, columns = load_table(table)
     time = column(columns, next(iter(columns)))
     codes = read_codes(time, columns, vdd)
-    if len(codes) < 2:
-        raise MeasureError(f"{len(codes)} codes: too few for a spread")
+    if len(codes) < 4:
+        raise MeasureError(f"{len(codes)} codes: too few to fit an offset and a delay")
     holds = crossings(time, column(columns, "v(xadc.tprk)"), vdd / 2, "fall")
     source = column(columns, "v(vin_src)")
     lsb = vref / 1024
+    step = 2 * clock_period / 100
     errors = []
+    slopes = []
     for when, code in codes:
         aim = when - 11.5 * clock_period
         hold = min(holds, key=lambda instant: abs(instant - aim), default=None)
         if hold is None or abs(hold - aim) > clock_period / 2:
             raise MeasureError(f"no TPR fall near {aim:g} s for the code read at {when:g} s")
         errors.append(code + 0.5 - value_at(time, source, hold) / lsb)
-    mean = sum(errors) / len(errors)
-    spread = [error - mean for error in errors]
+        slopes.append((value_at(time, source, hold + step) - value_at(time, source, hold - step))
+                      / (2 * step) / lsb)
+
+    # error = offset - delay * slope, by least squares
+    count = len(errors)
+    mean_error = sum(errors) / count
+    mean_slope = sum(slopes) / count
+    spread = sum((slope - mean_slope) ** 2 for slope in slopes)
+    if spread <= 0:
+        raise MeasureError("the source has the same slope at every hold: no delay to fit")
+    delay = -sum((slope - mean_slope) * (error - mean_error)
+                 for slope, error in zip(slopes, errors)) / spread
+    offset = mean_error + delay * mean_slope
+    residual = [error - offset + delay * slope for error, slope in zip(errors, slopes)]
     figures = {
-        "codes": len(errors),
-        "err_mean_lsb": mean,
-        "err_rms_lsb": math.sqrt(sum(value * value for value in spread) / len(spread)),
-        "err_max_lsb": max(abs(value) for value in spread),
+        "codes": count,
+        "delay_ns": delay * 1e9,
+        "err_mean_lsb": offset,
+        "err_rms_lsb": math.sqrt(sum(value * value for value in residual) / count),
+        "err_max_lsb": max(abs(value) for value in residual),
     }
-    return list(zip(codes, errors)), figures
+    return list(zip(codes, residual)), figures
 
 
 def wake_bench(table, vdd, log, clock_period):

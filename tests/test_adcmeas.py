@@ -1,3 +1,4 @@
+import math
 import os
 import sys
 import tempfile
@@ -434,48 +435,48 @@ class NyquistTest(unittest.TestCase):
     def run_bench(self, table):
         return adcmeas.nyquist_bench(table, VDD, VREF, self.log, PERIOD)[1]
 
-    def test_known_offset(self):
-        # the source sits at (n + 0.5) LSB at each hold and each code is n + 2
-        levels = [3, 700, 41, 1000, 512, 256]
-        codes = [level + 2 for level in levels]
-        _, holds = self.table(codes, lambda time: 0.0)
+    def sine(self, time):
+        # -0.5 dBFS at 11/24 of the sample rate, as in the deck
+        return VREF / 2 + 0.944 * VREF / 2 * math.sin(2 * math.pi * 11 / 24 / CONVERSION * time)
 
-        def source(time):
-            index = min(range(len(holds)), key=lambda number: abs(holds[number] - time))
-            return (levels[index] + 0.5) * self.LSB
+    def codes(self, holds, shift=0.0, offset=0, bump=None):
+        codes = [int(self.sine(hold - shift) / self.LSB) + offset for hold in holds]
+        if bump is not None:
+            codes[bump] += 3
+        return codes
 
-        table, _ = self.table(codes, source)
+    def test_delay_and_offset(self):
+        # codes of the source 10 ns before each hold, 2 LSB high; the 2 ns grid of the table
+        # moves each TPR fall by up to 1 ns
+        _, holds = self.table([0] * 24, self.sine)
+        table, _ = self.table(self.codes(holds, shift=10e-9, offset=2), self.sine)
         figures = self.run_bench(table)
-        self.assertEqual(figures["codes"], len(codes))
-        self.assertAlmostEqual(figures["err_mean_lsb"], 2.0, places=3)
-        self.assertAlmostEqual(figures["err_rms_lsb"], 0.0, places=3)
+        self.assertEqual(figures["codes"], 24)
+        self.assertAlmostEqual(figures["delay_ns"], 10.0, delta=1.5)
+        self.assertAlmostEqual(figures["err_mean_lsb"], 2.0, delta=0.2)
+        self.assertLess(figures["err_rms_lsb"], 0.4)
+
+    def test_delay_sign(self):
+        # codes of the source 10 ns after each hold give a negative delay
+        _, holds = self.table([0] * 24, self.sine)
+        table, _ = self.table(self.codes(holds, shift=-10e-9), self.sine)
+        self.assertAlmostEqual(self.run_bench(table)["delay_ns"], -10.0, delta=1.5)
 
     def test_one_wrong_code(self):
-        # the source at (n + 0.5) LSB at each hold; one code of eight a whole LSB high gives
-        # mean 1/8, a spread of rms sqrt(7/64) and a worst of 7/8
-        levels = [3, 700, 41, 1000, 512, 256, 90, 600]
-        codes = [level + (1 if index == 5 else 0) for index, level in enumerate(levels)]
-        _, holds = self.table(codes, lambda time: 0.0)
+        # one code of 24 three LSB high stands out of the quantisation
+        _, holds = self.table([0] * 24, self.sine)
+        clean, _ = self.table(self.codes(holds, shift=10e-9), self.sine)
+        quiet = self.run_bench(clean)
+        bumped, _ = self.table(self.codes(holds, shift=10e-9, bump=7), self.sine)
+        figures = self.run_bench(bumped)
+        self.assertLess(quiet["err_max_lsb"], 0.8)
+        self.assertGreater(figures["err_max_lsb"], 2.3)
+        self.assertGreater(figures["err_rms_lsb"], quiet["err_rms_lsb"] + 0.2)
 
-        def source(time):
-            index = min(range(len(holds)), key=lambda number: abs(holds[number] - time))
-            return (levels[index] + 0.5) * self.LSB
-
-        table, _ = self.table(codes, source)
-        figures = self.run_bench(table)
-        self.assertAlmostEqual(figures["err_mean_lsb"], 1 / 8, places=3)
-        self.assertAlmostEqual(figures["err_rms_lsb"], (7 / 64) ** 0.5, places=3)
-        self.assertAlmostEqual(figures["err_max_lsb"], 7 / 8, places=3)
-
-    def test_hold_is_the_fall(self):
-        # on a ramp of 3 LSB in two cycles, reading at TPR's rise would move every error by 3 LSB
-        slope = 3 * self.LSB / (2 * PERIOD)
-        _, holds = self.table([0] * 6, lambda time: 0.0)
-        codes = [round(slope * hold / self.LSB - 0.5) for hold in holds]
-        table, _ = self.table(codes, lambda time: slope * time)
-        figures = self.run_bench(table)
-        errors = [code + 0.5 - slope * hold / self.LSB for code, hold in zip(codes, holds)]
-        self.assertAlmostEqual(figures["err_mean_lsb"], sum(errors) / len(errors), delta=0.01)
+    def test_constant_source_fails(self):
+        table, _ = self.table([5, 5, 5, 5, 5], lambda time: 5.5 * self.LSB)
+        with self.assertRaises(adcmeas.MeasureError):
+            self.run_bench(table)
 
     def test_missing_hold_fails(self):
         table, _ = self.table([10, 20, 30], lambda time: 0.1, tpr_rise_only=True)
