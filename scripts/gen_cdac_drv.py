@@ -163,16 +163,21 @@ XMRH VH TPRQ VCM VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 
 XMRHP VH TPRN VCM VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * TOP-VH EQUALISER
 * VCM still moves at the hold edge after a large input step, and TOP and VH follow it
-* through unequal paths. The equaliser opens about 1 ns after the resets, so both leave with
-* one voltage; its own charge splits evenly between the two equal capacitances.
+* through unequal paths. The equaliser opens a few ns after the resets, so both leave with
+* one voltage; its own charge splits evenly between the two equal capacitances. It opens
+* while the plates still track the input and carry about half of TOP's current into C_H, so
+* its on-resistance, which follows VCM, sets a delay that moves with the previous code.
 * L 1: about 0.5 ns a stage
 XMND1 TPRE TPRQ VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPD1 TPRE TPRQ VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMND2 TPRD TPRE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPD2 TPRD TPRE VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* 2 um: 150 ohm against 2.8 pF, symmetric between its two ends
-XMEQ TOP TPRD VH VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMEQP TOP TPRE VH VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 16 um, NMOS LVT: a standard 2 um equaliser moved the delay by 9.5 ns between the ends of
+* the range at ss_hot (0.5 LSB rms near Nyquist); 16 um standard by 3.0 ns, and with the LVT
+* NMOS, whose on-resistance follows VCM less, by 1.8 ns. Off, its source sits at TOP or VH,
+* 0.19 V or more above its gate: 56 pA at ff_hot.
+XMEQ TOP TPRD VH VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMEQP TOP TPRE VH VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * C_H: 1147 DAC units, 1 x 1 um
 * equals the extracted TOP (3.05 pF at tt)
 * tracks it across the cap corners

@@ -276,3 +276,30 @@ folders while the flow's settings were tried; `doc/logic.md` has the settings an
   annotates 37 pins (the ports, about 4 % of the pins), since synthesis renames internal nets;
   OpenSTA's propagated activity then gave 11.58 uW. The flow bench simulates the routed netlist
   itself (kit cell models, -DFUNCTIONAL -DUNIT_DELAY=#1), which annotates every pin.
+
+## Near Nyquist
+
+Figures from `make nyquist` (the whole converter at ss_hot, extracted array, 24 conversions of a
+-0.5 dBFS sine at 11/24 of the sample rate after one wake; `offline/nyquist.toml`) and from
+`signoff sim signoff/orgel_split.toml hold_delay --corner ss_hot --samples 0`, 2026-12-25.
+
+- **The sampling delay followed the input level.** Symptom: the first near-Nyquist run read
+  codes whose errors, after the best common delay (7.1 ns) and offset, spread 0.60 LSB rms, where
+  quantisation alone gives 0.29; that is about 55 dB of SNDR. The errors grew with level times
+  slope: a fit gave a delay of 2.4 ns at code 0 rising to 12 ns at code 1023. The sampler's own
+  lag, in a scratch deck of the front end with the input on a sine and TOP held, moved only
+  from 2.9 to 4.2 ns. Cause: the TOP-VH equaliser opens while the plates still track the input,
+  so it carries about half of TOP's current, C dVIN/dt, into C_H, and the voltage across it, a
+  delay term, is frozen when it opens. Its on-resistance follows VCM at the hold, and VCM at the
+  hold follows the previous conversion's plate charge (finding L1): 0.66 to 0.81 V at ss_hot in
+  a scratch deck with the previous code on the plates. Near Nyquist the previous sample mirrors
+  the present one, so the delay follows the level. The new block deck `tb/hold_delay.spice`
+  (the front end with the VCM generator, the mirror code on the plates, ramps of 0.41 V/us up
+  and down through the hold) reads 2.96 / 6.52 / 12.48 ns at 0.15 / 0.75 / 1.35 V with the 2 um
+  equaliser, the same spread as the converter's fit. Fix: the equaliser is 16 um with an LVT
+  NMOS half: -0.87 / 0.02 / 0.97 ns (a standard 16 um pair gave -0.48 / 0.60 / 2.51, 32 um
+  -2.24 / -1.15 / 0.64, 12 um reset switches beside 16 um -0.68 / 0.46 / 2.28, both halves LVT
+  -1.37 / -0.98 / -0.01 ns). The LVT PMOS half was left out: with TOP at 1.65 V its gate is only
+  0.24 V above its source, and it leaked 3.2 nA at ff_hot against 56 pA for the LVT NMOS with its
+  source 0.19 V above its gate. Reset and hold injection difference with the new equaliser:
+  0.205 / -0.033 / -0.140 / 0.098 LSB (tt / ss_cold / ss_hot / ff_hot, within 0.3).
