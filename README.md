@@ -101,9 +101,10 @@ mismatch draws; `make png` redraws the layout's picture.
 | `spice/` | one leaf block a file, and the top level |
 | `layout/` | the Magic Tcl script that draws the capacitor array |
 | `rtl/` | SAR logic and its d_cosim wrapper |
-| `tb/` | ngspice benches (`codes`, `wake`, `sleep`, `vcm_loop`, `vcm_start`), block benches, mismatch benches and the array's weights |
-| `scripts/` | measurement of the converter benches (`adcmeas.py`) and of the array under mismatch (`dacmeas.py`), the generators of the array, the drivers and the device-leak deck, the layout picture |
+| `tb/` | ngspice benches (`codes`, `wake`, `sleep`, `vcm_loop`, `vcm_start`), block benches, mismatch benches, the array's weights, and the hold decks of the model (`hold_cap`, `hold_kick`, `hold_droop`) |
+| `model/` | the converter's model (`adc_model.py`, described in `doc/model.md`) |
+| `scripts/` | measurement of the converter benches (`adcmeas.py`) and of the array under mismatch (`dacmeas.py`), the model's command bench (`model_bench.py`), the generators of the array, the drivers and the device-leak deck, the layout picture |
 | `tests/` | tests of the scripts, with their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations (converter and drawn array), the locked limits and the pending list |
 | `offline/` | configurations run outside CI: crossings, the converter under mismatch |
-| `doc/` | design reviews, review table, error budget, design notes, crossings, the layout's picture |
+| `doc/` | design reviews, review table, error budget, design notes, the model, crossings, the layout's picture |

@@ -228,3 +228,34 @@ names each with its run). Unless a note says otherwise, "now" figures are from
   and -0.054 V at ss_hot for one clock cycle (-7 mV at tt and ff_hot), 20 mV beyond the
   architecture's -0.05 V window, which is set for inputs in range. A junction at 70 mV forward
   conducts femtoamperes; no fix.
+
+## Converter model
+
+Figures are from `signoff sim signoff/orgel_split.toml model` of 2026-12-25 (extracted array,
+every other block schematic); `doc/model.md` has the model and its runs.
+
+- **The logic did not load in the model's transistor run.** Symptom: the first nominal run of
+  the model bench read no code, and DRDY never rose in 46 us. Cause: `spice/adc_top.spice` names
+  the d_cosim library as `$ROOT/build/cosim/sar_cosim.so`. signoff replaces `$ROOT` in its own
+  decks, but a deck that a command writes and that includes `adc_top.spice` leaves `$ROOT` inside
+  the included file. ngspice logged "Cannot open shared library" and ran on with the logic dead.
+  Fix: the bench writes every project file that a deck includes, other than a listed cell, into
+  the deck with `$ROOT` replaced, and fails a run whose log says "Cannot open" or "failed to load".
+- **A command's netlist has no standard cells.** signoff gives a deck the kit cells that it uses,
+  but `$SIGNOFF_NETLIST` holds only the listed cells. The bench includes the kit's
+  sky130_fd_sc_hd SPICE for the decks that use kit cells (codes, comparator_offset).
+- **The sampling kick on VH - TOP is not linear in the input step.** After the previous
+  conversion's plates, the sampling charge moves VCM up to the hold; the equaliser leaves VH - TOP
+  at -71 uV after a step of +0.75 V and at +29 uV after -0.75 V (ss_hot, against the same input
+  with no step). Near Nyquist every sample steps by up to 1.4 V, so the model carries a linear and
+  a square term (k1 -67 uV/V and k2 -39 uV/V^2 at ss_hot, -39 and -47 at tt) from the new deck
+  `tb/hold_kick.spice`. Without them SNDR read 0.15 dB higher at tt.
+- **VH droop, not run before.** `tb/hold_droop.spice` holds a mid-scale code for a conversion
+  with the real VCM generator and the comparator in reset: d(VH - TOP)/dt is -0.5 V/s at tt and
+  -6.1 V/s at ss_hot, -0.0014 and -0.017 LSB from the first decision to the last, inside the
+  budget's 0.1 LSB.
+- **A model draw takes longer than its 20 s aim.** Alone, a draw at ss_hot took 14.6 s without
+  the kick deck and about 26 s with it; under `signoff sim -j 3` beside other work 46 to 49 s.
+  `tb/sampler_tau.spice` takes 10.7 s alone, and `tb/hold_kick.spice` about 11 s, each of whose three
+  runs spends about 3 s loading the circuit and finding its operating point. The kick deck stays in the draw, since its
+  terms move SNDR by up to 0.15 dB.
