@@ -51,7 +51,7 @@ Each case below failed on the plan as first written. The test column names what 
        Nyquist costs about 12 dB of SNDR, unseen by a model without it.
      - High
      - The sampler is sized for tau(VIN) within 1.5 ns at ss_hot; the model carries the term.
-     - ``tb/sampler_tau.spice``; the model is not built yet
+     - ``tb/sampler_tau.spice``; the model's SNDR runs (rows model_sndr, model_sndr_stretch)
    * - O2
      - No way to know VCM has settled before the first hold; one discarded frame breaks the
        two-period wake row.
@@ -68,7 +68,7 @@ Each case below failed on the plan as first written. The test column names what 
        mismatch draws.
      - Medium
      - A DNL/INL budget; mirrored halves with shielded bit lines.
-     - the drawn array's configuration and the model's linearity run, neither built yet
+     - the drawn array's configuration (row weight_error) and the model's linearity run (row model_lin)
    * - B2
      - The plan's bench times add up to about 270 CPU-minutes, over the 30-minute CI aim.
      - Medium

@@ -35,6 +35,12 @@ LDN xn.dn vdd 1k
 
 .control
 set num_threads=1
+* XN's chokes are shorts during the transient: held by 1 kH, XN could not leave its operating
+* point in some mismatch draws (time step too small), and it plays no part in T_int.
+alter lxp = 1n
+alter lxn = 1n
+alter ldp = 1n
+alter ldn = 1n
 save v(vdd) v(clkt) v(xt.xp) v(xt.xn)
 tran 20p 60n
 meas tran vdd_v find v(vdd) at=1n
@@ -46,6 +52,10 @@ let tint = tx-tclk
 let tint_ns = tint*1e9
 echo "tint_ns = $&tint_ns"
 delete all
+alter lxp = 1k
+alter lxn = 1k
+alter ldp = 1k
+alter ldn = 1k
 noise v(xn.xp,xn.xn) vip dec 40 100k 20g
 setplot noise1
 let f = frequency

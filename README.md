@@ -65,7 +65,9 @@ each row is judged at (tt; ss_cold -20 C 1.71 V; ss_hot 85 C 1.71 V; ff_hot 85 C
 | dac_mismatch: sigma of the mid-code DNL, 30 draws (project row) | 0.12 LSB | 0.089 LSB | tt (0.084 at ss_hot) | extracted array | met |
 | comparator_offset: sigma of the offset as loaded, 30 draws (project row) | 5 mV | 4.65 mV | ss_hot (4.57 at tt) | extracted array | met |
 | device_leak, device_leak_lvt: worst off current per um (project rows) | 100, 1000 nA/um | 43.9, 850 nA/um | ff_hot | schematic | met |
-| model_lin, model_sndr, model_agree | see the limits | not measured | | | pending: the model is not built |
+| model_agree: worst model code against transistor code, eight inputs | 1 LSB | 0 LSB | every corner | model against extracted array | met (`signoff sim`, not yet in a CI run) |
+| model_lin: draws with DNL and INL in bounds, ss_hot | 0.95 | 1.00 (worst DNL 0.375, worst INL 0.287 LSB, magnitudes) | ss_hot, 101 draws | model, extracted array | met (`signoff sim`, not yet in a CI run) |
+| model_sndr, model_sndr_stretch: draws at 58 dB and 60 dB | 0.5 | 1.00 and 1.00 (SNDR 60.17 to 60.79 dB, median 60.62) | ss_hot, 101 draws | model, extracted array | met (`signoff sim`, not yet in a CI run) |
 | logic_bench, logic_reset, flow_setup, flow_hold, flow_route | see the limits | not measured | | | pending: the logic's bench and flow are not built |
 
 At every corner the eight codes (1020, 3, 853, 200, 682, 341, 512, 511) came out exact, and the

@@ -248,14 +248,25 @@ every other block schematic); `doc/model.md` has the model and its runs.
   conversion's plates, the sampling charge moves VCM up to the hold; the equaliser leaves VH - TOP
   at -71 uV after a step of +0.75 V and at +29 uV after -0.75 V (ss_hot, against the same input
   with no step). Near Nyquist every sample steps by up to 1.4 V, so the model carries a linear and
-  a square term (k1 -67 uV/V and k2 -39 uV/V^2 at ss_hot, -39 and -47 at tt) from the new deck
-  `tb/hold_kick.spice`. Without them SNDR read 0.15 dB higher at tt.
+  a square term (k1 -67 uV/V and k2 -39 uV/V^2 at ss_hot, -39 and -27 at tt, -8 and -8 at
+  ff_hot) from the new deck `tb/hold_kick.spice`. In the first nominal run at tt, with an
+  earlier form of that deck, SNDR read 0.15 dB higher without these terms.
 - **VH droop, not run before.** `tb/hold_droop.spice` holds a mid-scale code for a conversion
-  with the real VCM generator and the comparator in reset: d(VH - TOP)/dt is -0.5 V/s at tt and
-  -6.1 V/s at ss_hot, -0.0014 and -0.017 LSB from the first decision to the last, inside the
-  budget's 0.1 LSB.
+  with the real VCM generator and the comparator in reset: d(VH - TOP)/dt is -0.7 / +8.2 /
+  -6.1 / -2.8 V/s at tt / ss_cold / ss_hot / ff_hot, at most 0.022 LSB from the first decision
+  to the last, inside the budget's 0.1 LSB. It is largest at ss_cold, so it is not junction
+  leakage alone; its cause was not looked into further.
 - **A model draw takes longer than its 20 s aim.** Alone, a draw at ss_hot took 14.6 s without
   the kick deck and about 26 s with it; under `signoff sim -j 3` beside other work 46 to 49 s.
   `tb/sampler_tau.spice` takes 10.7 s alone, and `tb/hold_kick.spice` about 11 s, each of whose three
   runs spends about 3 s loading the circuit and finding its operating point. The kick deck stays in the draw, since its
   terms move SNDR by up to 0.15 dB.
+- **comparator_noise stopped in 3 of 101 draws.** Symptom: in the 101-draw runs at ss_hot,
+  seeds 20, 78 and 88 ended with "Timestep too small" at 3 to 25 fs on XN's clock inverter,
+  and those draws gave no figure. Cause: the deck's transient (for the integration time) also
+  carries XN, the copy biased for `.noise` through 1 kH chokes, and under those mismatch draws
+  it could not leave its operating point. Gear integration ran them outside signoff but not
+  with signoff's start-up file (ngbehavior=hsa). Fix: the chokes are altered to 1 nH for the
+  transient and back to 1 kH for `.noise`. XN plays no part in the integration time, so the
+  figures are unchanged (110.003 uV at ss_hot nominal and 112.136 uV for seed 5, before and
+  after; seeds 20 and 78 now read 108.65 and 111.51 uV, .noise estimates).

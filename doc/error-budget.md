@@ -16,6 +16,10 @@ schematic. A term that no run has measured says so.
 | comparator noise (.noise estimate) | 101 uV (tt), 79 (ss_cold), 110 (ss_hot), 130 (ff_hot) | 0.069 at tt, 0.089 at ff_hot | 0.10 | `comparator_noise`: input-referred density in the integration phase weighted by the integration window (9.9 ns at tt, 7.8 ns at ff_hot); regeneration noise left out |
 | reference settling, bit 8 step at 180 ns | below 0.0007 LSB at every corner | 0.0007 | 0.05 | `dac_step` (m8_err_lsb and c8_err_lsb; VREF through 10 ohm) |
 
+The converter model (`doc/model.md`) takes these terms from the same decks at each corner and
+adds the sampling kick on VH - TOP and tau(VIN); its nominal SNDR at -0.5 dBFS near Nyquist is
+60.97 / 60.61 / 60.70 / 60.81 dB at tt / ss_cold / ss_hot / ff_hot.
+
 The comparator figure is an estimate from `.noise`, because ngspice has no periodic noise analysis
 and its devices are silent in a transient. The measured random terms add (RSS) to 0.12 LSB rms
 at tt beside the 0.289 LSB of quantisation.
@@ -29,7 +33,7 @@ at tt beside the 0.289 LSB of quantisation.
 | reset and hold injection difference | 0.091 / 0.021 / 0.023 / 0.151 LSB | 0.3 | `dac_step` (inj_diff_lsb), row injection |
 | sampling and settling gain | 5e-6 LSB after 2 cycles; tau(VIN) moves 0.65 / 1.60 / 1.27 / 0.47 ns over 0 to 1.5 V | 0.3 | `sampler_tau`; the settling figure is from the sampler's settling deck at tt (a block deck outside the project's benches) |
 | DAC weights, extracted | worst systematic weight error 0.021 / 0.016 / 0.016 / 0.028 LSB | 0.15 | `array_weights` in `signoff run signoff/cdac_array.toml` (row weight_error) |
-| VH droop by leakage over a conversion | not run | 0.1 | none yet |
+| VH droop by leakage over a conversion | d(VH - TOP)/dt -0.7 / +8.2 / -6.1 / -2.8 V/s, first decision to last -0.002 / +0.022 / -0.017 / -0.008 LSB | 0.1 | `hold_droop` in the model bench (`doc/model.md`) |
 
 The DAC's attenuation by TOP's parasitic capacitance scales the input and the reference alike, so
 it is no gain error.

@@ -80,6 +80,44 @@ sndr_draw_terms_db) to show what a draw leaves out.
 ## Runs
 
 Runs of 2026-12-25, `signoff sim signoff/orgel_split.toml model`, extracted array, every other
-block schematic, on this machine with other work beside it.
+block schematic, on this machine with other work beside it. The tt, ss_cold and ff_hot runs
+integrated `comparator_noise`'s transient with Gear, an intermediate form of that deck (see the
+design notes); at ss_hot nominal that form and the final one read 110.012 and 110.003 uV.
 
-RESULTS_TABLE
+| run | corner | samples | agree_lsb | dnl_max_lsb | inl_max_lsb | sndr_db | wall time |
+|---|---|---|---|---|---|---|---|
+| `--corner tt --samples 0` | tt | nominal | 0 | 0.061 | 0.074 | 60.97 | 690 s |
+| `--corner ss_cold --samples 0` | ss_cold | nominal | 0 | 0.079 | 0.071 | 60.61 | 550 s |
+| `--corner ss_hot --samples 101 -j 3` | ss_hot | nominal | 0 | 0.098 | 0.088 | 60.70 | 337 s |
+| same run | ss_hot | 101 draws | | 0.035 to 0.375 (median 0.130) | 0.053 to 0.287 (median 0.127) | 60.17 to 60.79 (median 60.62) | 19 to 38 s a draw (median 22.7) |
+| `--corner ff_hot --samples 0` | ff_hot | nominal | 0 | 0.076 | 0.090 | 60.81 | 450 s |
+
+At every corner the model and the transistors read the same eight codes, each the ideal one.
+All 101 draws at ss_hot have |DNL| <= 0.5 and |INL| <= 1 LSB and an SNDR of at least 60 dB, so
+rows model_lin (100 draws), model_sndr and model_sndr_stretch are met. With `--samples 101` every
+sampled row read all 101 draws. The nominal run's wall time is mostly the transistor converter
+(codes 277 s at ss_hot); a draw alone took about 26 s at ss_hot before the machine was shared
+(sampler_tau 10.7 s, hold_kick 11.3 s), against the architecture's 20 s.
+
+Nominal parameters (tt / ss_cold / ss_hot / ff_hot):
+
+| parameter | figure |
+|---|---|
+| tau(VIN) spread over 0 to 1.5 V | 0.65 / 1.60 / 1.27 / 0.47 ns |
+| comparator noise (.noise estimate) | 101 / 79 / 110 / 130 uV rms |
+| kT/C of VH - TOP | 52 / 42 / 50 / 65 uV rms |
+| C_TOP | 3060 / 3891 / 3892 / 2381 fF |
+| V_os | 0.089 / 0.401 / 0.050 / 0.205 mV |
+| k1, k2 | -38.9, -26.7 / -59.8, -38.5 / -67.2, -38.5 / -7.7, -8.4 uV/V, uV/V^2 |
+| D | -0.7 / +8.2 / -6.1 / -2.8 V/s |
+| residues | at most 1 uV |
+
+Without the terms a draw leaves out, the nominal figures move by at most 0.017 LSB of DNL and
+0.11 dB of SNDR (ff_hot: 60.81 with, 60.92 dB without). Most of that SNDR difference is the
+offset, which moves the input against the quantiser's levels and so changes the pattern of the
+quantisation error in a 4096-sample record; a draw's own offset, which it does not simulate,
+does the same. The sampler tau's mean moves by up to 1.4 ns between draws and its spread by
+0.07 ns.
+
+Not run: the model's sine against transistors near Nyquist (a make target outside CI in the
+plan), and draws at corners other than ss_hot.

@@ -15,10 +15,10 @@ are schematic); the four figures are given in that order.
 | L3 no isolation between the gated rail and always-on gates | sleep (i_sleep_na, vdds_v, gated_max_v) | CI run at ff_hot: 1.07 nA, VDDS 0.1 mV, highest gated control 10 mV. The planted header fault (minimum-length header) was caught by the CI run's faults check; a `signoff sim` of the patched copy at ff_hot, before the last changes to the drivers and VCM, read 537 nA. Corner runs: sleep 0.72 / 0.66 / 0.86 / 1.40 nA, entered from a conversion; the gated clock nets float at up to 0.83 V after such an entry and drive only gates on VDDS (design notes). |
 | L4 power-down state undefined | sleep and wake fail on a transient operating point and on off-rail latch outputs (`scripts/adcmeas.py`, tested in `tests/test_adcmeas.py`) | Both benches ran with a converged operating point and the latch on its rails at every read. |
 | L5 VCM window set by a follower's V_GS | vcm_start (vcm_v) at every corner | VCM 0.852 V (tt), 0.798 V (ss_cold), 0.813 V (ss_hot), 0.906 V (ff_hot). During sampling after a full-scale step VCM leaves the window for up to 2 cycles; the equaliser makes that harmless to the codes. Corner runs: 0.852 / 0.798 / 0.813 / 0.907 V; crossings 0.810 to 0.894 V. |
-| O1 sampling distortion | `tb/sampler_tau.spice` (bench sampler_tau) | tau(VIN) moves 0.65 ns at tt and 1.06 ns at ss_hot over 0 to 1.5 V (limit 1.5 ns). The model and the near-Nyquist transistor run are not built yet. Corner runs (the bench now removes the settled current): 0.65 / 1.60 / 1.27 / 0.47 ns; ss_cold is over the 1.5 ns sizing aim. |
+| O1 sampling distortion | `tb/sampler_tau.spice` (bench sampler_tau) | tau(VIN) moves 0.65 ns at tt and 1.06 ns at ss_hot over 0 to 1.5 V (limit 1.5 ns). The near-Nyquist transistor run is not built yet. Corner runs (the bench now removes the settled current): 0.65 / 1.60 / 1.27 / 0.47 ns; ss_cold is over the 1.5 ns sizing aim. The model (`doc/model.md`) carries e = -(tau(VIN) - tau_0) dVIN/dt from that deck at each corner and sample: nominal SNDR 60.97 / 60.61 / 60.70 / 60.81 dB at -0.5 dBFS and 99.56 kHz; ss_hot draws in the table of `doc/model.md`. |
 | O2 the wake rule | wake at every corner | WAKE_CYCLES 8 (see the design notes): the first code came 1.77 periods after EN at every corner and equal to the settled code (CI run). Corner runs: 1.77 periods and first code equal to the settled one at every corner. |
 | O3 parking drives TOP outside the rails | codes (top_min_v, top_max_v); rows top_min_codes, top_min_wake | Parking is safe. In the CI run TOP stayed within -0.28 and 1.56 V; the low end was the start of a conversion (D3). Corner runs: TOP within -6.7 mV and 1.554 V. |
-| B1 no DNL/INL budget | `signoff/cdac_array.toml` (row weight_error), dac_mismatch row; the model's linearity run | The array is drawn with mirrored halves and shielded plate lines: worst systematic weight error 0.021 / 0.016 / 0.016 / 0.028 LSB (extracted, `signoff run signoff/cdac_array.toml`); sigma of the mid-code DNL 0.089 (tt) and 0.084 (ss_hot) in 30 draws. The model's linearity run is not built yet. |
+| B1 no DNL/INL budget | `signoff/cdac_array.toml` (row weight_error), dac_mismatch row; the model's linearity run | The array is drawn with mirrored halves and shielded plate lines: worst systematic weight error 0.021 / 0.016 / 0.016 / 0.028 LSB (extracted, `signoff run signoff/cdac_array.toml`); sigma of the mid-code DNL 0.089 (tt) and 0.084 (ss_hot) in 30 draws. The model's linearity run at ss_hot (101 draws, extracted array): see `doc/model.md`. |
 | B2 bench times over the CI aim | the CI log keeps each bench's time (deck_wall_s) | The whole CI run took 503 s on 8 cores. Each codes deck took 434 to 458 s and each wake deck 294 to 318 s, over their budgets of 6 and 4 minutes; listed in `signoff/pending`. In the CI run of 2026-12-25 on the extracted array `make test` took 1072 s; codes decks 692 to 755 s and wake decks 419 to 437 s with eight runs side by side (a codes deck alone at ff_hot: 398 s); still over budget and in `signoff/pending`. |
 | R1 the logic's supply rail | codes, wake, sleep carry the logic's estimated load on VDDS; rail_good row | Header sized for it: VDDS at 90 % in 4.2 ns and RGOOD in 4.2 ns at ss_cold; sleep at ff_hot 1.07 nA with the load in place (CI run). |
 | D1 a kit bin leaks: 45.5 uW at ss_hot | device_leak (row device_leak, planted fault), codes (row power_all), sleep (row sleep_low_supply, planted fault) | Corner runs: worst standard or HVT size off 43.9 nA/um (pfet_01v8 1 x 0.15 at ff_hot), 0.99 nA/um at ss_hot; power 18.2 / 15.8 / 16.3 / 22.1 uW. A crossing then found the output PMOS leaking from VREF at 1.71 V (46.1 nA of sleep at ff, 85 C); with HVT output PMOS it reads 1.26 nA. |
