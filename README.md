@@ -66,7 +66,9 @@ each row is judged at (tt; ss_cold -20 C 1.71 V; ss_hot 85 C 1.71 V; ff_hot 85 C
 | dac_mismatch: sigma of the mid-code DNL, 30 draws (project row) | 0.12 LSB | 0.089 LSB | tt (0.084 at ss_hot) | extracted array | met |
 | comparator_offset: sigma of the offset as loaded, 30 draws (project row) | 5 mV | 4.65 mV | ss_hot (4.57 at tt) | extracted array | met |
 | device_leak, device_leak_lvt: worst off current per um (project rows) | 100, 1000 nA/um | 43.9, 850 nA/um | ff_hot | schematic | met |
-| model_lin, model_sndr, model_agree | see the limits | not measured | | | pending: the model is not built |
+| model_agree: worst model code against transistor code, eight inputs | 1 LSB | 0 LSB | every corner | model against extracted array | met (`signoff sim`, not yet in a CI run) |
+| model_lin: draws with DNL and INL in bounds, ss_hot | 0.95 | 1.00 (worst DNL 0.375, worst INL 0.287 LSB, magnitudes) | ss_hot, 101 draws | model, extracted array | met (`signoff sim`, not yet in a CI run) |
+| model_sndr, model_sndr_stretch: draws at 58 dB and 60 dB | 0.5 | 1.00 and 1.00 (SNDR 60.17 to 60.79 dB, median 60.62) | ss_hot, 101 draws | model, extracted array | met (`signoff sim`, not yet in a CI run) |
 | logic_bench, logic_reset: failed checks, unknown outputs after reset | 0, 0 | 0 of 96381, 0 | tt (no corner) | RTL in the behavioural view | met in `signoff sim` on 2026-12-25, not yet in a CI run |
 | flow_setup, flow_hold, flow_route: routed sar_ctrl, 5 % derate | 0 ns, 0 ns, 0 | 9.00 ns, 0.125 ns, 0 | slow; fast (hold) | routed netlist, OpenRCX | met in `signoff sim` on 2026-12-25, not yet in a CI run; 9.83 uW at tt |
 
@@ -106,9 +108,10 @@ self-checking bench and reset test, `make flow` takes `sar_ctrl` through the sto
 | `layout/` | the Magic Tcl script that draws the capacitor array |
 | `rtl/` | SAR logic, its d_cosim wrapper and the converter's behavioural view |
 | `flow/` | the stock ORFS flow's configuration, constraints and OpenSTA script for `sar_ctrl` |
-| `tb/` | ngspice benches (`codes`, `wake`, `sleep`, `vcm_loop`, `vcm_start`), block benches, mismatch benches and the array's weights; `tb/logic/` the logic's SystemVerilog benches |
-| `scripts/` | measurement of the converter benches (`adcmeas.py`) and of the array under mismatch (`dacmeas.py`), the logic bench (`logic_bench.sh`) and the flow's figures (`flowmeas.py`), the generators of the array, the drivers and the device-leak deck, the layout picture |
+| `tb/` | ngspice benches (`codes`, `wake`, `sleep`, `vcm_loop`, `vcm_start`), block benches, mismatch benches, the array's weights, the hold decks of the model (`hold_cap`, `hold_kick`, `hold_delay`, `hold_droop`) and the near-Nyquist deck; `tb/logic/` the logic's SystemVerilog benches |
+| `model/` | the converter's model (`adc_model.py`, described in `doc/model.md`) |
+| `scripts/` | measurement of the converter benches (`adcmeas.py`) and of the array under mismatch (`dacmeas.py`), the model's command bench (`model_bench.py`), the logic bench (`logic_bench.sh`) and the flow's figures (`flowmeas.py`), the generators of the array, the drivers and the device-leak deck, the layout picture and the datasheet plots |
 | `tests/` | tests of the scripts, with their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations (converter and drawn array), the locked limits and the pending list |
-| `offline/` | configurations run outside CI: crossings, the converter under mismatch |
-| `doc/` | design reviews, review table, error budget, design notes, crossings, the logic's note, the layout's picture |
+| `offline/` | configurations run outside CI: crossings, the converter under mismatch, the converter near Nyquist |
+| `doc/` | datasheet, design reviews, review table, error budget, design notes, the model, the logic, crossings, plots |
