@@ -25,6 +25,8 @@ DAC_STEP_VIN = 0.6
 DAC_STEP_LSB = 1.5 / 1024
 TAU_LEVELS = (0.0, 0.25, 0.5, 0.75, 1.0, 1.25, 1.495)
 TAU_STEP = 0.005
+# tb/hold_delay.spice ramps through these levels at the hold, each after its mirror level
+DELAY_LEVELS = (0.15, 0.75, 1.35)
 
 
 class ModelError(Exception):
@@ -40,7 +42,8 @@ class Converter:
     offset: float = 0.0        # comparator flip referred to the input, less the array's own, V
     noise: float = 0.0         # comparator input noise, V rms (a .noise estimate)
     sampled: float = 0.0       # kT/C of TOP and VH, V rms
-    tau: tuple = (0.0,) * len(TAU_LEVELS)  # sampler lag at TAU_LEVELS, s
+    tau: tuple = (0.0,) * len(TAU_LEVELS)  # sampler lag at TAU_LEVELS, s (printed only)
+    delay: tuple = (0.0,) * len(DELAY_LEVELS)  # sampling delay at the hold at DELAY_LEVELS, s
     hold_residue: float = 0.0  # hold step with DAC_STEP_VIN sampled, V
     main_residue: float = 0.0  # bit-8 main plate VSS to VREF, V
     copy_residue: float = 0.0  # bit-8 copy plate VREF to VSS, V
@@ -84,19 +87,20 @@ def kt_over_c(c_top, c_hold, temp_c):
 
 # SAMPLING
 
-def tau_at(conv, vin):
-    centres = np.array(TAU_LEVELS) + TAU_STEP / 2
-    return np.interp(vin, centres, np.array(conv.tau))
+def delay_at(conv, vin):
+    return np.interp(vin, np.array(DELAY_LEVELS), np.array(conv.delay))
 
 
 def sampled_sine(conv, amplitude, centre, frequency, times):
-    """Input held on the plates: the constant part of tau is a pure delay, its variation the
-    distortion e = -(tau(VIN) - delay) dVIN/dt."""
-    delay = float(np.mean(conv.tau))
+    """Input held on the plates: the constant part of the sampling delay is a pure delay, its
+    variation with the level the distortion e = -(delay(VIN) - mean) dVIN/dt. The delay is the
+    hold's own, after the mirror level, as a sine near Nyquist gives it: the sampler's lag and
+    the equaliser's share of TOP's current (tb/hold_delay.spice)."""
+    delay = float(np.mean(conv.delay))
     omega = 2 * math.pi * frequency
     vin = centre + amplitude * np.sin(omega * (times - delay))
     slope = amplitude * omega * np.cos(omega * (times - delay))
-    return vin - (tau_at(conv, vin) - delay) * slope
+    return vin - (delay_at(conv, vin) - delay) * slope
 
 
 # SPLIT-MSB CONVERSION
@@ -186,12 +190,25 @@ def sndr_db(codes, cycles):
     return 10 * math.log10(signal / (spectrum[1:].sum() - signal))
 
 
-def sine_test(conv, rng=None):
+def spectrum_dbfs(codes):
+    """Power of each bin of a coherent record against a full-scale sine, DC removed."""
+    spectrum = np.abs(np.fft.rfft(codes - np.mean(codes))) ** 2
+    spectrum[1:-1] *= 2
+    full_scale = (CODES / 2) ** 2 * len(codes) ** 2 / 2
+    return 10 * np.log10(np.maximum(spectrum, 1e-30) / full_scale)
+
+
+def sine_codes(conv, rng=None):
+    """Codes of the coherent -0.5 dBFS sine near Nyquist, and its frequency."""
     times = np.arange(SINE_SAMPLES) / SAMPLE_RATE
     frequency = SINE_CYCLES * SAMPLE_RATE / SINE_SAMPLES
     amplitude = conv.vref / 2 * 10 ** (SINE_DBFS / 20)
     vin = sampled_sine(conv, amplitude, conv.vref / 2, frequency, times)
-    codes = convert(conv, vin, np.roll(vin, 1), rng)
+    return convert(conv, vin, np.roll(vin, 1), rng), frequency
+
+
+def sine_test(conv, rng=None):
+    codes, frequency = sine_codes(conv, rng)
     return sndr_db(codes, SINE_CYCLES), frequency
 
 
@@ -239,9 +256,9 @@ def read_figures(path, names):
 def converter_from_runs(logs, vref, temp_c):
     """The model's parameters from the block runs of one corner and sample.
 
-    logs maps a deck's name to its log. array_weights, comparator_noise, sampler_tau, hold_cap
-    and hold_kick are needed; comparator_offset, dac_step and hold_droop are taken where given,
-    and their terms are zero otherwise.
+    logs maps a deck's name to its log. array_weights, comparator_noise, hold_cap, hold_kick and
+    hold_delay are needed; sampler_tau, comparator_offset, dac_step and hold_droop are taken where
+    given, and their terms are zero otherwise.
     """
     weights = read_figures(logs["array_weights"], ["c_top_ff"] + [f"c_ff_{p}" for p in PLATES])
     plates = {plate: weights[f"c_ff_{plate}"] * 1e-15 for plate in PLATES}
@@ -252,8 +269,8 @@ def converter_from_runs(logs, vref, temp_c):
     conv.noise = read_figures(logs["comparator_noise"], ["noise_uv"])["noise_uv"] * 1e-6
     hold = read_figures(logs["hold_cap"], ["c_hold_ff"])["c_hold_ff"] * 1e-15
     conv.sampled = kt_over_c(conv.c_top, hold, temp_c)
-    tau = read_figures(logs["sampler_tau"], [f"tau_{k}" for k in range(len(TAU_LEVELS))])
-    conv.tau = tuple(tau[f"tau_{k}"] * 1e-9 for k in range(len(TAU_LEVELS)))
+    delay = read_figures(logs["hold_delay"], [f"delay_{k}_ns" for k in range(len(DELAY_LEVELS))])
+    conv.delay = tuple(delay[f"delay_{k}_ns"] * 1e-9 for k in range(len(DELAY_LEVELS)))
 
     # input steps of +VREF/2, -VREF/2 and none
     held = read_figures(logs["hold_kick"], ["d_up_uv", "d_down_uv", "d_still_uv"])
@@ -263,6 +280,9 @@ def converter_from_runs(logs, vref, temp_c):
     conv.kick = (up - down) / (2 * step)
     conv.kick_square = (up + down) / (2 * step ** 2)
 
+    if "sampler_tau" in logs:
+        tau = read_figures(logs["sampler_tau"], [f"tau_{k}" for k in range(len(TAU_LEVELS))])
+        conv.tau = tuple(tau[f"tau_{k}"] * 1e-9 for k in range(len(TAU_LEVELS)))
     if "comparator_offset" in logs:
         # the search flips the MSB, whose threshold the array's weights already move
         flip = read_figures(logs["comparator_offset"], ["vin_offset_mv"])["vin_offset_mv"] * 1e-3

@@ -23,8 +23,9 @@ KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 # A draw runs only the decks whose terms the seed moves and the figures use. The offset shifts
 # every code alike, and the settling residues and the droop are run at nominal only, which prints
 # the figures without them beside the full ones (the *_draw_terms figures) to show what they move.
-DRAW_DECKS = ("array_weights", "comparator_noise", "sampler_tau", "hold_cap", "hold_kick")
-NOMINAL_DECKS = DRAW_DECKS + ("comparator_offset", "dac_step", "hold_droop", "codes")
+# The sampler's own lag (sampler_tau) is printed at nominal beside the hold's delay, which holds it.
+DRAW_DECKS = ("array_weights", "comparator_noise", "hold_cap", "hold_kick", "hold_delay")
+NOMINAL_DECKS = DRAW_DECKS + ("sampler_tau", "comparator_offset", "dac_step", "hold_droop", "codes")
 KIT_DECKS = ("comparator_offset", "codes")
 
 # ngspice's own failures; a failed operating point is adcmeas's check
@@ -134,6 +135,20 @@ def environment():
     }
 
 
+def write_tables(folder, dnl, inl, codes):
+    """DNL and INL by code and the sine's spectrum, for the datasheet's plots."""
+    with open(os.path.join(folder, "linearity.csv"), "w") as handle:
+        handle.write("code,dnl_lsb,inl_lsb\n")
+        for code in range(1, adc_model.CODES - 1):
+            handle.write(f"{code},{dnl[code - 1]:.6f},{inl[code - 1]:.6f}\n")
+    power = adc_model.spectrum_dbfs(codes)
+    step = adc_model.SAMPLE_RATE / adc_model.SINE_SAMPLES
+    with open(os.path.join(folder, "spectrum.csv"), "w") as handle:
+        handle.write("frequency_hz,power_dbfs\n")
+        for index in range(1, len(power)):
+            handle.write(f"{index * step:.3f},{power[index]:.3f}\n")
+
+
 def print_figure(name, value):
     print(f"{name} = {value:.6g}")
 
@@ -159,7 +174,9 @@ def main():
     # MODEL
     rng = np.random.default_rng(env["seed"] if env["seed"] is not None else 0)
     dnl, inl = adc_model.linearity(conv)
-    sndr, frequency = adc_model.sine_test(conv, rng)
+    codes, frequency = adc_model.sine_codes(conv, rng)
+    sndr = adc_model.sndr_db(codes, adc_model.SINE_CYCLES)
+    write_tables(env["folder"], dnl, inl, codes)
     dnl_max = float(np.max(np.abs(dnl)))
     inl_max = float(np.max(np.abs(inl)))
     lsb_top = conv.lsb * conv.attenuation
@@ -167,10 +184,15 @@ def main():
     # PARAMETERS
     print(f"model parameters, {'draw ' + str(env['seed']) if env['seed'] else 'nominal devices'}"
           f", from the block runs above (extracted array, other blocks schematic)")
-    for level, tau in zip(adc_model.TAU_LEVELS, conv.tau):
-        print(f"tau at {level + adc_model.TAU_STEP / 2:.4f} V: {tau * 1e9:.4f} ns")
-    print_figure("tau_mean_ns", float(np.mean(conv.tau)) * 1e9)
-    print_figure("tau_var_ns", (max(conv.tau) - min(conv.tau)) * 1e9)
+    mirror = adc_model.DELAY_LEVELS[0] + adc_model.DELAY_LEVELS[-1]
+    for level, delay in zip(adc_model.DELAY_LEVELS, conv.delay):
+        print(f"sampling delay at {level:.2f} V after {mirror - level:.2f} V: {delay * 1e9:.4f} ns")
+    print_figure("delay_var_ns", (max(conv.delay) - min(conv.delay)) * 1e9)
+    if env["seed"] is None:
+        for level, tau in zip(adc_model.TAU_LEVELS, conv.tau):
+            print(f"sampler tau at {level + adc_model.TAU_STEP / 2:.4f} V: {tau * 1e9:.4f} ns")
+        print_figure("tau_mean_ns", float(np.mean(conv.tau)) * 1e9)
+        print_figure("tau_var_ns", (max(conv.tau) - min(conv.tau)) * 1e9)
     print("comparator noise is a .noise estimate: ngspice has no periodic noise analysis")
     print_figure("noise_uv", conv.noise * 1e6)
     print_figure("ktc_uv", conv.sampled * 1e6)

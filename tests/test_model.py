@@ -110,37 +110,45 @@ class Terms(unittest.TestCase):
         self.assertAlmostEqual(level[513], 513 - 0.6, places=9)
         self.assertAlmostEqual(level[512], 512 - 0.06, places=9)
 
-    def test_constant_tau_is_a_delay(self):
+    def test_constant_delay_is_a_delay(self):
         conv = adc_model.ideal_converter()
-        lagged = dataclasses.replace(conv, tau=(20e-9,) * len(adc_model.TAU_LEVELS))
+        lagged = dataclasses.replace(conv, delay=(20e-9,) * len(adc_model.DELAY_LEVELS))
         self.assertAlmostEqual(adc_model.sine_test(lagged)[0], adc_model.sine_test(conv)[0],
                                delta=0.05)
 
-    def test_tau_slope_sign(self):
-        # tau rising with VIN: on a rising edge above mid-scale the plates hold less than VIN
+    def test_delay_slope_sign(self):
+        # a delay rising with VIN: on a rising edge above mid-scale the plates hold less than VIN
         slope = 2e-9  # s/V
         conv = dataclasses.replace(adc_model.ideal_converter(),
-                                   tau=tuple(10e-9 + slope * v for v in adc_model.TAU_LEVELS))
-        delay = float(np.mean(conv.tau))
+                                   delay=tuple(10e-9 + slope * v for v in adc_model.DELAY_LEVELS))
+        delay = float(np.mean(conv.delay))
         frequency, amplitude = 100e3, 0.7
         when = 1 / (12 * frequency) + delay  # 30 degrees into the rise
         held = adc_model.sampled_sine(conv, amplitude, 0.75, frequency, np.array([when]))[0]
         vin = 0.75 + amplitude / 2
-        tau_var = slope * (vin - adc_model.TAU_STEP / 2 - np.mean(adc_model.TAU_LEVELS))
-        expected = vin - tau_var * amplitude * 2 * math.pi * frequency * math.cos(math.pi / 6)
+        variation = slope * (vin - np.mean(adc_model.DELAY_LEVELS))
+        expected = vin - variation * amplitude * 2 * math.pi * frequency * math.cos(math.pi / 6)
         self.assertAlmostEqual(held, expected, places=12)
         self.assertLess(held, vin)
 
-    def test_tau_slope_sndr(self):
-        # tau = tau0 + g VIN gives e = -g A^2 w sin(2wt) / 2, a second harmonic of 2 LSB here
+    def test_delay_slope_sndr(self):
+        # delay = d0 + g VIN gives e = -g A^2 w sin(2wt) / 2, a second harmonic of 2 LSB here
         conv = adc_model.ideal_converter()
         amplitude = conv.vref / 2 * 10 ** (-0.5 / 20)
         omega = 2 * math.pi * 2039 / 4096 * 200e3
         slope = 2 * 2 * conv.lsb / (amplitude ** 2 * omega)
-        conv = dataclasses.replace(conv, tau=tuple(10e-9 + slope * v for v in adc_model.TAU_LEVELS))
+        conv = dataclasses.replace(conv,
+                                   delay=tuple(10e-9 + slope * v for v in adc_model.DELAY_LEVELS))
         signal = (amplitude / conv.lsb) ** 2 / 2
         expected = 10 * math.log10(signal / (1 / 12 + 2 ** 2 / 2))
         self.assertAlmostEqual(adc_model.sine_test(conv)[0], expected, delta=0.3)
+
+    def test_spectrum_full_scale(self):
+        # the quantiser's own record: the sine's bin at -0.5 dBFS
+        codes, _ = adc_model.sine_codes(adc_model.ideal_converter())
+        power = adc_model.spectrum_dbfs(codes)
+        self.assertAlmostEqual(power[adc_model.SINE_CYCLES], -0.5, delta=0.01)
+        self.assertLess(np.max(np.delete(power, adc_model.SINE_CYCLES)[1:]), -70)
 
     def test_noise_lowers_sndr_by_its_power(self):
         # 0.3 LSB rms of comparator noise on every decision acts as 0.3 LSB at the input
@@ -169,7 +177,7 @@ class Reader(unittest.TestCase):
 
     def logs(self, **changes):
         names = ("array_weights", "comparator_noise", "sampler_tau", "hold_cap", "hold_kick",
-                 "comparator_offset", "dac_step", "hold_droop")
+                 "hold_delay", "comparator_offset", "dac_step", "hold_droop")
         logs = {name: case(name) for name in names}
         logs.update(changes)
         return logs
@@ -181,6 +189,8 @@ class Reader(unittest.TestCase):
         self.assertAlmostEqual(conv.sampled * 1e6, 49.72, places=2)
         self.assertAlmostEqual(conv.noise, 110e-6, places=12)
         self.assertAlmostEqual(conv.tau[4], 11.4386e-9, places=15)
+        self.assertAlmostEqual(conv.delay[0], -0.865727e-9, places=15)
+        self.assertAlmostEqual(conv.delay[2], 0.955986e-9, places=15)
         self.assertAlmostEqual(conv.offset, 0.048828e-3, places=12)  # ideal MSB level
         self.assertAlmostEqual(conv.hold_residue, 0.0004096 * 1.5 / 1024, places=15)
         # up -70.936 uV, down +29.476 uV at steps of +-0.75 V
@@ -189,7 +199,8 @@ class Reader(unittest.TestCase):
         self.assertAlmostEqual(conv.droop, -5.20246, places=6)
 
     def test_a_broken_run_fails(self):
-        for deck in ("array_weights", "comparator_noise", "hold_cap", "hold_kick", "hold_droop"):
+        for deck in ("array_weights", "comparator_noise", "hold_cap", "hold_kick", "hold_delay",
+                     "hold_droop", "sampler_tau"):
             with self.assertRaises(adc_model.ModelError, msg=deck):
                 adc_model.converter_from_runs(self.logs(**{deck: case("empty")}), 1.5, 85)
         with self.assertRaises(adc_model.ModelError):
@@ -197,7 +208,7 @@ class Reader(unittest.TestCase):
                 self.logs(comparator_noise=case("comparator_noise_garbled")), 1.5, 85)
         with self.assertRaises(KeyError):
             logs = self.logs()
-            del logs["sampler_tau"]
+            del logs["hold_delay"]
             adc_model.converter_from_runs(logs, 1.5, 85)
 
 

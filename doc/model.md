@@ -45,10 +45,14 @@ The error e of decision i (i = 0 for bit 9, 9 for bit 0) is
 TOP and VH take the same VCM sample, so VCM's level drops out and only its movement between the
 switch openings remains, as k1 and k2. The held input of a sine is
 
-    VIN_held = VIN(t - tau_0) - (tau(VIN) - tau_0) dVIN/dt
+    VIN_held = VIN(t - d_0) - (d(VIN) - d_0) dVIN/dt
 
-with tau_0 the mean of the seven tau figures (a pure delay) and tau(VIN) interpolated between
-them. The sine is 4096 samples at 200 kS/s with 2039 cycles (99.56 kHz) at -0.5 dBFS, and SNDR
+with d(VIN) the sampling delay at the hold, interpolated between its three levels, and d_0 their
+mean (a pure delay). The delay is the hold's own, after the mirror level as a sine near Nyquist
+gives it: the sampler's lag and the share of TOP's current that the TOP-VH equaliser carries as
+it opens, whose on-resistance follows VCM at the hold and so the previous code (design notes,
+"Near Nyquist"). The sampler's own tau(VIN) is printed beside it at nominal; it holds only the
+first part. The sine is 4096 samples at 200 kS/s with 2039 cycles (99.56 kHz) at -0.5 dBFS, and SNDR
 is the coherent signal bin against every other bin but DC. Ideal plates give 61.45 dB. The noise
 is drawn from the sample's seed (seed 0 at nominal). The eight DC inputs are converted in the
 codes bench's order, noise-free, starting from plates parked at VSS.
@@ -62,7 +66,8 @@ codes bench's order, noise-free, starting from plates parked at VSS.
 | kT/C | k T (1/C_TOP + 1/C_H) at the corner's temperature | |
 | V_os | `tb/comparator_offset.spice` (input search, with kickback, as loaded) | vin_offset_mv |
 | comparator noise | `tb/comparator_noise.spice` (.noise estimate, integration window) | noise_uv |
-| tau(VIN) | `tb/sampler_tau.spice` (seven levels) | tau_0 to tau_6 |
+| d(VIN) | `tb/hold_delay.spice` (the front end with the VCM generator, the mirror code on the plates, ramps of 0.41 V/us up and down through the hold at 0.15, 0.75 and 1.35 V) | delay_0_ns to delay_2_ns |
+| tau(VIN), printed only | `tb/sampler_tau.spice` (seven levels) | tau_0 to tau_6 |
 | r_i | `tb/dac_step.spice` (180 ns against 380 ns) | hold_err_lsb, m8_err_lsb, c8_err_lsb |
 | k1, k2 | `tb/hold_kick.spice` (input steps of +VREF/2, -VREF/2 and none before the hold, real VCM generator) | d_up_uv, d_down_uv, d_still_uv |
 | D | `tb/hold_droop.spice` (a conversion's length in hold) | droop_v_per_s |
@@ -71,7 +76,7 @@ The comparator noise is an estimate from `.noise`, because ngspice has no period
 analysis and its devices are silent in a transient. The bench prints it as such.
 
 A draw runs only what its seed moves and its figures need: `array_weights`, `comparator_noise`,
-`sampler_tau`, `hold_cap` and `hold_kick`. The offset moves every transition alike, so it leaves
+`hold_cap`, `hold_kick` and `hold_delay`. The offset moves every transition alike, so it leaves
 DNL, INL and SNDR unchanged (the sine keeps 29 LSB from either end, against an offset sigma of
 about 3 LSB). The residues and the droop are taken at nominal only. The nominal run prints its
 figures with those terms removed (dnl_max_draw_terms_lsb, inl_max_draw_terms_lsb,
