@@ -90,10 +90,17 @@ codes-mc: $(COSIM) $(GDS)
 	  cat build/signoff/codes_mc.sim.codes/spec/codes/tt_sample_$$sample/post.log; done
 
 # THE CONVERTER NEAR NYQUIST (outside CI)
-# 24 conversions of a sine at 11/24 of the sample rate at ss_hot, against the source at each hold.
+# 24 conversions of a sine at 11/24 of the sample rate at ss_hot, against the source at each
+# hold, and the model's codes for the same holds from a nominal model run at ss_hot.
+NYQUIST_RUN := build/signoff/nyquist.sim.nyquist/spec/nyquist/ss_hot
+MODEL_RUN   := build/signoff/orgel_split.sim.model/spec/model/ss_hot
+
 nyquist: $(COSIM) $(GDS)
 	$(SIGNOFF) sim offline/nyquist.toml nyquist --corner ss_hot --samples 0
-	@cat build/signoff/nyquist.sim.nyquist/spec/nyquist/ss_hot/post.log
+	@cat $(NYQUIST_RUN)/post.log
+	$(SIGNOFF) sim signoff/orgel_split.toml model --corner ss_hot --samples 0
+	$(PYTHON) scripts/nyquist_model.py --transistors $(NYQUIST_RUN) --model $(MODEL_RUN) \
+	  --vdd 1.71 --vref 1.5 --temp 85
 
 # CROSSINGS (outside CI)
 # Each block's shortest bench at the crossings of the specification's ranges.

@@ -255,35 +255,44 @@ def codes_bench(table, expected, vdd, vref, log, clock_period):
     return codes, figures
 
 
-def nyquist_bench(table, vdd, vref, log, clock_period):
-    """Each code against the source voltage at its sampling instant, the fall of TPR.
+def nyquist_samples(table, vdd, log, clock_period):
+    """(hold, code, source voltage, source slope) of each conversion of the near-Nyquist deck.
 
-    The hold of a conversion is 11.5 cycles before the fall of its DRDY, also after a wake,
-    whose extra cycles come before it. The plates lag the source by the sampler's time
-    constant, so each error is fitted as an offset plus a common delay times the source's
-    slope at the hold; what is left is quantisation and the sampling error that moves with
-    the input.
+    The hold of a conversion, the fall of TPR, is 11.5 cycles before the fall of its DRDY, also
+    after a wake, whose extra cycles come before it.
     """
     check_log(log)
     _, columns = load_table(table)
     time = column(columns, next(iter(columns)))
     codes = read_codes(time, columns, vdd)
-    if len(codes) < 4:
-        raise MeasureError(f"{len(codes)} codes: too few to fit an offset and a delay")
     holds = crossings(time, column(columns, "v(xadc.tprk)"), vdd / 2, "fall")
     source = column(columns, "v(vin_src)")
-    lsb = vref / 1024
     step = 2 * clock_period / 100
-    errors = []
-    slopes = []
+    samples = []
     for when, code in codes:
         aim = when - 11.5 * clock_period
         hold = min(holds, key=lambda instant: abs(instant - aim), default=None)
         if hold is None or abs(hold - aim) > clock_period / 2:
             raise MeasureError(f"no TPR fall near {aim:g} s for the code read at {when:g} s")
-        errors.append(code + 0.5 - value_at(time, source, hold) / lsb)
-        slopes.append((value_at(time, source, hold + step) - value_at(time, source, hold - step))
-                      / (2 * step) / lsb)
+        slope = (value_at(time, source, hold + step) - value_at(time, source, hold - step)) / (2 * step)
+        samples.append((hold, code, value_at(time, source, hold), slope))
+    return samples
+
+
+def nyquist_bench(table, vdd, vref, log, clock_period):
+    """Each code against the source voltage at its sampling instant.
+
+    The plates lag the source by the sampler's time constant, so each error is fitted as an
+    offset plus a common delay times the source's slope at the hold; what is left is
+    quantisation and the sampling error that moves with the input.
+    """
+    samples = nyquist_samples(table, vdd, log, clock_period)
+    if len(samples) < 4:
+        raise MeasureError(f"{len(samples)} codes: too few to fit an offset and a delay")
+    lsb = vref / 1024
+    codes = [(hold, code) for hold, code, _, _ in samples]
+    errors = [code + 0.5 - vin / lsb for _, code, vin, _ in samples]
+    slopes = [slope / lsb for _, _, _, slope in samples]
 
     # error = offset - delay * slope, by least squares
     count = len(errors)
@@ -444,7 +453,7 @@ def main(argv=None):
             rows, figures = nyquist_bench(args.table, vdd, reference_voltage(args.vref), args.log,
                                           args.clock)
             for (when, code), error in rows:
-                print(f"code at {when * 1e6:8.3f} us: {code:4d}  error {error:+.3f} LSB")
+                print(f"hold at {when * 1e6:8.3f} us: code {code:4d}  error {error:+.3f} LSB")
         else:
             figures = sleep_bench(args.table, vdd, args.log, args.clock, args.cycles, args.decisions)
     except (MeasureError, ValueError) as error:

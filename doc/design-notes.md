@@ -302,7 +302,17 @@ Figures from `make nyquist` (the whole converter at ss_hot, extracted array, 24 
   -1.37 / -0.98 / -0.01 ns). The LVT PMOS half was left out: with TOP at 1.65 V its gate is only
   0.24 V above its source, and it leaked 3.2 nA at ff_hot against 56 pA for the LVT NMOS with its
   source 0.19 V above its gate. Reset and hold injection difference with the new equaliser:
-  0.205 / -0.033 / -0.140 / 0.098 LSB (tt / ss_cold / ss_hot / ff_hot, within 0.3).
+  0.205 / -0.033 / -0.140 / 0.098 LSB (tt / ss_cold / ss_hot / ff_hot, within 0.3). The codes
+  deck read every code exact at the four corners. `make nyquist` then gave a spread of 0.333 LSB
+  rms about a fitted delay of -0.11 ns (0.368 with the standard 16 um pair), where the quantiser
+  alone gives 0.315 for these 25 inputs; the sampling error left is about 0.11 LSB rms. The
+  model, with the hold's delay from `hold_delay` (nominal run at ss_hot), read the same code as
+  the transistors at all 25 holds (`scripts/nyquist_model.py`).
+- **A model that took the sampler's tau alone would have passed.** The sampler deck's tau(VIN)
+  moved 1.27 ns at ss_hot with either equaliser, since it holds TOP at an ideal VCM through 1 kohm;
+  with the 2 um equaliser the model would have read about 60.6 dB at ss_hot where the hold's own
+  delay gives 54.2 dB. The model now takes the sampling delay from `hold_delay`, and the planted
+  fault `equaliser_small` (the 2 um pair) is aimed at the project row model_sndr_nominal.
 
 ## Converter model
 
