@@ -1,6 +1,11 @@
 #!/usr/bin/env python3
-"""Converter model at one corner and sample: block runs, the model, and at nominal the transistor codes."""
+"""Converter model at one corner and sample: block runs, the model, and at nominal the transistor codes.
 
+With --no-codes a nominal run leaves out the transistor codes and the agreement figure: the
+model's own figures alone, for a row that a planted fault reruns.
+"""
+
+import argparse
 import dataclasses
 import os
 import re
@@ -153,11 +158,18 @@ def print_figure(name, value):
     print(f"{name} = {value:.6g}")
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--no-codes", action="store_true",
+                        help="at nominal, leave out the transistor codes and agree_lsb")
+    args = parser.parse_args(argv)
     start = time.monotonic()
     try:
         env = environment()
         decks = DRAW_DECKS if env["seed"] is not None else NOMINAL_DECKS
+        if args.no_codes:
+            decks = tuple(name for name in decks if name != "codes")
+        with_codes = env["seed"] is None and not args.no_codes
         logs = {}
         for name in decks:
             logs[name], seconds = run_deck(name, env["folder"], env["header"], env["netlist"],
@@ -165,7 +177,7 @@ def main():
             print(f"block run {name}: {seconds:.1f} s")
         model_logs = {name: log for name, log in logs.items() if name != "codes"}
         conv = adc_model.converter_from_runs(model_logs, env["vref"], env["temp"])
-        if env["seed"] is None:
+        if with_codes:
             measured = transistor_codes(env["folder"], logs["codes"], env["vdd"], env["vref"])
     except (BenchError, adc_model.ModelError) as error:
         print(f"model_bench: {error}", file=sys.stderr)
@@ -230,6 +242,7 @@ def main():
         print_figure("dnl_max_draw_terms_lsb", float(np.max(np.abs(dnl_draw))))
         print_figure("inl_max_draw_terms_lsb", float(np.max(np.abs(inl_draw))))
         print_figure("sndr_draw_terms_db", sndr_draw)
+    if with_codes:
         model_codes = adc_model.dc_codes(conv)
         for ideal, model_code, transistor_code in zip(adc_model.DC_CODES, model_codes, measured):
             print(f"input {ideal}.5 LSB: model {model_code:4d}  transistors {transistor_code:4d}")

@@ -19,14 +19,14 @@ VIN vs 0 {vref/2 + dvin}
 RIN vs vin 500
 
 * CONTROLS
-* One MSB decision: sample, hold at 150 ns, drivers from 202 ns (copy to VREF, main to VSS),
-* strobe on the clock's falling edge at 394 ns through the converter's kit gate.
+* One MSB decision: sample, hold at 100 ns, drivers from 152 ns (copy to VREF, main to VSS),
+* strobe on the clock's falling edge at 344 ns through the converter's kit gate.
 VENI eni 0 PWL(0 0 20n 0 20.2n {vdd})
 VENB enb 0 PWL(0 {vdd} 20n {vdd} 20.2n 0)
-VTPR tpr 0 PWL(0 {vdd} 150n {vdd} 150.2n 0)
-VSMP smp 0 PWL(0 {vdd} 200n {vdd} 200.2n 0)
-VDEN den 0 PWL(0 0 202n 0 202.2n {vdd})
-VCLK clk 0 PWL(0 {vdd} 394n {vdd} 394.5n 0 584n 0 584.5n {vdd})
+VTPR tpr 0 PWL(0 {vdd} 100n {vdd} 100.2n 0)
+VSMP smp 0 PWL(0 {vdd} 150n {vdd} 150.2n 0)
+VDEN den 0 PWL(0 0 152n 0 152.2n {vdd})
+VCLK clk 0 PWL(0 {vdd} 344n {vdd} 344.5n 0 534n 0 534.5n {vdd})
 VDC dchi 0 {vdd}
 
 * FRONT END AS IN THE CONVERTER
@@ -64,12 +64,12 @@ while count < 12
   end
   alterparam dvin = $&trial
   reset
-  tran 0.1n 480n 0 0.5n
-  meas tran vdd_v find v(vdd) at=470n
-  meas tran vref_v find v(vrefs) at=470n
-  meas tran decision find v(out) at=470n
+  tran 0.1n 430n 0 0.5n
+  meas tran vdd_v find v(vdd) at=420n
+  meas tran vref_v find v(vrefs) at=420n
+  meas tran decision find v(out) at=420n
   let dv = v(vh) - v(top)
-  meas tran diff find dv at=393n
+  meas tran diff find dv at=343n
   set decision_v = "$&decision"
   set diff_v = "$&diff"
   set half_v = "$&vdd_v"

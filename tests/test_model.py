@@ -1,4 +1,6 @@
+import contextlib
 import dataclasses
+import io
 import math
 import os
 import sys
@@ -232,6 +234,19 @@ class Decks(unittest.TestCase):
         self.assertEqual(text.splitlines()[3], ".include /kit.spice")
         self.assertIn(".subckt adc_top ", text)
         self.assertIn(f'simulation="{model_bench.ROOT}/build/cosim/sar_cosim.so"', text)
+
+    def test_without_its_environment_the_bench_fails(self):
+        saved = {name: os.environ.pop(name) for name in list(os.environ)
+                 if name.startswith("SIGNOFF_")}
+        try:
+            with contextlib.redirect_stderr(io.StringIO()):
+                self.assertEqual(model_bench.main([]), 1)
+                self.assertEqual(model_bench.main(["--no-codes"]), 1)
+                with self.assertRaises(SystemExit):
+                    model_bench.main(["--no-such-option"])
+        finally:
+            os.environ.update(saved)
+
 
 if __name__ == "__main__":
     unittest.main()

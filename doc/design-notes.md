@@ -355,3 +355,27 @@ every other block schematic); `doc/model.md` has the model and its runs.
   transient and back to 1 kH for `.noise`. XN plays no part in the integration time, so the
   figures are unchanged (110.003 uV at ss_hot nominal and 112.136 uV for seed 5, before and
   after; seeds 20 and 78 now read 108.65 and 111.51 uV, .noise estimates).
+
+## The whole sign-off run
+
+- **Comparator offset over its 5 mV budget.** Symptom: the CI run of 2026-12-25 on commit
+  ca0287a read a sigma of 5.74 mV (tt) and 5.86 mV (ss_hot) over 30 draws, against 4.57 and
+  4.65 mV in the CI run before it. Cause: the input pair of 8 x 0.35 um was too small for the
+  budget; the earlier figure came from another set of draws. Putting the equaliser's NMOS on the
+  LVT model had changed the kit's draws for the other devices: with the 2 um standard equaliser
+  back in a scratch copy the same bench read 4.57 mV again, and its 30 offsets do not correlate
+  with those of the new run. Fix: the input pair is 16 x 0.5 um. On the same 30 draws at tt
+  (`signoff sim ... comparator_offset --corner tt --samples 30`, scratch copies): 8 x 0.7 um
+  read 4.50 mV, 16 x 0.35 um 4.30 mV and 16 x 0.5 um 3.80 mV, and the draws correlate at 0.99
+  between sizes, so about 2 mV of the sigma is the latch and the rest the pair's area. The
+  kickback grows with the gate area: VH - TOP at the flip is -0.151 / -0.170 / -0.196 /
+  -0.057 mV at tt / ss_cold / ss_hot / ff_hot, against -0.077 / -0.067 / -0.076 / -0.079 mV
+  before, and the .noise estimate falls to 95 / 75 / 104 / 122 uV rms. The codes deck read every
+  code exactly at tt, ss_hot and ff_hot with the new pair; power at tt rose from 18.26 to
+  18.48 uW.
+- **CI over its 30 minutes.** Symptom: the same CI run took 36 minutes on 8 cores: 1568 s for
+  the rows and 579 s for the planted faults. Cause: the equaliser fault reran the whole nominal
+  model at ss_hot, whose transistor codes alone take about 450 s. Fix: row model_sndr_nominal
+  reads bench `model_nominal`, the same model without the transistor codes (110 s alone at
+  ss_hot), and the comparator's offset search holds at 100 ns instead of 150 ns after power-up,
+  which cuts each of its twelve runs by a tenth.
