@@ -29,7 +29,7 @@ Each case below failed on the plan as first written. The test column names what 
      - EN rising while VDDS is at 0.3 V releases the logic's reset on a ramping rail.
      - High
      - Reset is held while EN or RGOOD is low and released through two flip-flops on CLK.
-     - wake bench (EN 1 ns before and after a clock edge); the logic's reset test is not built yet
+     - wake bench (EN 1 ns before and after a clock edge); the logic's reset test (bench logic, rows logic_reset and logic_start)
    * - L3
      - In power-down, gated controls at mid-rail drive always-on gates into crowbar current.
      - High

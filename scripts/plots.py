@@ -8,11 +8,7 @@ import math
 import os
 import sys
 
-import matplotlib
-
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt  # noqa: E402
-import numpy as np  # noqa: E402
+import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import adcmeas  # noqa: E402
@@ -25,10 +21,19 @@ class PlotError(Exception):
     pass
 
 
+def pyplot():
+    """matplotlib, loaded only to draw, so that the readers below run without it."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot
+    return matplotlib.pyplot
+
+
 # WAKE-UP
 
 def wake_plot(folder, png, label):
     """EN, VDDS, VCM and DRDY of the first wake in a wake run's table."""
+    plt = pyplot()
     table = os.path.join(folder, "wake.dat")
     try:
         time_name, columns = adcmeas.load_table(table)
@@ -107,6 +112,7 @@ def median_draw(folders):
 
 
 def linearity_plot(folder, png, label):
+    plt = pyplot()
     code, dnl, inl = read_columns(os.path.join(folder, "linearity.csv"), ("code", "dnl_lsb", "inl_lsb"))
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(SIZE[0], SIZE[1] * 1.3), sharex=True)
     upper.plot(code, dnl, linewidth=0.6)
@@ -124,6 +130,7 @@ def linearity_plot(folder, png, label):
 
 
 def spectrum_plot(folder, png, label):
+    plt = pyplot()
     frequency, power = read_columns(os.path.join(folder, "spectrum.csv"), ("frequency_hz", "power_dbfs"))
     sndr = figure_of(folder, "sndr_db")
     figure, axis = plt.subplots(figsize=SIZE)
@@ -131,7 +138,7 @@ def spectrum_plot(folder, png, label):
     axis.set_xlabel("frequency (kHz)")
     axis.set_ylabel("dBFS")
     axis.set_ylim(max(-140.0, math.floor(float(np.min(power)) / 10) * 10), 5)
-    axis.set_title(f"Spectrum at -0.5 dBFS, SNDR {sndr:.1f} dB ({label})", fontsize=10)
+    axis.set_title(f"Spectrum, -0.5 dBFS, SNDR {sndr:.1f} dB ({label})", fontsize=10)
     axis.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(png, dpi=DPI)
@@ -156,10 +163,10 @@ def main(argv=None):
         median = median_draw(draws)
         name = os.path.basename(median)
         dnl, inl = linearity_plot(median, os.path.join(args.out, "linearity.png"),
-                                  f"model, ss_hot, {name}, {args.label}")
+                                  f"model, ss_hot, draw {name.rsplit('_', 1)[-1]}, {args.label}")
         print(f"linearity.png: {name}, |DNL| {dnl:.3f} LSB, |INL| {inl:.3f} LSB")
         sndr = spectrum_plot(median, os.path.join(args.out, "spectrum.png"),
-                             f"model, ss_hot, {name}")
+                             f"model, ss_hot, draw {name.rsplit('_', 1)[-1]}, {args.label}")
         print(f"spectrum.png: {name}, SNDR {sndr:.2f} dB")
     except PlotError as error:
         print(f"plots: {error}", file=sys.stderr)

@@ -3,16 +3,18 @@ orgel-split comparator_offset: offset of the comparator as loaded in the convert
 .include $ROOT/spice/cdac_array.spice
 .include $ROOT/spice/cdac_drv.spice
 .include $ROOT/spice/comparator.spice
+.include $ROOT/spice/vcm_gen.spice
 .param lsb = {vref/1024}
 .param dvin = 0
 
-* SUPPLY, REFERENCE AND VCM
+* SUPPLY, REFERENCE AND THE CONVERTER'S OWN VCM
+* The generator sets the hold's static VH - TOP: with an ideal 0.8 V source behind 1 kohm the
+* offset at the input read 0.35 mV less at ss_hot, which the near-Nyquist run showed the
+* converter does not have.
 VDD vdd 0 {vdd}
 VREF vrefs 0 {vref}
 RREF vrefs vref 10
-VCM vcms 0 0.8
-RCM vcms vcm 1k
-CCM vcm 0 10p
+XG eni vcm vdd 0 vcm_gen
 
 * INPUT AT MID-SCALE PLUS DVIN, THROUGH 500 OHM
 VIN vs 0 {vref/2 + dvin}
@@ -21,8 +23,11 @@ RIN vs vin 500
 * CONTROLS
 * One MSB decision: sample, hold at 100 ns, drivers from 152 ns (copy to VREF, main to VSS),
 * strobe on the clock's falling edge at 344 ns through the converter's kit gate.
-VENI eni 0 PWL(0 0 20n 0 20.2n {vdd})
-VENB enb 0 PWL(0 {vdd} 20n {vdd} 20.2n 0)
+* Enabled from the operating point, so that VCM has settled; the comparator alone is reset by
+* its own ENI until 20 ns, so that its latch starts from a known state.
+VENI eni 0 {vdd}
+VENB enb 0 0
+VENC enic 0 PWL(0 0 20n 0 20.2n {vdd})
 VTPR tpr 0 PWL(0 {vdd} 100n {vdd} 100.2n 0)
 VSMP smp 0 PWL(0 {vdd} 150n {vdd} 150.2n 0)
 VDEN den 0 PWL(0 0 152n 0 152.2n {vdd})
@@ -36,7 +41,7 @@ XD 0 0 0 0 0 0 0 0 0 dchi dchi dchi dchi dchi dchi dchi dchi dchi den tpr eni en
 + m8 m7 m6 m5 m4 m3 m2 m1 m0 md c8 c7 c6 c5 c4 c3 c2 c1 c0 cd top vh vcm vref vdd 0 cdac_drv
 Xstb clk den 0 0 vdd vdd cclk sky130_fd_sc_hd__and2b_1
 Cwstb cclk 0 20f
-XC vh top cclk eni out outb vdd 0 comparator
+XC vh top cclk enic out outb vdd 0 comparator
 Cout out 0 5f
 Coutb outb 0 5f
 

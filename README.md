@@ -36,48 +36,63 @@ conversion, input 0 to 1.5 V through the hub's source (1 LSB = 1.465 mV).
 
 ## Results
 
-Figures from the whole sign-off runs that `.ci/run` made in a clean clone on 2026-12-25
-(`signoff run signoff/orgel_split.toml`, SIGNOFF OPEN: only the pending rows are open;
-`signoff run signoff/cdac_array.toml`, SIGNOFF PASS). The column "netlist" says what was
-simulated. "Extracted array" means the converter's capacitor array is the netlist extracted from
-its layout (`layout/cdac_array.tcl`) and every other block is transistors from its SPICE
-netlist; "schematic" means no extracted layout takes part. signoff prints every row as "met on
-the schematic" because blocks other than the array are not drawn. Worst value over the corners
-each row is judged at (tt; ss_cold -20 C 1.71 V; ss_hot 85 C 1.71 V; ff_hot 85 C 1.89 V).
+Figures from the whole sign-off runs that `.ci/run` made in a clean clone of commit bdec238 on
+2026-12-25 (`signoff run signoff/orgel_split.toml`, SIGNOFF PASS; `signoff run
+signoff/cdac_array.toml`, SIGNOFF PASS). The column "netlist" says what was simulated.
+"Extracted array" means the converter's capacitor array is the netlist extracted from its layout
+(`layout/cdac_array.tcl`) and every other block is transistors from its SPICE netlist;
+"schematic" means no extracted layout takes part; "model" is the converter model, whose
+parameters come from block runs with the extracted array. signoff prints the transistor rows as
+"met on the schematic" because blocks other than the array are not drawn. Worst value over the
+corners each row is judged at (tt; ss_cold -20 C 1.71 V; ss_hot 85 C 1.71 V; ff_hot 85 C
+1.89 V). The datasheet (`doc/datasheet.md`) gives min, typ and max of each.
 
 | row | limit | figure | where | netlist | status |
 |---|---|---|---|---|---|
 | codes_typ: worst code error, eight inputs, tt | 2 LSB | 0 LSB | tt | extracted array | met |
 | codes_all: worst code error, every corner | 3 LSB | 0 LSB | every corner | extracted array | met |
 | wake_first: first code against settled code | 2 LSB | 0 LSB | every corner | extracted array | met |
-| wake_latency: enable to first code | 2 periods | 1.77 periods | every corner | extracted array | met |
-| sleep: power-down supply plus reference current | 100 nA | 1.40 nA | ff_hot | extracted array | met |
-| sleep_stretch | 30 nA | 1.40 nA | ff_hot | extracted array | met |
-| power: supply plus reference, converting | 45 uW | 18.2 uW | tt | extracted array | met |
-| vcm_stability: FVF loop phase margin, both loads | 45 deg | 60.0 deg | ss_cold (64.6 at ff_hot) | extracted array | met |
+| wake_latency: enable to first code | 2 periods | 1.770 periods | every corner | extracted array | met |
+| sleep: power-down supply plus reference current | 100 nA | 1.42 nA | ff_hot | extracted array | met |
+| sleep_stretch | 30 nA | 1.42 nA | ff_hot | extracted array | met |
+| power: supply plus reference, converting | 45 uW | 18.48 uW | tt | extracted array | met |
+| model_lin: draws with \|DNL\| <= 0.5 and \|INL\| <= 1 LSB | 0.95 | 1.00 (worst DNL 0.327, worst INL 0.257 LSB) | ss_hot, 100 draws | model | met |
+| model_sndr: draws at 58 dB (median draw) | 0.5 | 1.00 (SNDR 59.97 to 60.67 dB, median 60.44) | ss_hot, 101 draws | model | met |
+| model_sndr_stretch: draws at 60 dB | 0.5 | 0.99 | ss_hot, 101 draws | model | met |
+| model_agree: worst model code against transistor code, eight inputs | 1 LSB | 0 LSB | every corner | model and extracted array | met |
+| vcm_stability: FVF loop phase margin, both loads | 45 deg | 60.0 deg | ss_cold (64.5 at ff_hot) | extracted array | met |
 | vcm_startup: VCM within 1 % after enable | 5 us | 3.76 us | ss_cold | extracted array | met |
+| logic_bench: failed checks of the self-checking bench | 0 | 0 | no corner | RTL in the behavioural view | met |
+| logic_reset: unknown outputs after reset | 0 | 0 | no corner | RTL | met |
+| flow_setup, flow_hold: routed sar_ctrl at 2.6 MHz, 5 % derate | 0 ns | 9.00 ns (slow), 0.125 ns (fast) | slow and fast Liberty | routed netlist, OpenRCX | met |
+| flow_route: DRC violations after routing | 0 | 0 | | routed netlist | met |
 | weight_error: worst systematic bit weight, array alone (cdac_array) | 0.15 LSB | 0.028 LSB | ff_hot | extracted array | met; DRC (Magic, KLayout) clean, LVS match |
-| rail_good: EN to RGOOD (project row) | 384 ns | 5.4 ns | ss_hot | schematic | met |
-| power_all: power at every corner (project row) | 45 uW | 22.1 uW | ff_hot (15.8 to 18.2 at the others) | extracted array | met |
-| sleep_low_supply: sleep at ff, 85 C, 1.71 V (project row) | 30 nA | 1.26 nA | ff_hot at 1.71 V | extracted array | met |
-| sleep_entry_top, sleep_entry_hold, sleep_entry_high: TOP and VH from a power-down mid-conversion (project rows) | -0.05 V | 0 V; 0 V; 0.90 V below VDD | every corner | extracted array | met |
-| top_min_codes, top_min_wake: lowest TOP (project rows) | -0.05 V | -6.7 mV | ff_hot | extracted array | met |
-| injection: reset and hold injection difference (project row) | 0.3 LSB | 0.151 LSB | ff_hot | extracted array | met |
+| model_sndr_nominal: nominal SNDR (project row) | 58 dB | 60.50 dB | ss_hot | model | met |
+| logic_start: starts unlike the architecture's (project row) | 0 | 0 | no corner | RTL | met |
+| rail_good: EN to RGOOD (project row) | 384 ns | 5.41 ns | ss_hot | schematic | met |
+| power_all: power at every corner (project row) | 45 uW | 22.32 uW | ff_hot (15.95 to 18.48 at the others) | extracted array | met |
+| sleep_low_supply: sleep at ff, 85 C, 1.71 V (project row) | 30 nA | 1.27 nA | ff_hot at 1.71 V | extracted array | met |
+| sleep_entry_top, sleep_entry_hold, sleep_entry_high: TOP and VH from a power-down mid-conversion (project rows) | -0.05 V | 22 nV; 22 nV; 0.898 V below VDD | every corner | extracted array | met |
+| top_min_codes, top_min_wake: lowest TOP (project rows) | -0.05 V | -17.6 mV | ff_hot | extracted array | met |
+| injection: reset and hold injection difference (project row) | 0.3 LSB | 0.205 LSB | tt | extracted array | met |
 | dac_mismatch: sigma of the mid-code DNL, 30 draws (project row) | 0.12 LSB | 0.089 LSB | tt (0.084 at ss_hot) | extracted array | met |
-| comparator_offset: sigma of the offset as loaded, 30 draws (project row) | 5 mV | 4.65 mV | ss_hot (4.57 at tt) | extracted array | met |
+| comparator_offset: sigma of the offset as loaded, 30 draws (project row) | 5 mV | 3.92 mV | ss_hot (3.81 at tt) | extracted array | met |
 | device_leak, device_leak_lvt: worst off current per um (project rows) | 100, 1000 nA/um | 43.9, 850 nA/um | ff_hot | schematic | met |
-| model_agree: worst model code against transistor code, eight inputs | 1 LSB | 0 LSB | every corner | model against extracted array | met (`signoff sim`, not yet in a CI run) |
-| model_lin: draws with DNL and INL in bounds, ss_hot | 0.95 | 1.00 (worst DNL 0.375, worst INL 0.287 LSB, magnitudes) | ss_hot, 101 draws | model, extracted array | met (`signoff sim`, not yet in a CI run) |
-| model_sndr, model_sndr_stretch: draws at 58 dB and 60 dB | 0.5 | 1.00 and 1.00 (SNDR 60.17 to 60.79 dB, median 60.62) | ss_hot, 101 draws | model, extracted array | met (`signoff sim`, not yet in a CI run) |
-| logic_bench, logic_reset: failed checks, unknown outputs after reset | 0, 0 | 0 of 96381, 0 | tt (no corner) | RTL in the behavioural view | met in `signoff sim` on 2026-12-25, not yet in a CI run |
-| flow_setup, flow_hold, flow_route: routed sar_ctrl, 5 % derate | 0 ns, 0 ns, 0 | 9.00 ns, 0.125 ns, 0 | slow; fast (hold) | routed netlist, OpenRCX | met in `signoff sim` on 2026-12-25, not yet in a CI run; 9.83 uW at tt |
 
-At every corner the eight codes (1020, 3, 853, 200, 682, 341, 512, 511) came out exact, and the
-planted faults (the header, the drivers' leaking bin, the drivers' standard output PMOS, and in
-the array's configuration a unit wired to its neighbour's plate) were each caught. `make test`
-took 1072 s on 8 cores; a codes deck took 692 to 755 s and a wake deck 419 to 437 s of wall
-time, one ngspice thread each with seven other runs beside them. Outside CI: the crossings are in
-`doc/crossings.md`, the converter under three mismatch draws in `doc/error-budget.md`.
+Power of the whole IP at tt: 18.48 uW of transistors (VDD and VREF) and 9.83 uW of logic from
+OpenSTA on the routed `sar_ctrl` with the activity of 64 conversions, at most 28.3 uW in all
+(the transistor benches carry a stand-in for the logic's clock load, so the sum counts about
+1.7 uW twice; split by block in the datasheet). At every corner the eight codes (1020, 3, 853,
+200, 682, 341, 512, 511) came out exact, and the five planted faults of the converter's
+configuration were each caught: a minimum-length header (sleep, 537 nA), the drivers' leaking
+bin (device_leak, 1508 nA/um), the drivers' standard output PMOS (sleep_low_supply, 66.6 nA), a
+2 um TOP-VH equaliser (model_sndr_nominal, 54.19 dB) and a logic slip that clears the main
+plate instead of the copy on a down decision (logic_bench, 1025 failed checks); the array's
+configuration caught a unit wired to its neighbour's plate (LVS). `make
+test` took 1747 s on 8 cores; codes decks took 421 to 492 s and wake decks 273 to 324 s of
+wall time, model draws 30 to 51 s, one ngspice thread each with seven other runs beside them.
+Outside CI: the crossings are in `doc/crossings.md`, the converter under three mismatch draws
+in `doc/error-budget.md`, the converter near Nyquist against the model in `doc/model.md`.
 Everything not yet built or not yet met is listed in `signoff/pending`.
 
 ## Setting up and running
@@ -98,7 +113,11 @@ the bench's figures, on the extracted array. `make test` is what CI runs; it end
 pending list. Outside CI, `make crossings` runs each block's shortest bench at the four
 crossings of `offline/crossings.toml` and `make codes-mc` the converter under three fixed
 mismatch draws; `make png` redraws the layout's picture. `make logic` runs the logic's
-self-checking bench and reset test, `make flow` takes `sar_ctrl` through the stock flow.
+self-checking bench and reset test, `make flow` takes `sar_ctrl` through the stock flow, and
+`make nyquist` converts a near-Nyquist sine on transistors at ss_hot and compares each code with
+the model's. `make plots PLOT_RUN="name"` redraws the datasheet's plots from the folder of a
+whole local `signoff run` (matplotlib is installed into `build/plots-venv` for it; the tests do
+not need it).
 
 ## Layout of the repository
 

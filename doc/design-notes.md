@@ -314,6 +314,22 @@ Figures from `make nyquist` (the whole converter at ss_hot, extracted array, 24 
   delay gives 54.2 dB. The model now takes the sampling delay from `hold_delay`, and the planted
   fault `equaliser_small` (the 2 um pair) is aimed at the project row model_sndr_nominal.
 
+- **The model read 1 LSB low at 6 of 25 near-Nyquist holds.** Symptom: with the 16 x 0.5 um
+  comparator input pair, `make nyquist` read a transistor spread of 0.295 LSB rms, but the model
+  agreed at only 19 of 25 holds and read 1 LSB low at the other six; the transistors' mean error
+  was +0.26 LSB and the model's +0.02. Cause: the model's offset came from `comparator_offset`,
+  whose VCM was an ideal 0.8 V source behind 1 kohm. The hold's static VH - TOP follows the VCM
+  source: `hold_kick`, with the real generator, reads +279 uV 20 ns after the hold with no input
+  step. With the converter's generator in the offset deck, the offset at the input reads
+  -0.439 mV at ss_hot instead of -0.088 mV, and -0.068 mV instead of +0.107 mV at tt (scratch
+  copy, `signoff sim ... comparator_offset --samples 0`), a shift of 0.24 LSB at ss_hot. The DC
+  rows could not show it, as their inputs sit half an LSB from each transition. Fix: the deck
+  uses the converter's VCM generator, enabled from the operating point, and only the comparator
+  is reset at the start. The model then read the transistors' code at 24 of 25 holds (1 LSB
+  above at 0.0525 V, 0.16 LSB from a transition). The new instances changed the kit's mismatch
+  draws: sigma 3.19 mV at tt and 3.32 mV at ss_hot over 30 draws (`signoff sim ...
+  comparator_offset --samples 30`).
+
 ## Converter model
 
 Figures are from `signoff sim signoff/orgel_split.toml model` of 2026-12-25 (extracted array,
@@ -379,3 +395,23 @@ every other block schematic); `doc/model.md` has the model and its runs.
   reads bench `model_nominal`, the same model without the transistor codes (110 s alone at
   ss_hot), and the comparator's offset search holds at 100 ns instead of 150 ns after power-up,
   which cuts each of its twelve runs by a tenth.
+  The CI run of commit bdec238 then took 29.1 minutes (`make test` 1747 s: rows 1612 s, faults
+  97 s), with every row met; with the shorter search the 30 draws at tt read a sigma of
+  3.805 mV, against 3.796 mV with the earlier timing in a scratch copy.
+- **Benches over their time budgets: three attempts.** The architecture gives a codes deck
+  6 CPU-minutes, a wake deck 4, a model draw 20 s and a nominal model run 10 minutes. In the CI
+  run of commit bdec238, with eight runs side by side, a codes deck took 421 to 492 s, a wake
+  deck 273 to 324 s, a draw 30 to 51 s (median 36.7) and a nominal model run 615 to 634 s.
+  (1) A 5 ns step for the converter decks: rejected, as decisions at 1 LSB became numerical
+  noise (above, "Logic and top level"). (2) Fewer devices: the drivers' gate logic went from five
+  gates a bit to a NAND and an OAI, the output buffers to buf_2 and the wake bench's off time was
+  shortened; a draw runs only the five decks its seed moves. (3) A shorter `hold_delay`, which
+  is most of a draw: read 41 ns after the plates take their start values instead of 96 ns, the
+  delay at 1.35 V read 1.28 ns against 0.96 ns at ss_hot, as TOP had not settled; with a 4 ns
+  largest step instead of 2 ns it read 0.33 ns. Both were rejected. The row stays in
+  `signoff/pending`.
+- **SNDR at ss_cold 1.5 dB below ss_hot.** The model's nominal SNDR at ss_cold is 58.97 dB
+  against 60.50 at ss_hot, though its noise is lower: the hold's delay at ss_cold runs from
+  -1.21 ns at 0.15 V to 2.72 ns at 1.35 V (3.93 ns, against 1.82 at ss_hot). The specification
+  judges SNDR at ss_hot, where it is met; no draws were run at ss_cold and the high-input delay
+  at -20 C was not reduced.

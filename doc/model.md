@@ -84,45 +84,61 @@ sndr_draw_terms_db) to show what a draw leaves out.
 
 ## Runs
 
-Runs of 2026-12-25, `signoff sim signoff/orgel_split.toml model`, extracted array, every other
-block schematic, on this machine with other work beside it. The tt, ss_cold and ff_hot runs
-integrated `comparator_noise`'s transient with Gear, an intermediate form of that deck (see the
-design notes); at ss_hot nominal that form and the final one read 110.012 and 110.003 uV.
+From the CI run of 2026-12-25 on commit bdec238 (`.ci/run` in a clean clone, `signoff run
+signoff/orgel_split.toml`), extracted array, every other block schematic, eight runs side by side
+on 8 cores.
 
 | run | corner | samples | agree_lsb | dnl_max_lsb | inl_max_lsb | sndr_db | wall time |
 |---|---|---|---|---|---|---|---|
-| `--corner tt --samples 0` | tt | nominal | 0 | 0.061 | 0.074 | 60.97 | 690 s |
-| `--corner ss_cold --samples 0` | ss_cold | nominal | 0 | 0.079 | 0.071 | 60.61 | 550 s |
-| `--corner ss_hot --samples 101 -j 3` | ss_hot | nominal | 0 | 0.098 | 0.088 | 60.70 | 337 s |
-| same run | ss_hot | 101 draws | | 0.035 to 0.375 (median 0.130) | 0.053 to 0.287 (median 0.127) | 60.17 to 60.79 (median 60.62) | 19 to 38 s a draw (median 22.7) |
-| `--corner ff_hot --samples 0` | ff_hot | nominal | 0 | 0.076 | 0.090 | 60.81 | 450 s |
+| model | tt | nominal | 0 | 0.066 | 0.074 | 60.95 | 617 s |
+| model | ss_cold | nominal | 0 | 0.077 | 0.070 | 58.97 | 615 s |
+| model | ss_hot | nominal | 0 | 0.100 | 0.089 | 60.50 | 631 s |
+| model | ff_hot | nominal | 0 | 0.075 | 0.089 | 60.81 | 634 s |
+| model_nominal (no transistor codes) | ss_hot | nominal | | 0.100 | 0.089 | 60.50 | 140 s |
+| model | ss_hot | 101 draws | | 0.043 to 0.327 (median 0.149) | 0.051 to 0.257 (median 0.124) | 59.97 to 60.67 (median 60.44) | 30 to 51 s a draw (median 36.7) |
 
 At every corner the model and the transistors read the same eight codes, each the ideal one.
-All 101 draws at ss_hot have |DNL| <= 0.5 and |INL| <= 1 LSB and an SNDR of at least 60 dB, so
-rows model_lin (100 draws), model_sndr and model_sndr_stretch are met. With `--samples 101` every
-sampled row read all 101 draws. The nominal run's wall time is mostly the transistor converter
-(codes 277 s at ss_hot); a draw alone took about 26 s at ss_hot before the machine was shared
-(sampler_tau 10.7 s, hold_kick 11.3 s), against the architecture's 20 s.
+All 100 draws of row model_lin have |DNL| <= 0.5 and |INL| <= 1 LSB; all 101 draws reach 58 dB
+and 100 of them 60 dB, so rows model_lin, model_sndr and model_sndr_stretch are met. The nominal
+run's wall time is mostly the transistor converter (codes 470 to 501 s). A draw runs
+`hold_delay` (about 20 s with the machine shared) and `hold_kick` (about 10 s), against the
+architecture's 20 s for the whole draw (`signoff/pending`, row sim-time).
 
 Nominal parameters (tt / ss_cold / ss_hot / ff_hot):
 
 | parameter | figure |
 |---|---|
-| tau(VIN) spread over 0 to 1.5 V | 0.65 / 1.60 / 1.27 / 0.47 ns |
-| comparator noise (.noise estimate) | 101 / 79 / 110 / 130 uV rms |
+| sampling delay at the hold, 0.15 / 0.75 / 1.35 V (hold_delay) | -0.71, -0.41, 0.00 / -1.21, -0.16, 2.72 / -0.86, 0.02, 0.96 / -0.57, -0.34, -0.08 ns |
+| its spread | 0.71 / 3.93 / 1.82 / 0.49 ns |
+| tau(VIN) spread of the sampler alone, printed only | 0.66 / 1.67 / 1.30 / 0.47 ns |
+| comparator noise (.noise estimate) | 95 / 75 / 104 / 122 uV rms |
 | kT/C of VH - TOP | 52 / 42 / 50 / 65 uV rms |
-| C_TOP | 3060 / 3891 / 3892 / 2381 fF |
-| V_os | 0.089 / 0.401 / 0.050 / 0.205 mV |
-| k1, k2 | -38.9, -26.7 / -59.8, -38.5 / -67.2, -38.5 / -7.7, -8.4 uV/V, uV/V^2 |
-| D | -0.7 / +8.2 / -6.1 / -2.8 V/s |
-| residues | at most 1 uV |
+| C_TOP | 3075 / 3907 / 3910 / 2395 fF |
+| V_os referred to VIN | 0.107 / 0.108 / -0.087 / 0.088 mV |
+| k1, k2 | -21.2, +22.1 / -25.7, -13.9 / -19.2, -6.2 / -18.2, -7.3 uV/V, uV/V^2 |
+| D | -3.1 / +7.3 / -6.7 / -2.8 V/s (at most 0.020 LSB over a conversion) |
+| residues | at most 1.1 uV |
 
 Without the terms a draw leaves out, the nominal figures move by at most 0.017 LSB of DNL and
-0.11 dB of SNDR (ff_hot: 60.81 with, 60.92 dB without). Most of that SNDR difference is the
-offset, which moves the input against the quantiser's levels and so changes the pattern of the
-quantisation error in a 4096-sample record; a draw's own offset, which it does not simulate,
-does the same. The sampler tau's mean moves by up to 1.4 ns between draws and its spread by
-0.07 ns.
+0.11 dB of SNDR (ss_cold: 58.97 with, 58.87 dB without; ff_hot 60.81 and 60.89). Most of that
+SNDR difference is the offset, which moves the input against the quantiser's levels and so
+changes the pattern of the quantisation error in a 4096-sample record; a draw's own offset,
+which it does not simulate, does the same.
 
-Not run: the model's sine against transistors near Nyquist (a make target outside CI in the
-plan), and draws at corners other than ss_hot.
+At ss_cold the hold's delay moves by 3.9 ns over the input range and the nominal SNDR is
+58.97 dB, inside the specification's 58 dB but below the 60 dB stretch; the SNDR rows are judged
+at ss_hot only, and no draws were run at other corners.
+
+Near Nyquist (`make nyquist`, outside CI): the whole converter at ss_hot converts 24 samples of
+a -0.5 dBFS sine at 11/24 of the sample rate after one wake, and `scripts/nyquist_model.py`
+compares each code with the model's at the same input (design notes, "Near Nyquist").
+Run of 2026-12-25 on the converter as in the CI run above (`make nyquist`: the transistor run
+took 1159 s): the transistors' codes spread 0.295 LSB rms about a fitted delay of 0.17 ns,
+where the quantiser alone gives 0.317 LSB for these 25 inputs, so no sampling error shows. The
+model first agreed at only 19 of the 25 holds, 1 LSB low at the other six: its offset came from
+a comparator_offset deck with an ideal VCM source, which read 0.35 mV less offset at the input
+than the converter has (design notes, "Near Nyquist"). With that deck on the converter's own
+VCM generator (`signoff sim signoff/orgel_split.toml model --corner ss_hot --samples 0`, offset
+-0.439 mV at the input) the model reads the transistors' code at 24 of 25 holds and 1 LSB above
+it at the last (0.0525 V, 0.16 LSB from a transition), with a spread of 0.272 LSB rms. The
+nominal figures at ss_hot in that run: DNL 0.100 LSB, INL 0.089 LSB, SNDR 60.52 dB, agree_lsb 0.
