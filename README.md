@@ -36,7 +36,7 @@ conversion, input 0 to 1.5 V through the hub's source (1 LSB = 1.465 mV).
 
 ## Results
 
-Figures from the whole sign-off runs that `.ci/run` made in a clean clone of commit bdec238 on
+Figures from the whole sign-off runs that `.ci/run` made in a clean clone of commit 2d42e7d on
 2026-12-25 (`signoff run signoff/orgel_split.toml`, SIGNOFF PASS; `signoff run
 signoff/cdac_array.toml`, SIGNOFF PASS). The column "netlist" says what was simulated.
 "Extracted array" means the converter's capacitor array is the netlist extracted from its layout
@@ -67,7 +67,7 @@ corners each row is judged at (tt; ss_cold -20 C 1.71 V; ss_hot 85 C 1.71 V; ff_
 | flow_setup, flow_hold: routed sar_ctrl at 2.6 MHz, 5 % derate | 0 ns | 9.00 ns (slow), 0.125 ns (fast) | slow and fast Liberty | routed netlist, OpenRCX | met |
 | flow_route: DRC violations after routing | 0 | 0 | | routed netlist | met |
 | weight_error: worst systematic bit weight, array alone (cdac_array) | 0.15 LSB | 0.028 LSB | ff_hot | extracted array | met; DRC (Magic, KLayout) clean, LVS match |
-| model_sndr_nominal: nominal SNDR (project row) | 58 dB | 60.50 dB | ss_hot | model | met |
+| model_sndr_nominal: nominal SNDR (project row) | 58 dB | 60.52 dB | ss_hot | model | met |
 | logic_start: starts unlike the architecture's (project row) | 0 | 0 | no corner | RTL | met |
 | rail_good: EN to RGOOD (project row) | 384 ns | 5.41 ns | ss_hot | schematic | met |
 | power_all: power at every corner (project row) | 45 uW | 22.32 uW | ff_hot (15.95 to 18.48 at the others) | extracted array | met |
@@ -76,7 +76,7 @@ corners each row is judged at (tt; ss_cold -20 C 1.71 V; ss_hot 85 C 1.71 V; ff_
 | top_min_codes, top_min_wake: lowest TOP (project rows) | -0.05 V | -17.6 mV | ff_hot | extracted array | met |
 | injection: reset and hold injection difference (project row) | 0.3 LSB | 0.205 LSB | tt | extracted array | met |
 | dac_mismatch: sigma of the mid-code DNL, 30 draws (project row) | 0.12 LSB | 0.089 LSB | tt (0.084 at ss_hot) | extracted array | met |
-| comparator_offset: sigma of the offset as loaded, 30 draws (project row) | 5 mV | 3.92 mV | ss_hot (3.81 at tt) | extracted array | met |
+| comparator_offset: sigma of the offset as loaded, 30 draws (project row) | 5 mV | 3.32 mV | ss_hot (3.19 at tt) | extracted array | met |
 | device_leak, device_leak_lvt: worst off current per um (project rows) | 100, 1000 nA/um | 43.9, 850 nA/um | ff_hot | schematic | met |
 
 Power of the whole IP at tt: 18.48 uW of transistors (VDD and VREF) and 9.83 uW of logic from
@@ -89,8 +89,9 @@ bin (device_leak, 1508 nA/um), the drivers' standard output PMOS (sleep_low_supp
 2 um TOP-VH equaliser (model_sndr_nominal, 54.19 dB) and a logic slip that clears the main
 plate instead of the copy on a down decision (logic_bench, 1025 failed checks); the array's
 configuration caught a unit wired to its neighbour's plate (LVS). `make
-test` took 1747 s on 8 cores; codes decks took 421 to 492 s and wake decks 273 to 324 s of
-wall time, model draws 30 to 51 s, one ngspice thread each with seven other runs beside them.
+test` took 1976 s on 8 cores, over the 30 minutes CI is given (`signoff/pending`); codes decks
+took 530 to 685 s and wake decks 350 to 390 s of wall time, model draws 34 to 58 s, one ngspice
+thread each with seven other runs beside them.
 Outside CI: the crossings are in `doc/crossings.md`, the converter under three mismatch draws
 in `doc/error-budget.md`, the converter near Nyquist against the model in `doc/model.md`.
 Everything not yet built or not yet met is listed in `signoff/pending`.

@@ -65,7 +65,7 @@ and capacitors high) and ff_hot (85 C, 1.89 V, resistors and capacitors low).
 
 ## Figures
 
-Every figure below comes from one run, the CI run of 2026-12-25 on commit bdec238:
+Every figure below comes from one run, the CI run of 2026-12-25 on commit 2d42e7d:
 `.ci/run` in a clean clone, which ran `signoff run signoff/orgel_split.toml` whole (its
 `spec/values.csv` and the logs of its benches). "min" and "max" are over the corners at which the
 row is judged, "typ" is tt. A row judged at one corner gives its figure on the side of its
@@ -97,13 +97,13 @@ corners. The source column says what was simulated:
 | VDD less the highest of TOP and VH after power-down mid-conversion | 0.898 (ss_hot) | 0.949 | 0.984 (ff_hot) V | -0.05 V (project row) | every corner | extracted array |
 | reset and hold injection difference | -0.140 (ss_hot) | 0.205 | 0.205 (tt) LSB | -0.3 to 0.3 LSB (project row) | every corner | extracted array |
 | sigma of the mid-code DNL, 30 draws | 0.084 (ss_hot) | 0.089 | 0.089 (tt) LSB | 0.12 LSB (project row) | tt, ss_hot | extracted array |
-| sigma of the comparator offset as loaded, 30 draws | 3.81 (tt) | 3.81 | 3.92 (ss_hot) mV | 5 mV (project row) | tt, ss_hot | extracted array |
+| sigma of the comparator offset as loaded, 30 draws | 3.19 (tt) | 3.19 | 3.32 (ss_hot) mV | 5 mV (project row) | tt, ss_hot | extracted array |
 | worst off current per um, standard and HVT sizes | 0.007 (ss_cold) | 0.32 | 43.9 (ff_hot) nA/um | 100 nA/um (project row) | every corner | schematic |
 | the same, LVT sizes | 0.008 (ss_cold) | 8.3 | 850 (ff_hot) nA/um | 1000 nA/um (project row) | every corner | schematic |
 | model code against transistor code, eight DC inputs | 0 | 0 | 0 LSB | 1 LSB | every corner | model and extracted array |
 | draws with \|DNL\| <= 0.5 LSB and \|INL\| <= 1 LSB | 100 of 100 | | | 95 of 100 | ss_hot | model |
 | draws with SNDR >= 58 dB; >= 60 dB | 101 and 100 of 101 | | | median draw (0.5), both | ss_hot | model |
-| SNDR at -0.5 dBFS near Nyquist, nominal devices | 60.50 dB | | | 58 dB (project row) | ss_hot | model |
+| SNDR at -0.5 dBFS near Nyquist, nominal devices | 60.52 dB | | | 58 dB (project row) | ss_hot | model |
 | logic bench: failed checks; unknown outputs after reset; wrong starts | | 0; 0; 0 | | 0 | no corner | RTL |
 | sar_ctrl routed at 2.6 MHz, 5 % derate: setup slack; hold slack | 9.00 ns (slow); 0.125 ns (fast) | | | 0 ns | slow and fast Liberty corners | routed netlist |
 | sar_ctrl: DRC violations after routing | | 0 | | 0 | | routed netlist |
@@ -140,21 +140,25 @@ edge: the header raises VDDS and the rail-good detector raises RGOOD 5.2 ns afte
 the rail_good row's own bench, 3.71 to 5.41 ns over the corners); the rising edges at 0.386 and
 0.771 us pass RGOOD through the reset synchroniser; on the next, at 1.155 us, TPR rises and
 resets TOP and VH to VCM, which draws VCM from 0.81 V down to 0.58 V, and SMP follows on the
-falling edge; the first conversion samples for WAKE_CYCLES = 8 more cycles while VCM settles (within 1 % 2.77 us after EN in vcm_start, 2.04 to 3.76 us over the
-corners); the first DRDY rises 8.85 us after EN. That is 1.770 periods at every corner, for EN
-1 ns before and 1 ns after a clock edge, and the first code equalled the settled code at every
-corner (inputs 3 and 1020 LSB).
+falling edge; the first conversion samples for WAKE_CYCLES = 8 more cycles while VCM settles
+(within 1 % 2.77 us after EN in vcm_start, 2.04 to 3.76 us over the corners); the first DRDY
+rises 8.85 us after EN. That is 1.770 periods at every corner, for EN 1 ns before and 1 ns after
+a clock edge, and the first code equalled the settled code at every corner (inputs 3 and 1020
+LSB).
 
 ## Offset
 
 The converter is untrimmed; its offset shifts every code alike.
 
-- Nominal devices: the comparator's offset as loaded in the converter (TOP's impedance, C_H and
-  the kit strobe gate, with kickback), referred to VIN, is 0.107 / 0.108 / -0.088 / 0.088 mV at
-  tt / ss_cold / ss_hot / ff_hot, at most 0.07 LSB (comparator_offset block run of the model
-  bench, input search with 20 uV steps). The DC code rows include it.
-- Under mismatch: the sigma of VH - TOP at the flip over 30 fixed-seed draws is 3.81 mV at tt
-  and 3.92 mV at ss_hot, 2.6 and 2.7 LSB (rows comparator_offset, extracted array). Capacitor
+- Nominal devices: the comparator's offset as loaded in the converter (TOP's impedance, C_H, the
+  kit strobe gate and the converter's VCM generator, with kickback), referred to VIN, is
+  -0.068 / -0.303 / -0.439 / -0.420 mV at tt / ss_cold / ss_hot / ff_hot, at most 0.30 LSB
+  (comparator_offset block run of the model bench, input search with 20 uV steps). Of that,
+  the comparator's own threshold, VH - TOP at the flip, is -0.185 / -0.172 / -0.201 /
+  -0.142 mV; the rest is the hold's static VH - TOP, which the VCM generator sets. The DC code
+  rows include it.
+- Under mismatch: the sigma of VH - TOP at the flip over 30 fixed-seed draws is 3.19 mV at tt
+  and 3.32 mV at ss_hot, 2.3 and 2.4 LSB (rows comparator_offset, extracted array). Capacitor
   mismatch moves single transitions: the sigma of the mid-code DNL is 0.089 LSB at tt and 0.084
   at ss_hot (rows dac_mismatch).
 
@@ -165,10 +169,10 @@ array at each corner; SNDR at -0.5 dBFS, 99.56 kHz, 4096 samples, with every noi
 
 | corner | DNL max | INL max | SNDR | run |
 |---|---|---|---|---|
-| tt, nominal devices | 0.066 LSB | 0.074 LSB | 60.95 dB | model bench |
-| ss_cold, nominal devices | 0.077 LSB | 0.070 LSB | 58.97 dB | model bench |
-| ss_hot, nominal devices | 0.100 LSB | 0.089 LSB | 60.50 dB | model bench, model_nominal bench |
-| ff_hot, nominal devices | 0.075 LSB | 0.089 LSB | 60.81 dB | model bench |
+| tt, nominal devices | 0.066 LSB | 0.074 LSB | 61.05 dB | model bench |
+| ss_cold, nominal devices | 0.077 LSB | 0.070 LSB | 58.86 dB | model bench |
+| ss_hot, nominal devices | 0.100 LSB | 0.089 LSB | 60.52 dB | model bench, model_nominal bench |
+| ff_hot, nominal devices | 0.075 LSB | 0.089 LSB | 60.86 dB | model bench |
 | ss_hot, 101 mismatch draws | 0.043 to 0.327, median 0.149 LSB | 0.051 to 0.257, median 0.124 LSB | 59.97 to 60.67, median 60.44 dB | model bench, seeds 1 to 101 |
 
 DNL and INL are magnitudes over all 1024 code transitions. Every draw met |DNL| <= 0.5 LSB and
@@ -176,17 +180,17 @@ DNL and INL are magnitudes over all 1024 code transitions. Every draw met |DNL| 
 rest is comparator noise (95 to 122 uV rms, a .noise estimate, as ngspice has no periodic noise
 analysis), kT/C (42 to 65 uV rms) and sampling distortion. At ss_cold the sampling delay at the
 hold moves by 3.9 ns over the input range (from -1.2 ns at 0.15 V to 2.7 ns at 1.35 V), against
-1.8 ns at ss_hot, and SNDR is 1.5 dB below ss_hot although the noise is lower there; the
-specification's SNDR rows are judged at ss_hot. `doc/linearity.png` and `doc/spectrum.png` are the draw of median
-SNDR (draw 61, 60.44 dB); its second harmonic folds to 0.88 kHz at -69.7 dBFS.
+1.8 ns at ss_hot, and SNDR is 1.7 dB below ss_hot although the noise is lower there; the
+specification's SNDR rows are judged at ss_hot. `doc/linearity.png` and `doc/spectrum.png` are
+the draw of median SNDR (draw 61, 60.44 dB); its second harmonic folds to 0.88 kHz at
+-69.7 dBFS.
 
 ## Power-down current
 
 Supply plus reference current with EN low, entered from a conversion (sleep bench, extracted
 array): 0.72 nA at tt, 0.66 at ss_cold, 0.86 at ss_hot and 1.42 nA at ff_hot; 1.27 nA at ff_hot
 and 1.71 V. In power-down VDDS sits at about 0.1 mV, D9..D0 and DRDY are low, TOP and VH are
-clamped to VSS and the plates parked. Only the always-on enable buffers, the header and the
-VCM generator's clamps stay on VDD.
+clamped to VSS and the plates parked.
 
 ## Plots
 

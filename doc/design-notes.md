@@ -397,21 +397,26 @@ every other block schematic); `doc/model.md` has the model and its runs.
   which cuts each of its twelve runs by a tenth.
   The CI run of commit bdec238 then took 29.1 minutes (`make test` 1747 s: rows 1612 s, faults
   97 s), with every row met; with the shorter search the 30 draws at tt read a sigma of
-  3.805 mV, against 3.796 mV with the earlier timing in a scratch copy.
+  3.805 mV, against 3.796 mV with the earlier timing in a scratch copy. The CI run of commit
+  2d42e7d, whose offset deck has the VCM generator (below, "Near Nyquist"), took 32.9 minutes
+  (`make test` 1976 s: rows 1820 s, faults 112 s), as the same decks ran up to 40 % slower side
+  by side (codes 530 to 685 s against 421 to 492 s); CI's 30 minutes are in `signoff/pending`.
 - **Benches over their time budgets: three attempts.** The architecture gives a codes deck
-  6 CPU-minutes, a wake deck 4, a model draw 20 s and a nominal model run 10 minutes. In the CI
-  run of commit bdec238, with eight runs side by side, a codes deck took 421 to 492 s, a wake
-  deck 273 to 324 s, a draw 30 to 51 s (median 36.7) and a nominal model run 615 to 634 s.
+  6 CPU-minutes, a wake deck 4, a model draw 20 s and a nominal model run 10 minutes, and the
+  whole CI 30 minutes on 8 cores. In the CI run of commit 2d42e7d, with eight runs side by side,
+  a codes deck took 530 to 685 s, a wake deck 350 to 390 s, a draw 34 to 58 s (median 44.4), a
+  nominal model run 611 to 662 s and `make test` 1976 s.
   (1) A 5 ns step for the converter decks: rejected, as decisions at 1 LSB became numerical
   noise (above, "Logic and top level"). (2) Fewer devices: the drivers' gate logic went from five
   gates a bit to a NAND and an OAI, the output buffers to buf_2 and the wake bench's off time was
-  shortened; a draw runs only the five decks its seed moves. (3) A shorter `hold_delay`, which
+  shortened; a draw runs only the five decks its seed moves; the planted equaliser fault reruns
+  a model without the transistor codes. (3) A shorter `hold_delay`, which
   is most of a draw: read 41 ns after the plates take their start values instead of 96 ns, the
   delay at 1.35 V read 1.28 ns against 0.96 ns at ss_hot, as TOP had not settled; with a 4 ns
   largest step instead of 2 ns it read 0.33 ns. Both were rejected. The row stays in
   `signoff/pending`.
-- **SNDR at ss_cold 1.5 dB below ss_hot.** The model's nominal SNDR at ss_cold is 58.97 dB
-  against 60.50 at ss_hot, though its noise is lower: the hold's delay at ss_cold runs from
+- **SNDR at ss_cold 1.7 dB below ss_hot.** The model's nominal SNDR at ss_cold is 58.86 dB
+  against 60.52 at ss_hot (CI run of commit 2d42e7d), though its noise is lower: the hold's delay at ss_cold runs from
   -1.21 ns at 0.15 V to 2.72 ns at 1.35 V (3.93 ns, against 1.82 at ss_hot). The specification
   judges SNDR at ss_hot, where it is met; no draws were run at ss_cold and the high-input delay
   at -20 C was not reduced.

@@ -13,13 +13,13 @@ schematic. A term that no run has measured says so.
 |---|---|---|---|---|
 | kT/C, TOP and VH sampled | 37 uV rms on each node of 3.05 pF | 0.037 | 0.04 | C_TOP of the extracted array at tt (`signoff run signoff/cdac_array.toml`, 3045 fF) and C_H of 1147 units; bit-8 step 356.1 mV in `dac_step` at tt |
 | capacitor mismatch, mid-code transition | sigma of the mid-code DNL 0.089 (tt), 0.084 (ss_hot); quarter codes 0.065 and 0.061 | 0.089 | 0.12 | `dac_mismatch`, 30 fixed-seed samples, extracted array (row dac_mismatch) |
-| comparator noise (.noise estimate) | 95 uV (tt), 75 (ss_cold), 104 (ss_hot), 122 (ff_hot) | 0.065 at tt, 0.083 at ff_hot | 0.10 | `comparator_noise`: input-referred density in the integration phase weighted by the integration window; regeneration noise left out (the model bench's block runs in the CI run of 2026-12-25, commit bdec238) |
+| comparator noise (.noise estimate) | 95 uV (tt), 75 (ss_cold), 104 (ss_hot), 122 (ff_hot) | 0.065 at tt, 0.083 at ff_hot | 0.10 | `comparator_noise`: input-referred density in the integration phase weighted by the integration window; regeneration noise left out (the model bench's block runs in the CI run of 2026-12-25, commit 2d42e7d) |
 | reference settling, bit 8 step at 180 ns | below 0.0007 LSB at every corner | 0.0007 | 0.05 | `dac_step` (m8_err_lsb and c8_err_lsb; VREF through 10 ohm) |
 
 The converter model (`doc/model.md`) takes these terms from the same decks at each corner and
 adds the sampling kick on VH - TOP and the sampling delay at the hold against the input level;
-its nominal SNDR at -0.5 dBFS near Nyquist is 60.95 / 58.97 / 60.50 / 60.81 dB at tt / ss_cold
-/ ss_hot / ff_hot (CI run of 2026-12-25, commit bdec238).
+its nominal SNDR at -0.5 dBFS near Nyquist is 61.05 / 58.86 / 60.52 / 60.86 dB at tt / ss_cold
+/ ss_hot / ff_hot (CI run of 2026-12-25, commit 2d42e7d).
 
 The comparator figure is an estimate from `.noise`, because ngspice has no periodic noise analysis
 and its devices are silent in a transient. The measured random terms add (RSS) to 0.12 LSB rms
@@ -29,7 +29,7 @@ at tt beside the 0.289 LSB of quantisation.
 
 | term | figure | budget (LSB) | run |
 |---|---|---|---|
-| comparator offset with kickback | VH - TOP at the flip -0.151 / -0.170 / -0.196 / -0.057 mV (at most 0.14 LSB); referred to VIN through the sampler 0.107 / 0.108 / -0.088 / 0.088 mV (at most 0.08 LSB) at tt / ss_cold / ss_hot / ff_hot, with the 16 x 0.5 um input pair (model bench's block runs, CI run of commit bdec238) | 0.5 | `comparator_offset` without mismatch: the comparator as loaded in the converter (TOP's impedance, C_H, the kit strobe gate), found by an input search |
+| comparator offset with kickback and the hold's static offset | VH - TOP at the flip -0.185 / -0.172 / -0.201 / -0.142 mV (at most 0.15 LSB); referred to VIN, with the hold's static VH - TOP that the converter's VCM generator sets, -0.068 / -0.302 / -0.439 / -0.420 mV (at most 0.30 LSB) at tt / ss_cold / ss_hot / ff_hot, with the 16 x 0.5 um input pair (model bench's block runs, CI run of commit 2d42e7d) | 0.5 | `comparator_offset` without mismatch: the comparator as loaded in the converter (TOP's impedance, C_H, the kit strobe gate), found by an input search |
 | decision error of the 1 ns time step | none since the integration caps are 10 x 10 um; before, up to 0.55 LSB at ff_hot, wrong both ways (finding D5) | none: numerical | residues written before each strobe by a probe copy of the codes deck at ff_hot, 1 ns and 0.5 ns steps (design notes, D5) |
 | reset and hold injection difference | 0.205 / -0.033 / -0.140 / 0.098 LSB with the 16 um equaliser | 0.3 | `dac_step` (inj_diff_lsb), row injection |
 | sampling and settling gain | 5e-6 LSB after 2 cycles; tau(VIN) moves 0.65 / 1.60 / 1.27 / 0.47 ns over 0 to 1.5 V | 0.3 | `sampler_tau`; the settling figure is from the sampler's settling deck at tt (a block deck outside the project's benches) |
@@ -44,10 +44,11 @@ it is no gain error.
 The DC rows are for nominal devices; mismatch moves the comparator's offset far more than any
 nominal term:
 
-- `comparator_offset`, 30 fixed-seed samples: sigma 3.81 mV (tt) and 3.92 mV (ss_hot) of
-  VH - TOP at the flip, 2.7 LSB, against the project's own budget of 5 mV (row
-  comparator_offset, CI run of commit bdec238). It shifts every code alike. With the earlier
-  8 x 0.35 um input pair the same draws read 5.74 and 5.86 mV (design notes).
+- `comparator_offset`, 30 fixed-seed samples: sigma 3.19 mV (tt) and 3.32 mV (ss_hot) of
+  VH - TOP at the flip, 2.4 LSB, against the project's own budget of 5 mV (row
+  comparator_offset, CI run of commit 2d42e7d). It shifts every code alike. With the earlier
+  8 x 0.35 um input pair and an ideal VCM source in the deck, another set of draws read 5.74 and
+  5.86 mV, and 3.81 and 3.92 mV with the present pair (design notes).
 - `make codes-mc` (the whole converter at tt for three fixed seeds, extracted array, outside
   CI), 2026-12-25, before the equaliser and the comparator's input pair were resized: draw 1
   read every code 3 LSB high, draw 2 every code 2 LSB high, draw 3 read

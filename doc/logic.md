@@ -3,7 +3,7 @@
 Figures below are from `signoff sim signoff/orgel_split.toml logic --corner tt --samples 0` and
 `signoff sim signoff/orgel_split.toml flow --corner tt --samples 0`, run on 2026-12-25
 (`make logic`, `make flow`), after `sar_ctrl` lost its code register. The CI run of 2026-12-25
-on commit bdec238 (`.ci/run` in a clean clone) read the same figures: failures 0, x_outputs 0,
+on commit 2d42e7d (`.ci/run` in a clean clone) read the same figures: failures 0, x_outputs 0,
 start_mismatches 0, setup 9.0021 ns, hold 0.1246 ns, 0 routing violations, power_uw 9.827.
 
 ## The view

@@ -84,23 +84,23 @@ sndr_draw_terms_db) to show what a draw leaves out.
 
 ## Runs
 
-From the CI run of 2026-12-25 on commit bdec238 (`.ci/run` in a clean clone, `signoff run
+From the CI run of 2026-12-25 on commit 2d42e7d (`.ci/run` in a clean clone, `signoff run
 signoff/orgel_split.toml`), extracted array, every other block schematic, eight runs side by side
 on 8 cores.
 
 | run | corner | samples | agree_lsb | dnl_max_lsb | inl_max_lsb | sndr_db | wall time |
 |---|---|---|---|---|---|---|---|
-| model | tt | nominal | 0 | 0.066 | 0.074 | 60.95 | 617 s |
-| model | ss_cold | nominal | 0 | 0.077 | 0.070 | 58.97 | 615 s |
-| model | ss_hot | nominal | 0 | 0.100 | 0.089 | 60.50 | 631 s |
-| model | ff_hot | nominal | 0 | 0.075 | 0.089 | 60.81 | 634 s |
-| model_nominal (no transistor codes) | ss_hot | nominal | | 0.100 | 0.089 | 60.50 | 140 s |
-| model | ss_hot | 101 draws | | 0.043 to 0.327 (median 0.149) | 0.051 to 0.257 (median 0.124) | 59.97 to 60.67 (median 60.44) | 30 to 51 s a draw (median 36.7) |
+| model | tt | nominal | 0 | 0.066 | 0.074 | 61.05 | 612 s |
+| model | ss_cold | nominal | 0 | 0.077 | 0.070 | 58.86 | 662 s |
+| model | ss_hot | nominal | 0 | 0.100 | 0.089 | 60.52 | 611 s |
+| model | ff_hot | nominal | 0 | 0.075 | 0.089 | 60.86 | 628 s |
+| model_nominal (no transistor codes) | ss_hot | nominal | | 0.100 | 0.089 | 60.52 | 168 s |
+| model | ss_hot | 101 draws | | 0.043 to 0.327 (median 0.149) | 0.051 to 0.257 (median 0.124) | 59.97 to 60.67 (median 60.44) | 34 to 58 s a draw (median 44.4) |
 
 At every corner the model and the transistors read the same eight codes, each the ideal one.
 All 100 draws of row model_lin have |DNL| <= 0.5 and |INL| <= 1 LSB; all 101 draws reach 58 dB
 and 100 of them 60 dB, so rows model_lin, model_sndr and model_sndr_stretch are met. The nominal
-run's wall time is mostly the transistor converter (codes 470 to 501 s). A draw runs
+run's wall time is mostly the transistor converter (codes 444 to 492 s). A draw runs
 `hold_delay` (about 20 s with the machine shared) and `hold_kick` (about 10 s), against the
 architecture's 20 s for the whole draw (`signoff/pending`, row sim-time).
 
@@ -114,26 +114,26 @@ Nominal parameters (tt / ss_cold / ss_hot / ff_hot):
 | comparator noise (.noise estimate) | 95 / 75 / 104 / 122 uV rms |
 | kT/C of VH - TOP | 52 / 42 / 50 / 65 uV rms |
 | C_TOP | 3075 / 3907 / 3910 / 2395 fF |
-| V_os referred to VIN | 0.107 / 0.108 / -0.087 / 0.088 mV |
+| V_os referred to VIN, with the converter's VCM generator | -0.068 / -0.302 / -0.439 / -0.420 mV |
 | k1, k2 | -21.2, +22.1 / -25.7, -13.9 / -19.2, -6.2 / -18.2, -7.3 uV/V, uV/V^2 |
 | D | -3.1 / +7.3 / -6.7 / -2.8 V/s (at most 0.020 LSB over a conversion) |
 | residues | at most 1.1 uV |
 
 Without the terms a draw leaves out, the nominal figures move by at most 0.017 LSB of DNL and
-0.11 dB of SNDR (ss_cold: 58.97 with, 58.87 dB without; ff_hot 60.81 and 60.89). Most of that
-SNDR difference is the offset, which moves the input against the quantiser's levels and so
-changes the pattern of the quantisation error in a 4096-sample record; a draw's own offset,
-which it does not simulate, does the same.
+0.03 dB of SNDR (tt: 61.05 with, 61.02 dB without; ff_hot 60.86 and 60.89). The SNDR difference
+is mostly the offset, which moves the input against the quantiser's levels and so changes the
+pattern of the quantisation error in a 4096-sample record; a draw's own offset, which it does
+not simulate, does the same.
 
 At ss_cold the hold's delay moves by 3.9 ns over the input range and the nominal SNDR is
-58.97 dB, inside the specification's 58 dB but below the 60 dB stretch; the SNDR rows are judged
+58.86 dB, inside the specification's 58 dB but below the 60 dB stretch; the SNDR rows are judged
 at ss_hot only, and no draws were run at other corners.
 
 Near Nyquist (`make nyquist`, outside CI): the whole converter at ss_hot converts 24 samples of
 a -0.5 dBFS sine at 11/24 of the sample rate after one wake, and `scripts/nyquist_model.py`
 compares each code with the model's at the same input (design notes, "Near Nyquist").
-Run of 2026-12-25 on the converter as in the CI run above (`make nyquist`: the transistor run
-took 1159 s): the transistors' codes spread 0.295 LSB rms about a fitted delay of 0.17 ns,
+Run of 2026-12-25 on the circuits of commit 2d42e7d (`make nyquist`; the transistor run, which
+the offset deck does not enter, was made just before that commit and took 1159 s): the transistors' codes spread 0.295 LSB rms about a fitted delay of 0.17 ns,
 where the quantiser alone gives 0.317 LSB for these 25 inputs, so no sampling error shows. The
 model first agreed at only 19 of the 25 holds, 1 LSB low at the other six: its offset came from
 a comparator_offset deck with an ideal VCM source, which read 0.35 mV less offset at the input

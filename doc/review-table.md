@@ -7,8 +7,8 @@ clean clone on 2026-12-24, on the schematic with the array's wiring estimated. "
 `signoff sim signoff/orgel_split.toml BENCH --corner tt,ss_cold,ss_hot,ff_hot --samples 0` of
 2026-12-25 on the repaired converter, whose benches simulate the extracted array (the other blocks
 are schematic); the four figures are given in that order. "Last CI run" is `.ci/run` in a clean
-clone of commit bdec238 on 2026-12-25 (extracted array, SIGNOFF PASS), after the equaliser and
-the comparator's input pair were resized; its figures are also in the README and the datasheet.
+clone of commit 2d42e7d on 2026-12-25 (extracted array, SIGNOFF PASS), after the equaliser and
+the comparator's input pair were resized and the offset deck took the converter's VCM generator; its figures are also in the README and the datasheet.
 Where a row says "CI run" alone it means the first. Rows D8 and D9 are findings made after the
 reviews, by the near-Nyquist run and by a CI run; `doc/design_review.rst` does not list them.
 
@@ -19,11 +19,11 @@ reviews, by the near-Nyquist run and by a CI run; `doc/design_review.rst` does n
 | L3 no isolation between the gated rail and always-on gates | sleep (i_sleep_na, vdds_v, gated_max_v) | CI run at ff_hot: 1.07 nA, VDDS 0.1 mV, highest gated control 10 mV. The planted header fault (minimum-length header) was caught by the CI run's faults check; a `signoff sim` of the patched copy at ff_hot, before the last changes to the drivers and VCM, read 537 nA. Corner runs: sleep 0.72 / 0.66 / 0.86 / 1.40 nA, entered from a conversion; the gated clock nets float at up to 0.83 V after such an entry and drive only gates on VDDS (design notes). |
 | L4 power-down state undefined | sleep and wake fail on a transient operating point and on off-rail latch outputs (`scripts/adcmeas.py`, tested in `tests/test_adcmeas.py`) | Both benches ran with a converged operating point and the latch on its rails at every read. |
 | L5 VCM window set by a follower's V_GS | vcm_start (vcm_v) at every corner | VCM 0.852 V (tt), 0.798 V (ss_cold), 0.813 V (ss_hot), 0.906 V (ff_hot). During sampling after a full-scale step VCM leaves the window for up to 2 cycles; the equaliser makes that harmless to the codes. Corner runs: 0.852 / 0.798 / 0.813 / 0.907 V; crossings 0.810 to 0.894 V. |
-| O1 sampling distortion | `tb/sampler_tau.spice` (bench sampler_tau); `tb/hold_delay.spice` in the model; rows model_sndr, model_sndr_stretch, model_sndr_nominal; `make nyquist` (outside CI) | tau(VIN) of the sampler alone moves 0.65 / 1.60 / 1.27 / 0.47 ns over 0 to 1.5 V (corner runs; ss_cold is over the 1.5 ns sizing aim). The near-Nyquist transistor run showed that the sampler alone is not the term: the TOP-VH equaliser, whose on-resistance followed VCM and so the previous code, moved the sampling delay from 2.96 to 12.48 ns over the input at ss_hot with the 2 um equaliser, a spread of 0.60 LSB rms about the best common delay (design notes, "Near Nyquist"). With a 16 um equaliser whose NMOS half is LVT the hold's delay (`hold_delay`) moves 0.71 / 3.93 / 1.82 / 0.49 ns, and the model, which takes it from that deck at each corner and draw, reads nominal SNDR 60.95 / 58.97 / 60.50 / 60.81 dB at -0.5 dBFS and 99.56 kHz; at ss_hot its 101 draws read 59.97 to 60.67 dB (median 60.44; last CI run). The model read the same code as the transistors at all 25 near-Nyquist holds (before the comparator's input pair was resized). The planted fault `equaliser_small` is caught by model_sndr_nominal (54.19 dB). Open: SNDR at ss_cold is 1.5 dB below ss_hot, from the hold's delay at 1.35 V (2.72 ns). |
+| O1 sampling distortion | `tb/sampler_tau.spice` (bench sampler_tau); `tb/hold_delay.spice` in the model; rows model_sndr, model_sndr_stretch, model_sndr_nominal; `make nyquist` (outside CI) | tau(VIN) of the sampler alone moves 0.65 / 1.60 / 1.27 / 0.47 ns over 0 to 1.5 V (corner runs; ss_cold is over the 1.5 ns sizing aim). The near-Nyquist transistor run showed that the sampler alone is not the term: the TOP-VH equaliser, whose on-resistance followed VCM and so the previous code, moved the sampling delay from 2.96 to 12.48 ns over the input at ss_hot with the 2 um equaliser, a spread of 0.60 LSB rms about the best common delay (design notes, "Near Nyquist"). With a 16 um equaliser whose NMOS half is LVT the hold's delay (`hold_delay`) moves 0.71 / 3.93 / 1.82 / 0.49 ns, and the model, which takes it from that deck at each corner and draw, reads nominal SNDR 61.05 / 58.86 / 60.52 / 60.86 dB at -0.5 dBFS and 99.56 kHz; at ss_hot its 101 draws read 59.97 to 60.67 dB (median 60.44; last CI run). The model read the same code as the transistors at all 25 near-Nyquist holds before the comparator's input pair was resized, and at 24 of 25 after it, once the offset deck had the converter's VCM generator (1 LSB apart at the last, 0.16 LSB from a transition; `doc/model.md`). The planted fault `equaliser_small` is caught by model_sndr_nominal (54.19 dB). Open: SNDR at ss_cold is 1.7 dB below ss_hot, with the hold's delay at 1.35 V at 2.72 ns. |
 | O2 the wake rule | wake at every corner | WAKE_CYCLES 8 (see the design notes): the first code came 1.77 periods after EN at every corner and equal to the settled code (CI run). Corner runs: 1.77 periods and first code equal to the settled one at every corner. |
 | O3 parking drives TOP outside the rails | codes (top_min_v, top_max_v); rows top_min_codes, top_min_wake | Parking is safe. In the CI run TOP stayed within -0.28 and 1.56 V; the low end was the start of a conversion (D3). Corner runs: TOP within -6.7 mV and 1.554 V. |
 | B1 no DNL/INL budget | `signoff/cdac_array.toml` (row weight_error), dac_mismatch row; the model's linearity run (row model_lin) | The array is drawn with mirrored halves and shielded plate lines: worst systematic weight error 0.021 / 0.016 / 0.016 / 0.028 LSB (extracted, `signoff run signoff/cdac_array.toml`); sigma of the mid-code DNL 0.089 (tt) and 0.084 (ss_hot) in 30 draws. The model's linearity run at ss_hot, last CI run: all 100 draws within \|DNL\| <= 0.5 and \|INL\| <= 1 LSB, worst DNL 0.043 to 0.327 LSB (median 0.149) and worst INL 0.051 to 0.257 LSB (median 0.124) over the draws; nominal devices 0.066 to 0.100 LSB DNL and 0.070 to 0.089 LSB INL over the four corners. |
-| B2 bench times over the CI aim | the CI log keeps each bench's time (deck_wall_s, model_wall_s); `signoff/pending` row sim-time | The first CI run took 503 s on 8 cores; each codes deck took 434 to 458 s and each wake deck 294 to 318 s, over their budgets of 6 and 4 minutes. With the extracted array, the model (nominal runs with their own transistor codes, and 101 draws) and the logic's flow, a CI run on commit ca0287a took 36 minutes, over the 30-minute aim; with the nominal SNDR row on a model run without transistor codes and a shorter offset search, the last CI run took 29.1 minutes (`make test` 1747 s: rows 1612 s, faults 97 s). Codes decks 421 to 492 s, wake decks 273 to 324 s, model draws 30 to 51 s a draw (median 36.7) and nominal model runs 615 to 634 s, with eight runs side by side; all still over their budgets and in `signoff/pending`. |
+| B2 bench times over the CI aim | the CI log keeps each bench's time (deck_wall_s, model_wall_s); `signoff/pending` row sim-time | The first CI run took 503 s on 8 cores; each codes deck took 434 to 458 s and each wake deck 294 to 318 s, over their budgets of 6 and 4 minutes. With the extracted array, the model (nominal runs with their own transistor codes, and 101 draws) and the logic's flow, a CI run on commit ca0287a took 36 minutes, over the 30-minute aim; with the nominal SNDR row on a model run without transistor codes and a shorter offset search, the CI run of commit bdec238 took 29.1 minutes (`make test` 1747 s), and the last CI run 32.9 minutes (`make test` 1976 s: rows 1820 s, faults 112 s), over the aim again with the same benches running slower beside each other. Last CI run: codes decks 530 to 685 s, wake decks 350 to 390 s, model draws 34 to 58 s a draw (median 44.4) and nominal model runs 611 to 662 s, with eight runs side by side; all over their budgets and in `signoff/pending`. |
 | R1 the logic's supply rail | codes, wake, sleep carry the logic's estimated load on VDDS; rail_good row | Header sized for it: VDDS at 90 % in 4.2 ns and RGOOD in 4.2 ns at ss_cold; sleep at ff_hot 1.07 nA with the load in place (CI run). |
 | D1 a kit bin leaks: 45.5 uW at ss_hot | device_leak (row device_leak, planted fault), codes (row power_all), sleep (row sleep_low_supply, planted fault) | Corner runs: worst standard or HVT size off 43.9 nA/um (pfet_01v8 1 x 0.15 at ff_hot), 0.99 nA/um at ss_hot; power 18.2 / 15.8 / 16.3 / 22.1 uW. A crossing then found the output PMOS leaking from VREF at 1.71 V (46.1 nA of sleep at ff, 85 C); with HVT output PMOS it reads 1.26 nA. |
 | D2 power-down from a conversion drives TOP to -0.57 V | sleep, entered after the sixth decision at full scale (rows sleep_entry_top, sleep_entry_hold, sleep_entry_high) | Before the fix TOP reached -0.5785 V. Corner runs: TOP and VH stay at or above 0 V after EN falls and at least 0.90 V below VDD; sleep 0.72 / 0.66 / 0.86 / 1.40 nA. |
@@ -33,4 +33,4 @@ reviews, by the near-Nyquist run and by a CI run; `doc/design_review.rst` does n
 | D6 bench fidelity; VCM loop margin 48.8 deg at ff_hot | vcm_loop (both loads, 0.5 uA sunk, 1 uA sourced), vcm_start, loaded by the converter's reset path | With the sink boost conducting the margin fell to 12.6 to 22.8 deg at ff_hot; without it, corner runs: 62.7 / 60.0 / 61.4 / 64.6 deg; vcm_start 2.76 / 3.76 / 3.72 / 2.03 us. The logic's bridges drive the corner's supply. |
 | D7 C_H matched to an estimate | dac_step (row injection) | C_H 1147 units against the extracted TOP of 3.05 pF. Corner runs: injection difference 0.091 / 0.021 / 0.023 / 0.151 LSB. Last CI run, with the 16 um equaliser: 0.205 / -0.033 / -0.140 / 0.098 LSB. |
 | D8 the sampling delay follows the input through the equaliser (found by the near-Nyquist run) | hold_delay in the model; row model_sndr_nominal and its planted fault | See O1: 2.96 to 12.48 ns with the 2 um equaliser, -0.86 to 0.96 ns with the 16 um LVT-NMOS equaliser at ss_hot. |
-| D9 comparator offset sigma over its 5 mV budget (found by the CI run of commit ca0287a) | row comparator_offset | 5.74 (tt) and 5.86 mV (ss_hot) with the 8 x 0.35 um input pair; 3.81 and 3.92 mV with 16 x 0.5 um (last CI run). Kick at the flip -0.151 / -0.170 / -0.196 / -0.057 mV, noise 95 / 75 / 104 / 122 uV rms (.noise estimate); every code exact at every corner. |
+| D9 comparator offset sigma over its 5 mV budget (found by the CI run of commit ca0287a) | row comparator_offset | 5.74 (tt) and 5.86 mV (ss_hot) with the 8 x 0.35 um input pair; 3.81 and 3.92 mV with 16 x 0.5 um on the same draws (CI run of bdec238); 3.19 and 3.32 mV on the draws of the last CI run, whose offset deck has the converter's VCM generator. Kick at the flip -0.151 / -0.170 / -0.196 / -0.057 mV (ideal VCM source in the deck), noise 95 / 75 / 104 / 122 uV rms (.noise estimate); every code exact at every corner. |
