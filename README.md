@@ -92,8 +92,9 @@ configuration caught a unit wired to its neighbour's plate (LVS). `make
 test` took 1976 s on 8 cores, over the 30 minutes CI is given; codes decks took 530 to 685 s
 and wake decks 350 to 390 s of wall time, model draws 34 to 58 s, one ngspice thread each with
 seven other runs beside them. The CI run of the next commit, 5c7e3f3, which changed only
-documents, read every figure the same in 1656 s (codes decks 401 to 418 s), so the same
-benches' times move by a fifth or more from run to run (`signoff/pending`).
+documents, plots and the pending list, read every figure the same in 1656 s (codes decks 401
+to 418 s), so the same benches' times move by a fifth or more from run to run
+(`signoff/pending`).
 Outside CI: the crossings are in `doc/crossings.md`, the converter under three mismatch draws
 in `doc/error-budget.md`, the converter near Nyquist against the model in `doc/model.md`.
 Everything not yet built or not yet met is listed in `signoff/pending`.

@@ -68,9 +68,9 @@ and capacitors high) and ff_hot (85 C, 1.89 V, resistors and capacitors low).
 Every figure below comes from one run, the CI run of 2026-12-25 on commit 2d42e7d:
 `.ci/run` in a clean clone, which ran `signoff run signoff/orgel_split.toml` whole (its
 `spec/values.csv` and the logs of its benches). The CI run of commit 5c7e3f3, which changed only
-documents, read the same figures. "min" and "max" are over the corners at which the row is
-judged, "typ" is tt. A row judged at one corner gives its figure on the side of its
-limit (max under an upper limit, min under a lower one); the logic's rows, which have no process
+documents, plots and the pending list, read the same figures. "min" and "max" are over the
+corners at which the row is judged, "typ" is tt. A row judged at one corner gives its figure on
+the side of its limit (max under an upper limit, min under a lower one); the logic's rows, which have no process
 corner, give theirs under typ, and the flow's slacks are the worst of its slow and fast Liberty
 corners. The source column says what was simulated:
 

@@ -401,8 +401,8 @@ every other block schematic); `doc/model.md` has the model and its runs.
   2d42e7d, whose offset deck has the VCM generator (below, "Near Nyquist"), took 32.9 minutes
   (`make test` 1976 s: rows 1820 s, faults 112 s), as the same decks ran up to 40 % slower side
   by side (codes 530 to 685 s against 421 to 492 s). The CI run of commit 5c7e3f3, with only
-  documents changed, read the same figures in 27.6 minutes (`make test` 1656 s; codes 401 to
-  418 s). CI's 30 minutes are met in some runs and not in others, and are in `signoff/pending`.
+  documents, plots and the pending list changed, read the same figures in 27.6 minutes
+  (`make test` 1656 s; codes 401 to 418 s). CI's 30 minutes are met in some runs and not in others, and are in `signoff/pending`.
 - **Benches over their time budgets: three attempts.** The architecture gives a codes deck
   6 CPU-minutes, a wake deck 4, a model draw 20 s and a nominal model run 10 minutes, and the
   whole CI 30 minutes on 8 cores. In the CI run of commit 2d42e7d, with eight runs side by side,

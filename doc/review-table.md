@@ -23,7 +23,7 @@ reviews, by the near-Nyquist run and by a CI run; `doc/design_review.rst` does n
 | O2 the wake rule | wake at every corner | WAKE_CYCLES 8 (see the design notes): the first code came 1.77 periods after EN at every corner and equal to the settled code (CI run). Corner runs: 1.77 periods and first code equal to the settled one at every corner. |
 | O3 parking drives TOP outside the rails | codes (top_min_v, top_max_v); rows top_min_codes, top_min_wake | Parking is safe. In the CI run TOP stayed within -0.28 and 1.56 V; the low end was the start of a conversion (D3). Corner runs: TOP within -6.7 mV and 1.554 V. |
 | B1 no DNL/INL budget | `signoff/cdac_array.toml` (row weight_error), dac_mismatch row; the model's linearity run (row model_lin) | The array is drawn with mirrored halves and shielded plate lines: worst systematic weight error 0.021 / 0.016 / 0.016 / 0.028 LSB (extracted, `signoff run signoff/cdac_array.toml`); sigma of the mid-code DNL 0.089 (tt) and 0.084 (ss_hot) in 30 draws. The model's linearity run at ss_hot, last CI run: all 100 draws within \|DNL\| <= 0.5 and \|INL\| <= 1 LSB, worst DNL 0.043 to 0.327 LSB (median 0.149) and worst INL 0.051 to 0.257 LSB (median 0.124) over the draws; nominal devices 0.066 to 0.100 LSB DNL and 0.070 to 0.089 LSB INL over the four corners. |
-| B2 bench times over the CI aim | the CI log keeps each bench's time (deck_wall_s, model_wall_s); `signoff/pending` row sim-time | The first CI run took 503 s on 8 cores; each codes deck took 434 to 458 s and each wake deck 294 to 318 s, over their budgets of 6 and 4 minutes. With the extracted array, the model (nominal runs with their own transistor codes, and 101 draws) and the logic's flow, a CI run on commit ca0287a took 36 minutes, over the 30-minute aim; with the nominal SNDR row on a model run without transistor codes and a shorter offset search, the CI run of commit bdec238 took 29.1 minutes (`make test` 1747 s), and the last CI run 32.9 minutes (`make test` 1976 s: rows 1820 s, faults 112 s), over the aim again with the same benches running slower beside each other; the CI run of commit 5c7e3f3 (documents only) read the same figures in 27.6 minutes (`make test` 1656 s). Last CI run: codes decks 530 to 685 s, wake decks 350 to 390 s, model draws 34 to 58 s a draw (median 44.4) and nominal model runs 611 to 662 s, with eight runs side by side; all over their budgets and in `signoff/pending`. |
+| B2 bench times over the CI aim | the CI log keeps each bench's time (deck_wall_s, model_wall_s); `signoff/pending` row sim-time | The first CI run took 503 s on 8 cores; each codes deck took 434 to 458 s and each wake deck 294 to 318 s, over their budgets of 6 and 4 minutes. With the extracted array, the model (nominal runs with their own transistor codes, and 101 draws) and the logic's flow, a CI run on commit ca0287a took 36 minutes, over the 30-minute aim; with the nominal SNDR row on a model run without transistor codes and a shorter offset search, the CI run of commit bdec238 took 29.1 minutes (`make test` 1747 s), and the last CI run 32.9 minutes (`make test` 1976 s: rows 1820 s, faults 112 s), over the aim again with the same benches running slower beside each other; the CI run of commit 5c7e3f3 (documents, plots and the pending list only) read the same figures in 27.6 minutes (`make test` 1656 s). Last CI run: codes decks 530 to 685 s, wake decks 350 to 390 s, model draws 34 to 58 s a draw (median 44.4) and nominal model runs 611 to 662 s, with eight runs side by side; all over their budgets and in `signoff/pending`. |
 | R1 the logic's supply rail | codes, wake, sleep carry the logic's estimated load on VDDS; rail_good row | Header sized for it: VDDS at 90 % in 4.2 ns and RGOOD in 4.2 ns at ss_cold; sleep at ff_hot 1.07 nA with the load in place (CI run). |
 | D1 a kit bin leaks: 45.5 uW at ss_hot | device_leak (row device_leak, planted fault), codes (row power_all), sleep (row sleep_low_supply, planted fault) | Corner runs: worst standard or HVT size off 43.9 nA/um (pfet_01v8 1 x 0.15 at ff_hot), 0.99 nA/um at ss_hot; power 18.2 / 15.8 / 16.3 / 22.1 uW. A crossing then found the output PMOS leaking from VREF at 1.71 V (46.1 nA of sleep at ff, 85 C); with HVT output PMOS it reads 1.26 nA. |
 | D2 power-down from a conversion drives TOP to -0.57 V | sleep, entered after the sixth decision at full scale (rows sleep_entry_top, sleep_entry_hold, sleep_entry_high) | Before the fix TOP reached -0.5785 V. Corner runs: TOP and VH stay at or above 0 V after EN falls and at least 0.90 V below VDD; sleep 0.72 / 0.66 / 0.86 / 1.40 nA. |
