@@ -70,9 +70,9 @@ Every figure below comes from one run, the CI run of 2026-12-25 on commit 2d42e7
 `spec/values.csv` and the logs of its benches). The CI run of commit 5c7e3f3, which changed only
 documents, plots and the pending list, read the same figures. "min" and "max" are over the
 corners at which the row is judged, "typ" is tt. A row judged at one corner gives its figure on
-the side of its limit (max under an upper limit, min under a lower one); the logic's rows, which have no process
-corner, give theirs under typ, and the flow's slacks are the worst of its slow and fast Liberty
-corners. The source column says what was simulated:
+the side of its limit (max under an upper limit, min under a lower one); the logic's rows, which
+have no process corner, give theirs under typ, and the flow's slacks are the worst of its slow
+and fast Liberty corners. The source column says what was simulated:
 
 - extracted array: the transistor benches, with the capacitor array as the netlist extracted
   from its layout and every other block as its SPICE netlist (signoff prints these rows as "met
