@@ -1,10 +1,10 @@
 #!/usr/bin/env python3
 """Types out tb/device_leak.spice: every MOS size of the leaf blocks, held off at the full supply."""
 
+import argparse
 import glob
 import os
 import re
-import sys
 
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 DEVICE = re.compile(r"^X\S+\s+\S+\s+\S+\s+\S+\s+\S+\s+sky130_fd_pr__([np]fet_\w+)\s+(.*)$",
@@ -84,6 +84,9 @@ def deck(sizes):
 
 
 if __name__ == "__main__":
-    path = sys.argv[1] if len(sys.argv) > 1 else os.path.join(ROOT, "tb", "device_leak.spice")
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("out", nargs="?", default=os.path.join(ROOT, "tb", "device_leak.spice"),
+                        help="the deck to write (default tb/device_leak.spice)")
+    path = parser.parse_args().out
     with open(path, "w") as handle:
         handle.write(deck(sizes_in(leaf_netlists())))

@@ -13,10 +13,11 @@ sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
 
 import adcmeas  # noqa: E402
+import model_bench  # noqa: E402
 from model import adc_model  # noqa: E402
 
-MODEL_DECKS = ("array_weights", "comparator_noise", "hold_cap", "hold_kick", "hold_delay",
-               "comparator_offset", "dac_step", "hold_droop")
+# the block runs of a nominal model run, less the transistor codes
+MODEL_DECKS = tuple(name for name in model_bench.NOMINAL_DECKS if name != "codes")
 
 
 def model_codes(conv, vin, slope):

@@ -162,11 +162,10 @@ def main(argv=None):
             raise PlotError(f"{spec}/model: no draws at ss_hot")
         median = median_draw(draws)
         name = os.path.basename(median)
-        dnl, inl = linearity_plot(median, os.path.join(args.out, "linearity.png"),
-                                  f"model, ss_hot, draw {name.rsplit('_', 1)[-1]}, {args.label}")
+        title = f"model, ss_hot, draw {name.rsplit('_', 1)[-1]}, {args.label}"
+        dnl, inl = linearity_plot(median, os.path.join(args.out, "linearity.png"), title)
         print(f"linearity.png: {name}, |DNL| {dnl:.3f} LSB, |INL| {inl:.3f} LSB")
-        sndr = spectrum_plot(median, os.path.join(args.out, "spectrum.png"),
-                             f"model, ss_hot, draw {name.rsplit('_', 1)[-1]}, {args.label}")
+        sndr = spectrum_plot(median, os.path.join(args.out, "spectrum.png"), title)
         print(f"spectrum.png: {name}, SNDR {sndr:.2f} dB")
     except PlotError as error:
         print(f"plots: {error}", file=sys.stderr)

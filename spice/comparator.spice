@@ -15,12 +15,14 @@ XQ3N CLKI CLKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436
 * tail: 0.5/1 halves the X slew, so half the kick current
 XMT TL CLKI VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * input pair: lvt for headroom at VCM 0.70 V
-* 16 x 0.5 (8 um2): offset sigma 3.8 mV in 30 draws at tt, where 8 x 0.35 gave 5.7 against 5
+* 16 x 0.5 (8 um2): offset sigma 3.2 to 3.8 mV over two sets of 30 draws at tt; 8 x 0.35 gave
+* 5.7 against the 5 mV budget
 * weak inversion kept, so gm and noise follow the tail, not the width
-* kick doubles with the gate area: VH - TOP at the flip about -0.15 mV, inside 0.5 LSB
+* kick doubles with the gate area: VH - TOP at the flip -0.14 to -0.20 mV, inside 0.5 LSB
 XM1 XP INP TL VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XM2 XN INN TL VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* integration caps: 10 x 10 um (about 205 fF) set the noise and an integration of 7.5 ns at ff_hot
+* integration caps: 10 x 10 um (about 205 fF) set the noise and an integration of 7.8 ns at
+* ff_hot (9.7 at tt), long against the converter decks' 1 ns step
 XCXP XP VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCXN XN VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * cross-coupled pair
