@@ -227,7 +227,10 @@ names each with its run). Unless a note says otherwise, "now" figures are from
   first decision of the 1.65 V conversion TOP sits at VCM less about 0.86 V: -0.070 V at ss_cold
   and -0.054 V at ss_hot for one clock cycle (-7 mV at tt and ff_hot), 20 mV beyond the
   architecture's -0.05 V window, which is set for inputs in range. A junction at 70 mV forward
-  conducts femtoamperes; no fix.
+  conducts femtoamperes; no fix. The same scratch run with the 16 x 0.5 um comparator pair and the
+  16 um equaliser (commit 90c6901; inputs 1.65 V, -0.1 V, 512.5, 1020.5, 1.65 V, 3.5, -0.1 V,
+  511.5 LSB) read 1023, 0, 512, 1020, 1023, 3, 0, 511 at every corner, lowest TOP -0.070 V at
+  ss_cold and -0.053 V at ss_hot, highest 1.70 V at ff_hot.
 
 ## SAR logic: view, benches and flow
 
@@ -389,6 +392,11 @@ every other block schematic); `doc/model.md` has the model and its runs.
   before, and the .noise estimate falls to 95 / 75 / 104 / 122 uV rms. The codes deck read every
   code exactly at tt, ss_hot and ff_hot with the new pair; power at tt rose from 18.26 to
   18.48 uW.
+- **Device-leak deck left stale.** Symptom: after the comparator's input pair was resized,
+  `tests/test_device_leak.py` failed: `tb/device_leak.spice` still held the 8 x 0.35 um size.
+  Cause: the deck is generated from the leaf netlists and was not rerun. Fix: regenerated
+  (commit bdec238); the test is what caught it. The generator once wrote its deck to a file
+  named `--help`, which was committed; it now takes its arguments through argparse.
 - **CI over its 30 minutes.** Symptom: the same CI run took 36 minutes on 8 cores: 1568 s for
   the rows and 579 s for the planted faults. Cause: the equaliser fault reran the whole nominal
   model at ss_hot, whose transistor codes alone take about 450 s. Fix: row model_sndr_nominal
