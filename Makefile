@@ -13,7 +13,8 @@ MAGIC    ?= magic
 KLAYOUT  ?= klayout
 PDK_ROOT ?= /opt/pdk
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-GDS      := build/gds/cdac_array.gds
+LAYOUTS  := $(basename $(notdir $(wildcard layout/*.tcl)))
+GDS      := $(LAYOUTS:%=build/gds/%.gds)
 
 .PHONY: all codes codes-mc nyquist cosim gds png plots logic flow test unit signoff pending crossings clean
 
@@ -31,19 +32,20 @@ $(COSIM): $(RTL)
 	  ../../rtl/sar_ctrl.sv sar_cosim.v > vlnggen.log 2>&1 || { tail -n 30 vlnggen.log; exit 1; }
 	@test -f $(COSIM) || { tail -n 30 build/cosim/vlnggen.log; exit 1; }
 
-# LAYOUT: the drawn array and its picture
+# LAYOUT: every drawn block and its picture
 gds: $(GDS)
 
-$(GDS): layout/cdac_array.tcl
+build/gds/%.gds: layout/%.tcl
 	mkdir -p build/gds
-	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/cdac_array.tcl > build/gds/magic.log 2>&1 \
-	  || { tail -n 30 build/gds/magic.log; exit 1; }
-	@test -f $@ || { tail -n 30 build/gds/magic.log; exit 1; }
+	rm -f $@
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< > build/gds/$*.log 2>&1 \
+	  || { tail -n 30 build/gds/$*.log; exit 1; }
+	@test -f $@ || { tail -n 30 build/gds/$*.log; exit 1; }
 
-png: doc/cdac_array.png
+png: $(LAYOUTS:%=doc/%.png)
 
-doc/cdac_array.png: $(GDS) scripts/layout_png.py
-	$(KLAYOUT) -zz -r scripts/layout_png.py -rd gds=$(GDS) -rd png=$@
+doc/%.png: build/gds/%.gds scripts/layout_png.py
+	$(KLAYOUT) -zz -r scripts/layout_png.py -rd gds=$< -rd png=$@
 
 # DATASHEET PLOTS (outside CI)
 # Drawn from a whole sign-off run's folders; PLOT_RUN names that run in the titles.
