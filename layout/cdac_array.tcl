@@ -78,6 +78,20 @@ proc halfrow {side cy segments} {
     }
 }
 
+# SUBSTRATE TIE: a tap under the ring column between two rows, up to a met2 bridge between
+# their shields, so the substrate under the array is VSS and no plate couples through it
+proc subtap {side cy} {
+    set x [expr {[cx -1] + 0.18}]
+    set y [expr {$cy + 1.8}]
+    rect psd $side $x $y [expr {$x + 0.7}] [expr {$y + 0.6}]
+    rect psc $side [expr {$x + 0.18}] [expr {$y + 0.13}] [expr {$x + 0.52}] [expr {$y + 0.47}]
+    rect li $side [expr {$x + 0.1}] [expr {$y + 0.05}] [expr {$x + 0.6}] [expr {$y + 0.55}]
+    rect mcon $side [expr {$x + 0.18}] [expr {$y + 0.13}] [expr {$x + 0.52}] [expr {$y + 0.47}]
+    rect metal1 $side [expr {$x + 0.05}] $y [expr {$x + 0.65}] [expr {$y + 0.6}]
+    rect via1 $side [expr {$x + 0.2}] [expr {$y + 0.15}] [expr {$x + 0.5}] [expr {$y + 0.45}]
+    rect metal2 $side [expr {[cx -1] - 0.14}] [expr {$cy + 1.7}] [expr {[cx -1] + 1.14}] [expr {$cy + 2.5}]
+}
+
 # ROWS: r = distance from the nearer edge row
 proc family {r} {
     if {$r < 8} { return 8 } elseif {$r < 12} { return 7 } elseif {$r < 14} { return 6 }
@@ -91,6 +105,7 @@ for {set y 0} {$y < 32} {incr y} {
         # shield: a met2 sheet on VSS over the row's met1 lines, tied to the ring
         rect metal2 $side [expr {[cx -1] - 0.14}] [expr {$cy - 0.75}] [expr {$mirror / 2}] [expr {$cy + 1.75}]
         via2 $side [expr {[cx -1] + 0.36}] [expr {$cy + 1.4}]
+        if {$y < 31} { subtap $side $cy }
     }
     foreach side {L R} {
         set p [expr {($y < 16) == ($side eq "L") ? "M" : "C"}]
