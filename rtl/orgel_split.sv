@@ -3,9 +3,11 @@
 `timescale 1ns / 1ps
 
 module orgel_split #(
-    parameter real VCM_V          = 0.8,  // vcm_gen level, window 0.70 to 0.95 V
-    parameter real RGOOD_DELAY_NS = 6.0,  // pwr_switch EN to RGOOD, 5.4 ns at ss_hot
-    parameter real DECIDE_NS      = 10.0  // comparator strobe to output, 40 ns allowed
+    parameter real VCM_V          = 0.8,   // vcm_gen level, window 0.70 to 0.95 V
+    parameter real RGOOD_DELAY_NS = 6.0,   // pwr_switch EN to RGOOD, 5.4 ns at ss_hot
+    parameter real FILTER_NS      = 52.0,  // pwr_switch EN low to ENB, 43 to 85 ns over corners
+    parameter real PARK_NS        = 22.0,  // pwr_switch ENB to ENI falling, 18 to 35 ns
+    parameter real DECIDE_NS      = 10.0   // comparator strobe to output, 40 ns allowed
 ) (
     inout  wire        VDD,
     inout  wire        VSS,
@@ -17,15 +19,22 @@ module orgel_split #(
     output logic       DRDY
 );
 
-  // SUPPLIES AND ALWAYS-ON ENABLE
+  // SUPPLIES AND ALWAYS-ON ENABLES
+  // ENB rises once EN has been low for FILTER_NS, so a shorter runt never reaches it; it closes
+  // the top-plate switches and resets the logic. ENI falls PARK_NS later and parks the plates.
+  // Both return at once when EN rises. The delays are inertial, as the power switch's RC stages.
   logic powered;
+  logic enb;
+  logic enb_parked;
   logic eni;
 
   assign powered = (VDD === 1'b1) && (VSS === 1'b0);
-  assign eni     = powered && (EN === 1'b1);
+  assign #(FILTER_NS, 0) enb = !(powered && (EN === 1'b1));
+  assign #(PARK_NS, 0) enb_parked = enb;
+  assign eni = powered && !enb_parked;
 
   // POWER SWITCH
-  // RGOOD rises a while after EN and falls with it at once; a shorter EN pulse never raises it.
+  // RGOOD rises a while after ENI and falls with it at once.
   logic rgood;
 
   assign #(RGOOD_DELAY_NS, 0) rgood = eni;
@@ -44,7 +53,7 @@ module orgel_split #(
 
   sar_ctrl ctrl (
       .clk  (CLK),
-      .en   (eni),
+      .en   (!enb),
       .rgood(rgood),
       .cmp  (cmp),
       .tpr  (tpr),
@@ -58,7 +67,8 @@ module orgel_split #(
   );
 
   // SAMPLE AND HOLD
-  // TOP and VH open together on tpr's fall: both hold VCM, the plates hold VIN.
+  // TOP and VH open together on tpr's fall: both hold VCM, the plates hold VIN. ENB closes the
+  // same switches, which takes TOP back to VCM whatever the plates hold.
   real vin_held;
   real vh;
 
@@ -67,16 +77,22 @@ module orgel_split #(
     vh       = VCM_V;
   end
 
+  always @(posedge enb) vin_held = plate_sum() / 1024.0;
+
   // SPLIT-MSB DAC
   // Charge on TOP is kept from the hold, so TOP = VCM + sum w (plate - VIN) / 1024 with
   // main and copy plates of weights 256..1 and a dummy of 1 each; the main dummy stays at VSS,
   // the copy dummy at VREF.
-  function automatic real top_plate();
+  function automatic real plate_sum();
     real plates;
     plates = VREF;
     for (int k = 0; k < 9; k++)
       plates += real'(1 << k) * ((dm[k] ? VREF : 0.0) + (dc[k] ? VREF : 0.0));
-    return VCM_V + plates / 1024.0 - vin_held;
+    return plates;
+  endfunction
+
+  function automatic real top_plate();
+    return VCM_V + plate_sum() / 1024.0 - vin_held;
   endfunction
 
   // COMPARATOR

@@ -1,7 +1,7 @@
 // Wrapper of sar_ctrl for ngspice's d_cosim, with one input and one output vector.
 
 module sar_cosim (
-    input  logic [3:0]  din,   // {cmp, rgood, en, clk}
+    input  logic [3:0]  din,   // {cmp, rgood, enb, clk}
     output logic [31:0] dout   // {drdy, dout[9:0], dc[8:0], dm[8:0], den, smp, tpr}
 );
 
@@ -9,9 +9,12 @@ module sar_cosim (
   // den & ~clk, which adc_top builds from the same signals with a kit gate.
   logic cclk_unused;
 
+  // The reset follows ENB, the power switch's filtered enable that also closes the top-plate
+  // switches, so an EN-low pulse long enough to close them aborts the conversion.
+
   sar_ctrl #(.WAKE_CYCLES(8)) ctrl (
       .clk  (din[0]),
-      .en   (din[1]),
+      .en   (~din[1]),
       .rgood(din[2]),
       .cmp  (din[3]),
       .tpr  (dout[0]),

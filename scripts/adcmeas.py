@@ -255,6 +255,21 @@ def codes_bench(table, expected, vdd, vref, log, clock_period):
     return codes, figures
 
 
+def runt_bench(table, expected, vdd, log, clock_period):
+    """Every code presented with DRDY around EN-low pulses, against its ideal code in order; a
+    conversion that presents no code must be one that the expected list leaves out."""
+    check_log(log)
+    _, columns = load_table(table)
+    time = column(columns, next(iter(columns)))
+    codes = read_codes(time, columns, vdd)
+    error = worst_error(codes, expected)
+    reads = crossings(time, column(columns, "v(clk)"), vdd / 2, "rise")
+    readies = crossings(time, column(columns, "v(drdy)"), vdd / 2, "rise")
+    strobes = [t - 1e-9 for ready in readies for t in reads if ready - 10 * clock_period < t < ready]
+    check_latch(time, columns, vdd, strobes)
+    return codes, {"err_max_lsb": error, "top_min_v": top_lowest(columns)}
+
+
 def nyquist_samples(table, vdd, log, clock_period):
     """(hold, code, source voltage, source slope) of each conversion of the near-Nyquist deck.
 
@@ -346,7 +361,8 @@ def wake_bench(table, vdd, log, clock_period):
 
 def sleep_bench(table, vdd, log, clock_period, cycles, decisions=None):
     """Power-down entered from a conversion: the lowest and highest TOP and VH from EN's fall on,
-    and supply plus reference current averaged over whole clock cycles at the end of the run."""
+    and supply plus reference current and the input's current averaged over whole clock cycles at
+    the end of the run."""
     check_log(log)
     _, columns = load_table(table)
     time = column(columns, next(iter(columns)))
@@ -367,6 +383,8 @@ def sleep_bench(table, vdd, log, clock_period, cycles, decisions=None):
     if start <= entry:
         raise MeasureError("averaging window starts before the power-down")
     current = average(time, column(columns, "itot"), start, stop)
+    # the input's current may flow either way: its size is the figure
+    input_current = average(time, column(columns, "ivin"), start, stop)
     window = [index for index, t in enumerate(time) if t >= start]
     after = [index for index, t in enumerate(time) if t >= entry]
     gated = [name for name in columns if name.startswith("v(xadc.") and name not in SLEEP_NOT_GATED]
@@ -380,6 +398,7 @@ def sleep_bench(table, vdd, log, clock_period, cycles, decisions=None):
     vdds = column(columns, "v(xadc.vdds)")
     return {
         "i_sleep_na": current * 1e9,
+        "i_vin_na": abs(input_current) * 1e9,
         "vdds_v": max(vdds[index] for index in window),
         "gated_max_v": max(columns[name][index] for name in gated for index in window),
         "entry_top_min_v": min(top[index] for index in after),
@@ -420,10 +439,10 @@ def reference_voltage(given):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["codes", "wake", "sleep", "nyquist"])
+    parser.add_argument("bench", choices=["codes", "runt", "wake", "sleep", "nyquist"])
     parser.add_argument("--table", required=True)
     parser.add_argument("--log", required=True)
-    parser.add_argument("--expect", help="codes: ideal codes in order, comma separated")
+    parser.add_argument("--expect", help="codes, runt: ideal codes in order, comma separated")
     parser.add_argument("--vdd", type=float, default=None)
     parser.add_argument("--vref", type=float, default=None, help="codes: reference voltage")
     parser.add_argument("--clock", type=float, default=1 / 2.6e6, help="clock period in s")
@@ -435,12 +454,15 @@ def main(argv=None):
     args.log = in_run_folder(args.log)
     try:
         vdd = supply_voltage(args.vdd)
-        if args.bench == "codes":
+        if args.bench in ("codes", "runt"):
             if not args.expect:
-                raise MeasureError("codes needs --expect")
+                raise MeasureError(f"{args.bench} needs --expect")
             expected = [int(text) for text in args.expect.split(",")]
-            vref = reference_voltage(args.vref)
-            codes, figures = codes_bench(args.table, expected, vdd, vref, args.log, args.clock)
+            if args.bench == "codes":
+                vref = reference_voltage(args.vref)
+                codes, figures = codes_bench(args.table, expected, vdd, vref, args.log, args.clock)
+            else:
+                codes, figures = runt_bench(args.table, expected, vdd, args.log, args.clock)
             for (when, code), ideal in zip(codes, expected):
                 print(f"code at {when * 1e6:8.3f} us: {code:4d}  ideal {ideal:4d}  "
                       f"error {code - ideal:+d}")

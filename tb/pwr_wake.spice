@@ -1,11 +1,11 @@
-pwr_wake: power switch off current, wake at a rising EN, VDDS droop under the clock tree
+pwr_wake: power switch off current, wake at a rising EN, VDDS droop under the clock tree, runt filter and parking delay
 .include $ROOT/spice/pwr_switch.spice
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * SUPPLY, ENABLE, CLOCK
 vdd vdd 0 {vdd}
-* EN rises at 3 us, 1 ns edge through 1k
-ven0 en0 0 pulse(0 {vdd} 3u 1n 1n 1 2)
+* EN rises at 3 us, 1 ns edges through 1k; a 30 ns low runt at 6.5 us, low for good at 7 us
+ven0 en0 0 pwl(0 0 3u 0 3.001u {vdd} 6.5u {vdd} 6.501u 0 6.531u 0 6.532u {vdd} 7u {vdd} 7.001u 0 8u 0)
 ren en0 en 1k
 vclk clk 0 pulse(0 {vdd} 0.1u 1n 1n 191.3n 384.6n)
 
@@ -35,7 +35,7 @@ xr11 r11 0 0 sky130_fd_pr__res_high_po_0p35 l=100
 .control
 set num_threads=1
 save vdd en vdds rgood eni enb ck vdd#branch
-tran 0.2n 6u
+tran 0.2n 7.2u
 meas tran vdd_v find v(vdd) at=1u
 let th90 = 0.9*vdd_v
 let th99 = 0.99*vdd_v
@@ -77,5 +77,19 @@ let droop_edge_mv = (vdd_v - vdds_min_edge)*1e3
 echo "droop_edge_mv = $&droop_edge_mv"
 echo "droop_10ns_after_edge_mv = $&droop_10ns_mv"
 echo "i_on_ua = $&i_on_ua"
+* runt: ENB and ENI must not move; the last fall: ENB after the filter, ENI after the parking delay
+meas tran enb_runt_max max v(enb) from=6.5u to=6.9u
+meas tran eni_runt_min min v(eni) from=6.5u to=6.9u
+meas tran t_off when v(en)=$&th50 fall=2
+meas tran t_enb when v(enb)=$&th50 rise=1 from=6.9u
+meas tran t_eni when v(eni)=$&th50 fall=1 from=6.9u
+let runt_enb_v = enb_runt_max
+let runt_eni_droop_v = vdd_v - eni_runt_min
+let t_filter_ns = (t_enb - t_off)*1e9
+let t_park_ns = (t_eni - t_enb)*1e9
+echo "runt_enb_v = $&runt_enb_v"
+echo "runt_eni_droop_v = $&runt_eni_droop_v"
+echo "t_filter_ns = $&t_filter_ns"
+echo "t_park_ns = $&t_park_ns"
 .endc
 .end

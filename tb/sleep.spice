@@ -39,16 +39,18 @@ Cd0 d0 0 50f
 Cdrdy drdy 0 50f
 
 * The step is held at 1 ns while converting, as in the other converter decks.
+.options klu
 .control
-save v(en) v(vdd) v(vref_src) i(vdd) i(vref) v(xadc.vdds) v(xadc.cmp) v(xadc.cmpb)
+save v(en) v(vdd) v(vref_src) i(vdd) i(vref) i(vin) v(xadc.vdds) v(xadc.cmp) v(xadc.cmpb)
 + v(xadc.top) v(xadc.vh) v(xadc.vcm)
 + v(xadc.tprk) v(xadc.smpk) v(xadc.denk) v(xadc.cclk) v(xadc.clki) v(xadc.clkt)
 + v(xadc.dmk8) v(xadc.dck8) v(xadc.dmk0) v(xadc.dck0)
 tran 2n 14u
 let itot = -(i(vdd) + i(vref))
+let ivin = -i(vin)
 set wr_singlescale
 set wr_vecnames
-wrdata sleep.dat itot v(en) v(xadc.vdds) v(xadc.cmp) v(xadc.cmpb) v(xadc.top) v(xadc.vh)
+wrdata sleep.dat itot ivin v(en) v(xadc.vdds) v(xadc.cmp) v(xadc.cmpb) v(xadc.top) v(xadc.vh)
 + v(xadc.vcm) v(xadc.tprk) v(xadc.smpk) v(xadc.denk) v(xadc.cclk) v(xadc.clki) v(xadc.clkt)
 + v(xadc.dmk8) v(xadc.dck8) v(xadc.dmk0) v(xadc.dck0)
 .endc

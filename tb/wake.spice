@@ -1,10 +1,10 @@
-orgel-split wake: two wakes from power-down, EN just before and just after a rising clock edge
+orgel-split wake: two wakes from power-down, EN 10 ns before and 1 ns after a rising clock edge
 .include $ROOT/spice/adc_top.spice
 
 .param tclk = {1/2.6e6}
 .param lsb = {vref/1024}
 .param tdel = 100n
-.param ten1 = {tdel + 3*tclk - 1n}
+.param ten1 = {tdel + 3*tclk - 10n}
 .param toff = 15.8u
 .param ten2 = {tdel + 43*tclk + 1n}
 
@@ -19,7 +19,9 @@ Vin vin_src 0 PWL(0 {3.5*lsb} 16u {3.5*lsb} 16.02u {1020.5*lsb})
 Rin vin_src vin 500
 
 * CLOCK AND ENABLE
-* Clock edges cross mid-supply 0.5 ns after tdel + n tclk; EN crosses 1 ns before edge 3, 1 ns after edge 43.
+* Clock edges cross mid-supply 0.5 ns after tdel + n tclk. EN crosses 10 ns before edge 3, so
+* that edge already sees RGOOD (3.7 to 5.4 ns after EN) and the first sampling is the shortest,
+* and 1 ns after edge 43, which RGOOD misses.
 Vclk clk_src 0 PULSE(0 {vdd} {tdel} 1n 1n {tclk/2-1n} {tclk})
 Rclk clk_src clk 100
 Ven en_src 0 PWL(0 0 {ten1-0.5n} 0 {ten1+0.5n} {vdd} {toff} {vdd} {toff+1n} 0
@@ -44,6 +46,7 @@ Cdrdy drdy 0 50f
 
 * The comparator regenerates within a few ns: at time steps over 1 ns its small-input
 * decisions become numerical, so the step is held at 1 ns.
+.options klu
 .control
 save v(clk) v(en) v(drdy) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
 + v(xadc.cmp) v(xadc.cmpb) v(xadc.top) v(xadc.vdds) v(xadc.vcm) v(xadc.rgood)

@@ -171,6 +171,42 @@ class CodesTest(unittest.TestCase):
             self.run_codes(EXPECTED)
 
 
+class RuntTest(unittest.TestCase):
+    """Codes presented with DRDY around EN-low pulses, against the expected list in order."""
+
+    def setUp(self):
+        self.folder = tempfile.mkdtemp()
+        self.log = write_log(self.folder)
+
+    def runt(self, codes, expected, **options):
+        names, rows = conversion_table(codes, **options)
+        table = write_table(self.folder, names, rows)
+        return adcmeas.runt_bench(table, expected, VDD, self.log, PERIOD)
+
+    def test_known_answer(self):
+        codes, figures = self.runt([600, 300], [600, 300])
+        self.assertEqual([code for _, code in codes], [600, 300])
+        self.assertEqual(figures["err_max_lsb"], 0)
+
+    def test_wrong_code_both_orders(self):
+        for codes in ([576, 301], [599, 276]):
+            _, figures = self.runt(codes, [600, 300])
+            self.assertEqual(figures["err_max_lsb"], 24)
+
+    def test_extra_code_fails(self):
+        # a conversion cut by a runt that still presents a code
+        with self.assertRaises(adcmeas.MeasureError):
+            self.runt([600, 457, 300], [600, 300])
+
+    def test_missing_code_fails(self):
+        with self.assertRaises(adcmeas.MeasureError):
+            self.runt([600], [600, 300])
+
+    def test_latch_off_rail_fails(self):
+        with self.assertRaises(adcmeas.MeasureError):
+            self.runt([600, 300], [600, 300], latch=lambda time: (0.9, 0.9))
+
+
 class TableTest(unittest.TestCase):
 
     def test_missing_file(self):
@@ -292,8 +328,9 @@ class SleepTest(unittest.TestCase):
         self.folder = tempfile.mkdtemp()
         self.log = write_log(self.folder)
 
-    def table(self, current, levels=(0.0, 0.0), top=None, hold=None, strobes=6, falls=1):
-        names = ["time", "itot", "v(en)", "v(xadc.vdds)", "v(xadc.cmp)", "v(xadc.cmpb)",
+    def table(self, current, levels=(0.0, 0.0), top=None, hold=None, strobes=6, falls=1,
+              input_current=lambda t: 0.0):
+        names = ["time", "itot", "ivin", "v(en)", "v(xadc.vdds)", "v(xadc.cmp)", "v(xadc.cmpb)",
                  "v(xadc.top)", "v(xadc.vh)", "v(xadc.vcm)", "v(xadc.cclk)",
                  "v(xadc.tprk)", "v(xadc.smpk)"]
         top = top or (lambda t: 0.8 if t < self.ENTRY else 0.0)
@@ -306,7 +343,7 @@ class SleepTest(unittest.TestCase):
                 enabled = False
             awake = time < self.ENTRY
             strobe = any(1e-6 + k * 0.4e-6 <= time < 1.1e-6 + k * 0.4e-6 for k in range(strobes))
-            rows.append([time, current(time), VDD if enabled else 0.0,
+            rows.append([time, current(time), input_current(time), VDD if enabled else 0.0,
                          VDD if awake else 0.01, 0.0, VDD, top(time), hold(time),
                          0.8 if awake else 0.0, VDD if strobe else 0.0,
                          VDD if awake else levels[0], VDD if awake else levels[1]])
@@ -319,6 +356,23 @@ class SleepTest(unittest.TestCase):
         figures = self.sleep(self.table(lambda t: 42e-9))
         self.assertAlmostEqual(figures["i_sleep_na"], 42.0, places=6)
         self.assertAlmostEqual(figures["vdds_v"], 0.01)
+
+    def test_input_current_known_answer(self):
+        # 3 nA out of the input source after the entry, 95 nA before; the sign is dropped
+        for sign in (1, -1):
+            figures = self.sleep(self.table(lambda t: 42e-9,
+                                            input_current=lambda t: sign * (95e-9 if t < 4.99e-6 else 3e-9)))
+            self.assertAlmostEqual(figures["i_vin_na"], 3.0, places=3)
+            self.assertAlmostEqual(figures["i_sleep_na"], 42.0, places=6)
+
+    def test_missing_input_current_fails(self):
+        names = ["time", "itot", "v(en)", "v(xadc.vdds)", "v(xadc.cmp)", "v(xadc.cmpb)",
+                 "v(xadc.top)", "v(xadc.vh)", "v(xadc.tprk)"]
+        rows = [[index * 5e-9, 1e-9, VDD if 100 < index < 800 else 0.0, 0.0, 0.0, VDD, 0.0, 0.0, 0.0]
+                for index in range(2001)]
+        table = write_table(self.folder, names, rows)
+        with self.assertRaises(adcmeas.MeasureError):
+            self.sleep(table, decisions=None)
 
     def test_window_at_end(self):
         # 100 nA until just before 5 us, then 10 nA: the window of 13 cycles (5 us) ends the run at 10 us

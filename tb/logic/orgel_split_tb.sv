@@ -1,4 +1,4 @@
-// Self-checking bench of the orgel-split view: every code, two wakes, overrange and the timing table.
+// Self-checking bench of the orgel-split view: every code, two wakes, overrange, EN-low runts and the timing table.
 
 `timescale 1ns / 1ps
 
@@ -84,7 +84,7 @@ module orgel_split_tb;
   // HOLD
   // tpr falls on the falling edge of cycle 1, with dm and dc at their start values.
   always @(negedge adc.tpr)
-    if (adc.eni) begin
+    if (!adc.enb) begin
       t_hold  = $realtime;
       strobes = 0;
       check(near(t_hold, t_fall), "tpr fell off a falling clock edge");
@@ -100,7 +100,7 @@ module orgel_split_tb;
   end
 
   always @(negedge adc.smp)
-    if (adc.eni) check(near($realtime - t_hold, HALF_NS), "smp fell off the rising edge of cycle 2");
+    if (!adc.enb) check(near($realtime - t_hold, HALF_NS), "smp fell off the rising edge of cycle 2");
 
   // DRIVERS
   // den rises on the rising edge of cycle 2, half a cycle after the hold, at least a phase after
@@ -137,7 +137,7 @@ module orgel_split_tb;
   end
 
   always @(negedge drdy)
-    if (adc.eni) check(near($realtime - t_drdy, PERIOD_NS), "drdy not one cycle long");
+    if (!adc.enb) check(near($realtime - t_drdy, PERIOD_NS), "drdy not one cycle long");
 
   // CONVERSIONS
   function automatic int ideal(input real v);
@@ -172,17 +172,47 @@ module orgel_split_tb;
   endtask
 
   // POWER-DOWN
-  // EN falls after the given strobe; every control and output is low at once.
+  // EN falls after the given strobe; every control and output is low once ENB has risen.
   task automatic sleep_after(input int strobe, input int cycles);
     vin = 0.7;
     wait (strobes == strobe);
     @(posedge clk);
     #1.0 en = 1'b0;
-    #0.001;
+    #(adc.FILTER_NS + 0.001);
     check(!adc.tpr && !adc.smp && !adc.den && !adc.cclk, "a control high in power-down");
     check(adc.dm == '0 && adc.dc == '0, "a plate not parked in power-down");
     check(d == '0 && !drdy, "an output high in power-down");
     repeat (cycles) @(posedge clk);
+  endtask
+
+  // EN-LOW RUNTS
+  // A runt a quarter cycle after the rising edge that follows the given strobe. One shorter than
+  // the power switch's filter leaves the conversion to finish with its own code.
+  task automatic runt_kept(input int strobe, input real width_ns, input real v);
+    vin = v;
+    wait (strobes == strobe);
+    @(posedge clk);
+    #(HALF_NS / 2.0) en = 1'b0;
+    #(width_ns) en = 1'b1;
+    expect_code(v);
+  endtask
+
+  // A longer one aborts the conversion: the next code comes from a fresh one, of the input set
+  // as EN returns.
+  task automatic runt_aborted(input int strobe, input real width_ns, input real v_next);
+    wait (strobes == strobe);
+    @(posedge clk);
+    #(HALF_NS / 2.0) en = 1'b0;
+    #(width_ns) en = 1'b1;
+    vin = v_next;
+    t_en = $realtime;
+    first_code = 1'b1;
+    @(posedge drdy);
+    #0.002;
+    check($realtime - t_en > 13 * PERIOD_NS,
+          $sformatf("a code %0.1f ns after a %0.0f ns runt", $realtime - t_en, width_ns));
+    check(d == 10'(ideal(v_next)),
+          $sformatf("VIN %0.6f V gave %0d after a runt, not %0d", v_next, d, ideal(v_next)));
   endtask
 
   // SEQUENCE
@@ -216,6 +246,17 @@ module orgel_split_tb;
     sleep_after(8, 3);
     wake(-1.0, 1020.5 * LSB_V);
     convert(3.5 * LSB_V);
+
+    // runts during the decisions: 5, 15 and 30 ns pass; 80 ns aborts with ENI high; 300 ns
+    // powers down as well
+    runt_kept(3, 5.0, 600.5 * LSB_V);
+    runt_kept(5, 15.0, 300.5 * LSB_V);
+    runt_kept(7, 30.0, 900.5 * LSB_V);
+    vin = 100.5 * LSB_V;
+    runt_aborted(4, 80.0, 700.5 * LSB_V);
+    vin = 200.5 * LSB_V;
+    runt_aborted(6, 300.0, 40.5 * LSB_V);
+    convert(1000.5 * LSB_V);
 
     $display("checks = %0d", checks);
     $display("first_code_cycles = %0.3f", latency_max / PERIOD_NS);

@@ -1,0 +1,65 @@
+orgel-split runt: EN-low pulses during the decisions, then a power-down and a wake
+.include $ROOT/spice/adc_top.spice
+
+.param tclk = {1/2.6e6}
+.param lsb = {vref/1024}
+.param tdel = 100n
+.param ten = {tdel + 3*tclk + 10n}
+
+* SUPPLY AND REFERENCE
+Vdd vdd 0 {vdd}
+Vref vref_src 0 {vref}
+Rref vref_src vref 2
+
+* INPUT THROUGH 500 OHM
+* 600.5 LSB for the first conversion, 300.5 LSB from the middle of its decisions on
+Vin vin_src 0 PWL(0 {600.5*lsb} {tdel + 23*tclk} {600.5*lsb} {tdel + 23*tclk + 20n} {300.5*lsb})
+Rin vin_src vin 500
+
+* CLOCK
+Vclk clk_src 0 PULSE(0 {vdd} {tdel} 1n 1n {tclk/2-1n} {tclk})
+Rclk clk_src clk 100
+
+* ENABLE
+* Rises 10 ns after edge 3. The first conversion decides over edges 16 to 26: EN falls for 5, 15
+* and 30 ns a quarter cycle after edges 18, 20 and 22. The second is cut by 300 ns low after
+* edge 32, longer than the filter and the parking delay together, and the converter wakes.
+.param t1 = {tdel + 18.25*tclk}
+.param t2 = {tdel + 20.25*tclk}
+.param t3 = {tdel + 22.25*tclk}
+.param t4 = {tdel + 32.25*tclk}
+Ven en_src 0 PWL(0 0 {ten-0.5n} 0 {ten+0.5n} {vdd}
++ {t1} {vdd} {t1+1n} 0 {t1+5n} 0 {t1+6n} {vdd}
++ {t2} {vdd} {t2+1n} 0 {t2+15n} 0 {t2+16n} {vdd}
++ {t3} {vdd} {t3+1n} 0 {t3+30n} 0 {t3+31n} {vdd}
++ {t4} {vdd} {t4+1n} 0 {t4+300n} 0 {t4+301n} {vdd})
+Ren en_src en 100
+
+* CONVERTER
+Xadc vdd 0 vref vin clk en d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 drdy adc_top
+
+* OUTPUT LOADS
+Cd9 d9 0 50f
+Cd8 d8 0 50f
+Cd7 d7 0 50f
+Cd6 d6 0 50f
+Cd5 d5 0 50f
+Cd4 d4 0 50f
+Cd3 d3 0 50f
+Cd2 d2 0 50f
+Cd1 d1 0 50f
+Cd0 d0 0 50f
+Cdrdy drdy 0 50f
+
+* The step is held at 1 ns, as in the other converter decks.
+.options klu
+.control
+save v(clk) v(en) v(drdy) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
++ v(xadc.cmp) v(xadc.cmpb) v(xadc.top) v(xadc.vh) v(xadc.enb) v(xadc.eni)
+tran 1n 22.4u
+set wr_singlescale
+set wr_vecnames
+wrdata runt.dat v(clk) v(en) v(drdy) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
++ v(xadc.cmp) v(xadc.cmpb) v(xadc.top) v(xadc.vh) v(xadc.enb) v(xadc.eni)
+.endc
+.end
