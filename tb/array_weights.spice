@@ -63,13 +63,14 @@ VC0 sc0 0 0 ac 0
 VCD scd 0 0 ac 0
 
 * TOP LOADS, all off: reset switches, equaliser, power-down clamp, comparator input
+* Sizes as in cdac_drv and the comparator, under the same names (tests/test_array_loads.py).
 XMRT top 0 vcm 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMRTP top vdd vcm vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMEQ top 0 vh 0 sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMEQP top vdd vh vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMCT top 0 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * comparator input in reset: drain and tail precharged high
-XM2 vdd top vdd 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM2 vdd top vdd 0 sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * probe for TOP's capacitance, 1 A at 1 MHz
 ITOP 0 top 0 ac 0
 

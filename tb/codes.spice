@@ -52,6 +52,7 @@ Cdrdy drdy 0 50f
 * decisions become numerical, so the step is held at 1 ns.
 * The sampler's gate lines and every plate driver's gates are written out for the time from
 * sampler off to the first driver conducting. CD's PMOS gate is DENB and its NMOS gate ENB.
+.options klu
 .control
 save v(clk) v(drdy) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
 + v(xadc.top) v(xadc.cmp) v(xadc.cmpb) v(vdd) v(vref_src) i(vdd) i(vref)

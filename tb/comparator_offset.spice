@@ -49,6 +49,7 @@ Coutb outb 0 5f
 * The threshold is bracketed in +-20 mV of VIN (about 4 sigma of the input pair's mismatch) and
 * halved eleven times (20 uV). Both ends must have moved, or the offset lies outside the range and
 * no figure is printed.
+.options klu
 .control
 set num_threads=1
 save v(top) v(vh) v(out)

@@ -31,6 +31,7 @@ Vcd cd 0 PWL(0 0 {20*tgap} 0 {20*tgap+0.1n} {vstep})
 XA top m8 m7 m6 m5 m4 m3 m2 m1 m0 md c8 c7 c6 c5 c4 c3 c2 c1 c0 cd 0 cdac_array
 Rtop top 0 100G
 
+.options klu
 .control
 save v(top)
 tran 0.1n 215n

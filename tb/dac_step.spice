@@ -2,14 +2,18 @@ cdac_drv: hold injection, hold step and bit-8 steps, input charge
 .include $ROOT/spice/sampler.spice
 .include $ROOT/spice/cdac_array.spice
 .include $ROOT/spice/cdac_drv.spice
+.include $ROOT/spice/comparator.spice
+.include $ROOT/spice/vcm_gen.spice
 .param lsb = {vref/1024}
 
+* SUPPLY, REFERENCE AND THE CONVERTER'S OWN VCM
+* The generator is enabled from the operating point, so VCM has settled by the hold and the
+* injection is read at the converter's own VCM level.
 VDD vdd 0 {vdd}
 VREF vrefs 0 {vref}
 RREF vrefs vref 10
-VCM vcms 0 0.8
-RCM vcms vcm 1k
-CCM vcm 0 10p
+VENV envcm 0 {vdd}
+XG envcm vcm vdd 0 vcm_gen
 VIN vs 0 0.6
 RIN vs vin 500
 
@@ -27,9 +31,14 @@ XS vin m8 m7 m6 m5 m4 m3 m2 m1 m0 md c8 c7 c6 c5 c4 c3 c2 c1 c0 cd smp eni gn gp
 XA top m8 m7 m6 m5 m4 m3 m2 m1 m0 md c8 c7 c6 c5 c4 c3 c2 c1 c0 cd 0 cdac_array
 XD dm8 0 0 0 0 0 0 0 0 dc8 dchi dchi dchi dchi dchi dchi dchi dchi den tpr eni enb gn gp
 + m8 m7 m6 m5 m4 m3 m2 m1 m0 md c8 c7 c6 c5 c4 c3 c2 c1 c0 cd top vh vcm vref vdd 0 cdac_drv
-CTOP top 0 20f
-CVH vh 0 20f
 
+* COMPARATOR ON TOP AND VH, precharged as between strobes
+VCLK clk 0 0
+XC vh top clk eni out outb vdd 0 comparator
+Cout out 0 5f
+Coutb outb 0 5f
+
+.options klu
 .control
 set num_threads=1
 save v(vdd) v(top) v(vh) v(m8) v(c8) v(m7) v(c7) v(md) v(cd) i(veni) i(venb) i(vtpr) i(vsmp) i(vden) i(vdm8) i(vdc8)

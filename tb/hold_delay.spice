@@ -79,6 +79,7 @@ Coutb outb 0 5f
 * At each level the input ramps up and then down through v0 after the mirror input: VH - TOP,
 * read once the plates hold their start values, moves by attenuation x slope x delay either way,
 * so half the difference over the two slopes is the delay and the static terms drop out.
+.options klu
 .control
 set num_threads=1
 save v(top) v(vh)

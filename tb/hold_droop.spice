@@ -50,6 +50,7 @@ Coutb outb 0 5f
 * The end state of a mid-scale code, so no input step, held for a whole conversion: VH - TOP
 * from the first strobe (hold + 1 cycle) to the last (hold + 10 cycles). The comparator stays in
 * reset, so its kickback is left to the offset search.
+.options klu
 .control
 set num_threads=1
 save v(top) v(vh)

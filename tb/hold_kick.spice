@@ -50,6 +50,7 @@ Coutb outb 0 5f
 * Previous end state all plates at VSS, all at VREF, and main at VSS with copy at VREF: input
 * steps of +VREF/2, -VREF/2 and none, whose sampling charge moves VCM up to the hold. VH - TOP
 * is read 20 ns after the hold, once the equaliser has opened.
+.options klu
 .control
 set num_threads=1
 save v(top) v(vh) v(vcm)

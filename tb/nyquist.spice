@@ -41,6 +41,7 @@ Cd0 d0 0 50f
 Cdrdy drdy 0 50f
 
 * The step is held at 1 ns, as in the codes deck.
+.options klu
 .control
 save v(clk) v(drdy) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
 + v(vin_src) v(xadc.tprk) v(xadc.cmp) v(xadc.cmpb)

@@ -32,6 +32,7 @@ xarr top m8 m7 m6 m5 m4 m3 m2 m1 m0 md c8 c7 c6 c5 c4 c3 c2 c1 c0 cd 0 cdac_arra
 xsmp vin m8 m7 m6 m5 m4 m3 m2 m1 m0 md c8 c7 c6 c5 c4 c3 c2 c1 c0 cd smp eni gn gp vdd 0 sampler
 xcmp vh top 0 eni out outb vdd 0 comparator
 
+.options klu
 .control
 set num_threads=1
 save vcm top vh vdd#branch vref#branch

@@ -46,12 +46,28 @@ def bench_loads():
     return loads, models
 
 
+# TOP's loads: reset switches, equaliser and clamp of cdac_drv, the comparator's INN device
+TOP_LOADS = ("XMRT", "XMRTP", "XMEQ", "XMEQP", "XMCT", "XM2")
+
+
+def top_loads():
+    """name -> (model, width, length) of the bench's devices on TOP."""
+    found = {}
+    for line in read("tb/array_weights.spice"):
+        match = DEVICE.match(line)
+        if match and match.group(1) in TOP_LOADS:
+            name, _, model, width, length = match.groups()
+            found[name] = (model, float(width), float(length))
+    return found
+
+
 class ArrayLoads(unittest.TestCase):
 
     def setUp(self):
         self.loads, self.models = bench_loads()
         self.driver = devices("spice/cdac_drv.spice")
         self.sampler = devices("spice/sampler.spice")
+        self.comparator = devices("spice/comparator.spice")
 
     def test_every_plate_loaded(self):
         self.assertEqual(sorted(self.loads), sorted(PLATES))
@@ -73,6 +89,21 @@ class ArrayLoads(unittest.TestCase):
             self.assertEqual(self.loads[plate]["wsp"], width_p, plate)
             self.assertEqual(self.models["XSN"], (model_n, length_n), plate)
             self.assertEqual(self.models["XSP"], (model_p, length_p), plate)
+
+    def test_top_loads(self):
+        # each TOP load of the bench is the netlist's device of the same name: model, width, length
+        netlists = {"XM2": self.comparator}
+        loads = top_loads()
+        self.assertEqual(sorted(loads), sorted(TOP_LOADS))
+        for name, size in loads.items():
+            source = netlists.get(name, self.driver)
+            self.assertIn(name, source, name)
+            self.assertEqual(size, source[name][1:], name)
+
+    def test_a_stale_top_load_is_seen(self):
+        loads = top_loads()
+        loads["XM2"] = ("nfet_01v8_lvt", 8.0, 0.35)
+        self.assertNotEqual(loads["XM2"], self.comparator["XM2"][1:])
 
     def test_a_stale_size_is_seen(self):
         # the check itself: a bench load one size off must not pass
