@@ -31,7 +31,8 @@ view.set_config("grid-visible", "false")
 view.set_config("text-visible", "true")
 layout = view.cellview(0).layout()
 top = layout.top_cell()
-has_devices = any(not top.bbox_per_layer(index).empty()
+# devices may sit in subcells, as the kit's generators draw them
+has_devices = any(not top.begin_shapes_rec(index).at_end()
                   for index in layout.layer_indexes()
                   if (layout.get_info(index).layer, layout.get_info(index).datatype) in DEVICE_LAYERS)
 for layer in view.each_layer():

@@ -430,3 +430,41 @@ every other block schematic); `doc/model.md` has the model and its runs.
   -1.21 ns at 0.15 V to 2.72 ns at 1.35 V (3.93 ns, against 1.82 at ss_hot). The specification
   judges SNDR at ss_hot, where it is met; no draws were run at ss_cold and the high-input delay
   at -20 C was not reduced.
+
+## The signal path drawn
+
+- **An EN-low runt corrupted the conversion and DRDY presented it (E1).** Symptom: at tt with
+  VIN at 600.5 LSB, EN low for 15 ns during the decisions made DRDY present 576. Cause: ENB
+  followed EN at once and closed the top-plate reset and equaliser, while ENI, which resets the
+  logic, fell only after the parking delay, so the logic went on deciding on a top plate taken
+  back to VCM. Fix: the power switch filters ENB (EN low for 43 to 85 ns over the corners, 40 ns at
+  the fast cold crossing) and the logic's reset takes ENB, so the top-plate switches and the reset
+  act together or not at all. A runt shorter than the filter touches nothing; a longer one aborts
+  the conversion, and no DRDY comes until a fresh one. ENI falls the parking delay after ENB, as
+  before, and rises through two gates from EN, so RGOOD still follows EN by 3.7 to 5.4 ns. The
+  runt bench (`tb/runt.spice`, row runt_codes) runs pulses of 5, 15 and 30 ns in one conversion's
+  decisions and 300 ns in the next. On the earlier circuit at tt the first conversion presented
+  no code at all, as the 30 ns pulse outlasted the parking delay and reset the logic; with the
+  filter each corner presents 600 and, after the wake, 300. The view (`rtl/orgel_split.sv`) has
+  the same split, and its bench runs the runts; with the view's logic reset taken from ENI and no
+  filter, the bench reads 575 for 600 after the 5 ns runt.
+- **pwr_wake stopped at its last time point.** Symptom: after the deck was lengthened to carry the
+  runt and the power-down, ngspice gave up with 'timestep too small' at ff_hot, first at a clock
+  edge after the header had turned off and then at the run's final time. Cause: not found; the
+  clock buffer on the collapsing rail is the likely place. KLU made no difference. Fix: the run
+  ends at 7.2 us, 80 ns after ENI's last fall at the slowest corner, and the deck stays on Sparse.
+- **The wake bench's two timings were one case (E3).** EN now rises 10 ns before a clock edge for
+  the first wake: at tt RGOOD follows 4.9 ns later, that edge catches it and the first code comes
+  1.695 periods after EN, against 1.769 for EN 1 ns after an edge.
+- **Stale stand-ins in the block decks (E4).** `tb/array_weights.spice` loaded TOP with the
+  comparator's former 8 x 0.35 um input device; it now has the 16 x 0.5 um pair, and
+  `tests/test_array_loads.py` holds each TOP load to the device of the same name in the drivers'
+  and comparator's netlists. `tb/dac_step.spice` held at an ideal 0.8 V VCM behind 1 kohm with
+  20 fF for the comparator; it now runs the VCM generator and the comparator. The injection
+  difference at tt moved from 0.205 to 0.247 LSB (0.015 LSB at ff_hot), inside the 0.3 LSB row.
+- **A floating substrate under the array (E6).** Symptom: the array's extracted netlist carried
+  UNTIED_SUBSTRATE, 178 fF to VSS, through which M8 (51 fF), C8 (49 fF) and TOP (19 fF) coupled.
+  Cause: no substrate tap in the layout. Fix: 62 taps under the dummy ring's columns, between the
+  rows, each up to a met2 bridge between two row shields. The extracted netlist has no floating
+  node: M8 now has 276 fF and TOP 128 fF to VSS. The worst weight error is 0.016 to 0.027 LSB
+  (`signoff run signoff/cdac_array.toml`, SIGNOFF PASS).
