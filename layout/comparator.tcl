@@ -2,7 +2,7 @@
 # Five device rows between horizontal channels. Every terminal leaves its device on a met1 stub
 # to its net's met2 track in the channel beside the row; nets that reach more than one channel
 # are joined by met3 lanes at the sides. The block is mirrored about x = 0 with the P and N
-# nets exchanged, except the clock gate and the SR latch in the two logic rows.
+# nets exchanged, except the tail on the axis and the clock gate and SR latch in the logic rows.
 # The input pair is one row of 4 um fingers, D A B B A | B A A B D (A = XM1, B = XM2): its two
 # halves are mirror images and both devices share one centroid. The end dummies have gate,
 # source and drain on VSS, so LVS drops them and the schematic has none.
@@ -13,16 +13,17 @@ set out build/gds/comparator.gds
 set pitch 0.6
 set channels {
     C0 6.0  {VSS INN INP}
-    C1 12.7 {{XP} {XN} {TL} {VSS}}
-    C2 15.1 {VSS TL {XP XN} {DP DN}}
-    C3 20.6 {CLKI DP DN}
-    C4 24.4 {VDD {XP XN} {DP DN}}
-    C5 27.4 {VSS CLKB CLKI {DPB DNB} {SB RB} {OUT OUTB} {SA RA QS} {SA2 RA2}}
-    C6 34.5 {{DP DN} {DPB DNB} {SB RB} OUT OUTB CLK ENI {VDD CLKB}}
-    C7 42.5 {VDD CLKB CLKI {DPB DNB} {SB RB} {OUT OUTB}}
+    C1 12.7 {XP XN VSS TL}
+    C2 15.1 {VSS TL {XP XN} {DP DN} {DPB DNB}}
+    C3 20.6 {DN CLKI DP}
+    C4 24.4 {VDD {XP XN} {DP DN} {DPB DNB}}
+    C5 28.0 {VSS CLKB CLKI {SB RB} {OUT OUTB} {SA RA QS} {SA2 RA2}}
+    C6 34.5 {{DPB DNB} {SB RB} OUT OUTB CLK ENI VDD CLKB}
+    C7 42.5 {VDD CLKB CLKI {SB RB} {OUT OUTB}}
 }
 
-# LANES: met3 verticals, x in um; P nets on the left, their N twins mirrored
+# LANES: met3 verticals, x in um; P nets on the left and their N twins mirrored, the shared
+# nets on both sides, so that every lane and track that switches crosses P and N nets alike
 array set lanes {
     VSS {-9.6 9.6}
     XP -10.4  XN 10.4
@@ -30,10 +31,12 @@ array set lanes {
     DPB -12.0 DNB 12.0
     SB -12.8  RB 12.8
     OUT -13.6 OUTB 13.6
-    TL -14.4  CLKI 14.4
-    VDD -15.2 CLKB 15.2
+    CLKI {-14.4 14.4}
+    TL {-15.2 15.2}
+    CLKB {-16.0 16.0}
+    VDD {-16.8 16.8}
 }
-set edge 16.4
+set edge 17.6
 set twins {INP INN XP XN DP DN DPB DNB SB RB OUT OUTB}
 proc twin {net} { global twins; string map [concat $twins [lreverse $twins]] $net }
 
@@ -152,23 +155,32 @@ foreach {x gate left right} {7.2 VSS VSS VSS  5.6 INP XP TL  4.0 INN XN TL  2.4 
 }
 foreach x {-8.8 8.8} { tap p $x $y C1 VSS }
 
-# ROW 2: CROSS-COUPLED NMOS AND TAIL, gates up
+# ROW 2: CROSS-COUPLED NMOS, TAIL AND FIRST BUFFER NMOS, gates up
+# The first buffers sit in the latch rows, so that DP and DN reach no channel of the logic.
 set y 19.3
 pair nfet_01v8 1 0.15 1.5 $y up C3 C2 DN DP XP
 dev nfet_01v8 0.5 1 0 $y up C3 C2 CLKI TL VSS
-foreach x {-3.0 3.0} { tap p $x $y C2 VSS }
+pair nfet_01v8 0.42 0.15 5.7 $y up C3 C2 DP DPB VSS
+foreach x {-4.3 4.3} { tap p $x $y C2 VSS }
 
-# ROW 3: CROSS-COUPLED PMOS AND PRECHARGE, gates down
+# ROW 3: CROSS-COUPLED PMOS, PRECHARGE AND FIRST BUFFER PMOS, gates down
 set y 23.1
 pair pfet_01v8 1 0.15 1.5 $y down C3 C4 DN DP VDD
 pair pfet_01v8 0.42 0.15 2.9 $y down C3 C4 CLKI DP VDD
 pair pfet_01v8 0.42 0.15 4.3 $y down C3 C4 CLKI XP VDD
-foreach x {-5.7 5.7} { tap n $x $y C4 VDD }
-rect nwell -6.3 21.9 6.3 24.3
+pair pfet_01v8 0.42 0.5 5.7 $y down C3 C4 DP DPB VDD
+foreach x {-7.1 7.1} { tap n $x $y C4 VDD }
+rect nwell -7.7 21.9 7.7 24.3
 
-# ROW 4: BUFFER, SR LATCH AND CLOCK GATE NMOS, gates up
+# CLKI crosses DP and DN alike in C3: the tail's gate line crosses DN, and XP2's is carried on
+# past DN, so XP1's and XP3's two crossings of DP are matched on DN. Both precharge lines at
+# 2.9 um are drawn so, to keep the halves mirror images.
+foreach x {-2.9 2.9} {
+    rect metal1 [expr {$x - 0.115}] [expr {$track(C3,DN) - 0.3}] [expr {$x + 0.115}] $track(C3,CLKI)
+}
+
+# ROW 4: SECOND BUFFER, SR LATCH AND CLOCK GATE NMOS, gates up
 set y 33.3
-pair nfet_01v8 0.42 0.15 2.9 $y up C6 C5 DP DPB VSS
 pair nfet_01v8 0.42 0.15 4.3 $y up C6 C5 DPB SB VSS
 foreach {x gate left right} {
     -8.5 VDD VSS SA2  -7.1 OUTB SA2 SA  -5.7 SB SA OUT
@@ -179,9 +191,8 @@ foreach {x gate left right} {
 }
 foreach x {-9.6 9.6} { tap p $x $y C5 VSS }
 
-# ROW 5: BUFFER, SR LATCH AND CLOCK GATE PMOS, gates down
+# ROW 5: SECOND BUFFER, SR LATCH AND CLOCK GATE PMOS, gates down
 set y 40.9
-pair pfet_01v8 0.42 0.5 2.9 $y down C6 C7 DP DPB VDD
 pair pfet_01v8 0.84 0.15 4.3 $y down C6 C7 DPB SB VDD
 foreach {x w l gate left right} {
     -7.1 0.84 0.5 OUTB VDD OUT  -5.7 0.84 0.5 SB OUT VDD
@@ -194,12 +205,14 @@ foreach x {-9.6 9.6} { tap n $x $y C7 VDD }
 rect nwell -10.2 39.4 10.2 42.3
 
 # TRACKS: each from its stubs to its lanes, or to the block's edge for the input ports
-set edges {INP -1 INN 1 CLK 1 ENI 1}
+set edges {INP -1 INN 1 CLK {-1 1} ENI {-1 1}}
 foreach key [array names span] {
     lassign [split $key ,] ch net
     set xs $span($key)
     if {[info exists lanes($net)]} { set xs [concat $xs $lanes($net)] }
-    if {[dict exists $edges $net]} { lappend xs [expr {[dict get $edges $net] * $edge}] }
+    if {[dict exists $edges $net]} {
+        foreach side [dict get $edges $net] { lappend xs [expr {$side * $edge}] }
+    }
     set y $track($key)
     rect metal2 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {$y - 0.15}] \
         [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] [expr {$y + 0.15}]
@@ -238,7 +251,7 @@ set top [expr {$track(C7,OUT) + 0.2}]
 pin OUT metal3 -13.8 [expr {$top - 0.4}] -13.4 $top 5
 pin OUTB metal3 13.4 [expr {$top - 0.4}] 13.8 $top 6
 set top [expr {$track(C7,VDD) + 0.2}]
-pin VDD metal3 -15.4 [expr {$top - 0.4}] -15.0 $top 7
+pin VDD metal3 -17.0 [expr {$top - 0.4}] -16.6 $top 7
 pin VSS metal3 -9.8 10.0 -9.4 10.4 8
 
 # OUTPUT
