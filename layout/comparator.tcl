@@ -38,7 +38,12 @@ array set lanes {
 }
 set edge 17.6
 set twins {INP INN XP XN DP DN DPB DNB SB RB OUT OUTB}
-proc twin {net} { global twins; string map [concat $twins [lreverse $twins]] $net }
+set twins [concat $twins [lreverse $twins]]
+proc twin {net} {
+    global twins
+    if {[dict exists $twins $net]} { return [dict get $twins $net] }
+    return $net
+}
 
 drc off
 
