@@ -23,20 +23,21 @@ set channels {
 }
 
 # LANES: met3 verticals, x in um; P nets on the left and their N twins mirrored, the shared
-# nets on both sides, so that every lane and track that switches crosses P and N nets alike
+# nets on both sides, so that every lane and track that switches crosses P and N nets alike.
+# Most run over the devices, next to their own terminals, to keep the nets light; CLKI, VDD
+# and VSS keep to the sides.
 array set lanes {
     VSS {-9.6 9.6}
-    XP -10.4  XN 10.4
-    DP -11.2  DN 11.2
-    DPB -12.0 DNB 12.0
-    SB -12.8  RB 12.8
-    OUT -13.6 OUTB 13.6
-    CLKI {-14.4 14.4}
-    TL {-15.2 15.2}
-    CLKB {-16.0 16.0}
-    VDD {-16.8 16.8}
+    XP -4.8   XN 4.8
+    DP -2.3   DN 2.3
+    DPB -6.6  DNB 6.6
+    SB -5.1   RB 5.1
+    OUT -7.8  OUTB 7.8
+    CLKI {-10.4 10.4}
+    TL 0.0  CLKB 0.8
+    VDD {-11.2 11.2}
 }
-set edge 17.6
+set edge 12.0
 set twins {INP INN XP XN DP DN DPB DNB SB RB OUT OUTB}
 set twins [concat $twins [lreverse $twins]]
 proc twin {net} {
@@ -230,8 +231,8 @@ foreach key [array names span] {
 }
 
 # LANES: from the lowest to the highest track of their net; XP, XN and VSS also reach the caps
-set reach(XP,-10.4) [concat $reach(XP,-10.4) 6.8]
-set reach(XN,10.4) [concat $reach(XN,10.4) 6.8]
+set reach(XP,-4.8) [concat $reach(XP,-4.8) 6.8]
+set reach(XN,4.8) [concat $reach(XN,4.8) 6.8]
 set reach(VSS,-9.6) [concat $reach(VSS,-9.6) 4.0]
 set reach(VSS,9.6) [concat $reach(VSS,9.6) 4.0]
 foreach key [array names reach] {
@@ -253,10 +254,10 @@ pin INN metal2 [expr {$e - 0.4}] [expr {$track(C0,INN) - 0.15}] $e [expr {$track
 pin CLK metal2 [expr {$e - 0.4}] [expr {$track(C6,CLK) - 0.15}] $e [expr {$track(C6,CLK) + 0.15}] 3
 pin ENI metal2 [expr {$e - 0.4}] [expr {$track(C6,ENI) - 0.15}] $e [expr {$track(C6,ENI) + 0.15}] 4
 set top [expr {$track(C7,OUT) + 0.2}]
-pin OUT metal3 -13.8 [expr {$top - 0.4}] -13.4 $top 5
-pin OUTB metal3 13.4 [expr {$top - 0.4}] 13.8 $top 6
+pin OUT metal3 -8.0 [expr {$top - 0.4}] -7.6 $top 5
+pin OUTB metal3 7.6 [expr {$top - 0.4}] 8.0 $top 6
 set top [expr {$track(C7,VDD) + 0.2}]
-pin VDD metal3 -17.0 [expr {$top - 0.4}] -16.6 $top 7
+pin VDD metal3 -11.4 [expr {$top - 0.4}] -11.0 $top 7
 pin VSS metal3 -9.8 10.0 -9.4 10.4 8
 
 # OUTPUT
