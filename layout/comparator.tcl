@@ -1,7 +1,7 @@
 # Run: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/comparator.tcl
 # Five device rows between horizontal channels. Every terminal leaves its device on a met1 stub
 # to its net's met2 track in the channel beside the row; nets that reach more than one channel
-# are joined by met3 lanes at the sides. The block is mirrored about x = 0 with the P and N
+# are joined by vertical met3 lanes. The block is mirrored about x = 0 with the P and N
 # nets exchanged, except the tail on the axis and the clock gate and SR latch in the logic rows.
 # The input pair is one row of 4 um fingers, D A B B A | B A A B D (A = XM1, B = XM2): its two
 # halves are mirror images and both devices share one centroid. The end dummies have gate,
@@ -22,10 +22,9 @@ set channels {
     C7 42.5 {VDD CLKB CLKI {SB RB} {OUT OUTB}}
 }
 
-# LANES: met3 verticals, x in um; P nets on the left and their N twins mirrored, the shared
-# nets on both sides, so that every lane and track that switches crosses P and N nets alike.
-# Most run over the devices, next to their own terminals, to keep the nets light; CLKI, VDD
-# and VSS keep to the sides.
+# LANES: x in um; P nets on the left and their N twins mirrored. CLKI, VDD and VSS have a lane
+# at each side, so that their tracks cross P and N nets alike. The others run over the devices,
+# next to their own terminals, to keep the nets light.
 array set lanes {
     VSS {-9.6 9.6}
     XP -4.8   XN 4.8
@@ -88,8 +87,8 @@ proc stub {ch net x y0} {
 }
 
 # DEVICES
-# One cell a size and orientation, drawn by the kit's generator with its origin in the channel
-# between the strips; "up" puts the gate contact above the diffusion.
+# One cell a size and orientation, drawn by the kit's generator with its origin on the gate;
+# "up" puts the gate contact above the diffusion.
 proc devcell {model w l dir} {
     set cell [string map {. p} "${model}_${w}_${l}_$dir"]
     if {[lsearch [cellname list allcells] $cell] < 0} {

@@ -32,8 +32,8 @@ Coutb outb 0 5f
 
 * SEARCH
 * The trip point is bracketed in +-4 mV and halved ten times (8 uV). OUT is read 50 ns after
-* the strobe, which covers the slow decision near the trip point at ss_cold. Both ends must
-* have moved, or the offset lies outside the bracket and no figure is printed.
+* the strobe, later than a decision on 0.1 LSB at ss_cold (about 37 ns). Both ends must have
+* moved, or the offset lies outside the bracket and no figure is printed.
 .control
 set num_threads=1
 save v(out) v(vdd)
