@@ -14,12 +14,12 @@ set pitch 0.6
 set channels {
     C0 6.0  {VSS INN INP}
     C1 12.7 {XP XN VSS TL}
-    C2 15.1 {VSS TL {XP XN} {DP DN} {DPB DNB}}
-    C3 20.6 {DN CLKI DP}
-    C4 24.4 {VDD {XP XN} {DP DN} {DPB DNB}}
-    C5 28.0 {VSS CLKB CLKI {SB RB} {OUT OUTB} {SA RA QS} {SA2 RA2}}
-    C6 34.5 {{DPB DNB} {SB RB} OUT OUTB CLK ENI VDD CLKB}
-    C7 42.5 {VDD CLKB CLKI {SB RB} {OUT OUTB}}
+    C2 15.1 {VSS TL {XP XN} {DP DN} {DPB DNB} {SB RB}}
+    C3 20.6 {DN CLKI DP {DPB DNB}}
+    C4 25.0 {VDD {XP XN} {DP DN} {DPB DNB} {SB RB}}
+    C5 28.8 {VSS CLKB CLKI {OUT OUTB} {SA RA QS} {SA2 RA2}}
+    C6 34.5 {{SB RB} OUT OUTB CLK ENI VDD CLKB}
+    C7 42.5 {VDD CLKB CLKI {OUT OUTB}}
 }
 
 # LANES: x in um; P nets on the left and their N twins mirrored. CLKI, VDD and VSS have a lane
@@ -30,8 +30,8 @@ array set lanes {
     XP -4.8   XN 4.8
     DP -2.3   DN 2.3
     DPB -6.6  DNB 6.6
-    SB -5.1   RB 5.1
-    OUT -7.8  OUTB 7.8
+    SB -8.0   RB 8.0
+    OUT -7.2  OUTB 7.2
     CLKI {-10.4 10.4}
     TL 0.0  CLKB 0.8
     VDD {-11.2 11.2}
@@ -160,22 +160,25 @@ foreach {x gate left right} {7.2 VSS VSS VSS  5.6 INP XP TL  4.0 INN XN TL  2.4 
 }
 foreach x {-8.8 8.8} { tap p $x $y C1 VSS }
 
-# ROW 2: CROSS-COUPLED NMOS, TAIL AND FIRST BUFFER NMOS, gates up
-# The first buffers sit in the latch rows, so that DP and DN reach no channel of the logic.
+# ROW 2: CROSS-COUPLED NMOS, TAIL AND BUFFER NMOS, gates up
+# The buffers sit in the latch rows, so that DP and DN reach no channel of the logic and DPB
+# and DNB stay short.
 set y 19.3
 pair nfet_01v8 1 0.15 1.5 $y up C3 C2 DN DP XP
 dev nfet_01v8 0.5 1 0 $y up C3 C2 CLKI TL VSS
 pair nfet_01v8 0.42 0.15 5.7 $y up C3 C2 DP DPB VSS
+pair nfet_01v8 0.42 0.15 7.1 $y up C3 C2 DPB SB VSS
 foreach x {-4.3 4.3} { tap p $x $y C2 VSS }
 
-# ROW 3: CROSS-COUPLED PMOS, PRECHARGE AND FIRST BUFFER PMOS, gates down
-set y 23.1
+# ROW 3: CROSS-COUPLED PMOS, PRECHARGE AND BUFFER PMOS, gates down
+set y 23.7
 pair pfet_01v8 1 0.15 1.5 $y down C3 C4 DN DP VDD
 pair pfet_01v8 0.42 0.15 2.9 $y down C3 C4 CLKI DP VDD
 pair pfet_01v8 0.42 0.15 4.3 $y down C3 C4 CLKI XP VDD
 pair pfet_01v8 0.42 0.5 5.7 $y down C3 C4 DP DPB VDD
-foreach x {-7.1 7.1} { tap n $x $y C4 VDD }
-rect nwell -7.7 21.9 7.7 24.3
+pair pfet_01v8 0.84 0.15 7.1 $y down C3 C4 DPB SB VDD
+foreach x {-8.5 8.5} { tap n $x $y C4 VDD }
+rect nwell -9.1 22.5 9.1 24.9
 
 # CLKI crosses DP and DN alike in C3: the tail's gate line crosses DN, and XP2's is carried on
 # past DN, so XP1's and XP3's two crossings of DP are matched on DN. Both precharge lines at
@@ -184,9 +187,8 @@ foreach x {-2.9 2.9} {
     rect metal1 [expr {$x - 0.115}] [expr {$track(C3,DN) - 0.3}] [expr {$x + 0.115}] $track(C3,CLKI)
 }
 
-# ROW 4: SECOND BUFFER, SR LATCH AND CLOCK GATE NMOS, gates up
+# ROW 4: SR LATCH AND CLOCK GATE NMOS, gates up
 set y 33.3
-pair nfet_01v8 0.42 0.15 4.3 $y up C6 C5 DPB SB VSS
 foreach {x gate left right} {
     -8.5 VDD VSS SA2  -7.1 OUTB SA2 SA  -5.7 SB SA OUT
     -1.3 ENI VSS QS  0 CLK QS CLKB  1.5 CLKB CLKI VSS
@@ -196,9 +198,8 @@ foreach {x gate left right} {
 }
 foreach x {-9.6 9.6} { tap p $x $y C5 VSS }
 
-# ROW 5: SECOND BUFFER, SR LATCH AND CLOCK GATE PMOS, gates down
+# ROW 5: SR LATCH AND CLOCK GATE PMOS, gates down
 set y 40.9
-pair pfet_01v8 0.84 0.15 4.3 $y down C6 C7 DPB SB VDD
 foreach {x w l gate left right} {
     -7.1 0.84 0.5 OUTB VDD OUT  -5.7 0.84 0.5 SB OUT VDD
     -1.3 0.84 0.15 ENI VDD CLKB  0 0.84 0.15 CLK CLKB VDD  1.5 1.68 0.5 CLKB CLKI VDD
@@ -253,8 +254,8 @@ pin INN metal2 [expr {$e - 0.4}] [expr {$track(C0,INN) - 0.15}] $e [expr {$track
 pin CLK metal2 [expr {$e - 0.4}] [expr {$track(C6,CLK) - 0.15}] $e [expr {$track(C6,CLK) + 0.15}] 3
 pin ENI metal2 [expr {$e - 0.4}] [expr {$track(C6,ENI) - 0.15}] $e [expr {$track(C6,ENI) + 0.15}] 4
 set top [expr {$track(C7,OUT) + 0.2}]
-pin OUT metal3 -8.0 [expr {$top - 0.4}] -7.6 $top 5
-pin OUTB metal3 7.6 [expr {$top - 0.4}] 8.0 $top 6
+pin OUT metal3 -7.4 [expr {$top - 0.4}] -7.0 $top 5
+pin OUTB metal3 7.0 [expr {$top - 0.4}] 7.4 $top 6
 set top [expr {$track(C7,VDD) + 0.2}]
 pin VDD metal3 -11.4 [expr {$top - 0.4}] -11.0 $top 7
 pin VSS metal3 -9.8 10.0 -9.4 10.4 8
