@@ -28,6 +28,12 @@ def devices(path):
     return found
 
 
+def driven_plates():
+    """Output nets of the cdac_drv_plate instances in cdac_drv."""
+    return [line.split()[1] for line in read("spice/cdac_drv.spice")
+            if line.startswith("X") and line.split()[-1] == "cdac_drv_plate"]
+
+
 def bench_loads():
     """plate -> {wdn, wdp, wsn, wsp}, and the four load devices' models and lengths."""
     lines = read("tb/array_weights.spice")
@@ -56,10 +62,14 @@ class ArrayLoads(unittest.TestCase):
     def test_every_plate_loaded(self):
         self.assertEqual(sorted(self.loads), sorted(PLATES))
 
+    def test_every_plate_driven(self):
+        self.assertEqual(sorted(driven_plates()), sorted(PLATES))
+
     def test_driver_outputs(self):
+        # one driver subcircuit, so one output size for every plate
+        _, model_p, width_p, length_p = self.driver["XMOP"]
+        _, model_n, width_n, length_n = self.driver["XMON"]
         for plate in PLATES:
-            _, model_p, width_p, length_p = self.driver[f"XMO{plate}P"]
-            _, model_n, width_n, length_n = self.driver[f"XMO{plate}N"]
             self.assertEqual(self.loads[plate]["wdp"], width_p, plate)
             self.assertEqual(self.loads[plate]["wdn"], width_n, plate)
             self.assertEqual(self.models["XDP"], (model_p, length_p), plate)

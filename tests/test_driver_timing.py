@@ -1,10 +1,13 @@
 import os
+import re
 import sys
 import tempfile
 import unittest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
 import adcmeas  # noqa: E402
+
+ROOT = os.path.join(os.path.dirname(__file__), "..")
 
 VDD = 1.8
 VREF = 1.5
@@ -112,6 +115,32 @@ class DriverMarginTest(unittest.TestCase):
         columns = gate_columns([300e-9], 250e-9)
         with self.assertRaises(adcmeas.MeasureError):
             self.margins(columns)
+
+
+def block_nets(path, block):
+    """Every node named on a line of the block's own subcircuit, lower case."""
+    nets, inside = set(), False
+    with open(path) as handle:
+        for line in handle:
+            words = line.split()
+            if words[:2] == [".subckt", block]:
+                inside = True
+            elif words[:2] == [".ends", block]:
+                inside = False
+            elif inside and words and words[0][0] in "XxCcRr":
+                nets.update(word.lower() for word in words[1:] if "=" not in word)
+    return nets
+
+
+class ProbedGatesTest(unittest.TestCase):
+
+    def test_codes_probes_exist(self):
+        # a driver gate renamed in cdac_drv would leave the codes bench without its margin
+        with open(os.path.join(ROOT, "tb", "codes.spice")) as handle:
+            probes = set(re.findall(r"xadc\.xdrv\.(\w+)", handle.read()))
+        self.assertIn("m8ng", probes)
+        nets = block_nets(os.path.join(ROOT, "spice", "cdac_drv.spice"), "cdac_drv")
+        self.assertEqual(sorted(probes - nets), [])
 
 
 class TopLowestTest(unittest.TestCase):
