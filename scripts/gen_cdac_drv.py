@@ -3,7 +3,7 @@
 
 import argparse
 
-HOLD_UNITS = 1147  # C_H in DAC units, equal to the extracted TOP at tt
+HOLD_UNITS = 1036  # C_H in DAC units; with its drawn wiring, equal to TOP as loaded at tt
 MARKER = "typed out by scripts/gen_cdac_drv.py"
 
 
@@ -24,6 +24,6 @@ if __name__ == "__main__":
     parser.add_argument("path", nargs="?", default="spice/cdac_drv.spice")
     arguments = parser.parse_args()
     with open(arguments.path) as handle:
-        text = handle.read()
+        text = netlist(handle.read())
     with open(arguments.path, "w") as handle:
-        handle.write(netlist(text))
+        handle.write(text)
