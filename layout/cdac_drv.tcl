@@ -195,8 +195,8 @@ set switch {
 }
 stack cdac_drv_reset_top $switch {TOP VSS VDD} {VCM TPRQ TPRN}
 stack cdac_drv_reset_hold [string map {TOP VH} $switch] {VH VSS VDD} {VCM TPRQ TPRN} -1
-# The equaliser's delay inverters sit in its column, so its gates carry no long wires, and
-# VDD keeps TPRD and TPRE apart: a rising TPRE once kicked TPRD 0.2 V above VDD.
+# The equaliser's delay inverters sit in its column, so its gates carry no long wires. A VDD
+# track keeps TPRD apart from TPRE, which otherwise kicks it above VDD as it rises.
 stack cdac_drv_equaliser {
     {nfet_01v8 0.42 1 VSS TPRE TPRQ L VSS}
     {nfet_01v8 0.42 1 VSS TPRD TPRE R VSS}

@@ -1,7 +1,8 @@
 cdac_drv: reset and hold injection, TOP against VH
 .param lsb = {vref/1024}
 
-* TOP LOAD: 37 rows of 31 MIM units, as many as C_H has, each its own instance
+* TOP LOAD: 37 rows of 31 MIM units, each its own instance, as the array's extracted TOP
+* (3.05 pF at tt) that tracks the cap corners like C_H
 .subckt top_row T VSS
 XC00 T VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 XC01 T VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1
