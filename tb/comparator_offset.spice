@@ -46,8 +46,9 @@ Cout out 0 5f
 Coutb outb 0 5f
 
 * SEARCH
-* The threshold is bracketed in +-20 mV of VIN (about 4 sigma of the input pair's mismatch) and
-* halved eleven times (20 uV). Both ends must have moved, or the offset lies outside the range and
+* The threshold is bracketed in +-20 mV of VIN (about 6 sigma of the offset) and halved eight
+* times, to 0.16 mV. Against eleven halvings the offsets of three draws at tt moved by 0.03 to
+* 0.05 mV, for three runs a search less. Both ends must have moved, or the offset lies outside the range and
 * no figure is printed.
 .options klu
 .control
@@ -62,8 +63,8 @@ let diff_lo = 0
 let diff_hi = 0
 let last_lo = 0
 let count = 0
-while count < 12
-  if count < 11
+while count < 9
+  if count < 8
     let trial = (lo + hi) / 2
   else
     let trial = lo
@@ -83,7 +84,7 @@ while count < 12
   setplot const
   destroy all
   let high = $decision_v gt ($half_v / 2)
-  if count < 11
+  if count < 8
     if high
       let hi = trial
       let moved_hi = 1
