@@ -1,20 +1,18 @@
 # Run: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/sampler.tcl
-# One row of transmission gates, NMOS below and PMOS above a channel that carries VIN and the
-# plate bars. Outputs leave upwards on met3 in the order of the array's plate buses; each bit's
-# main and copy gates sit side by side, the copy the mirror image of the main. The gate drive
-# sits in the middle of the row and feeds GN and GP there.
+# Plates leave upwards on met3 in the order of the array's buses, so bit 0's main and copy gates
+# sit at opposite ends beside the dummies; every other copy gate is its main gate's mirror image.
 
 set out build/gds/sampler.gds
-set pitch 1.2
+set pitch 1.4
 
 # ROW: plate, P fingers, P finger width, N fingers, N finger width; a copy gate comes first
 set row {
     {CD 1 0.42 1 0.42} {M0 1 0.42 1 0.42} {C1 1 0.42 1 0.42} {M1 1 0.42 1 0.42}
-    {C2 1 0.42 1 0.42} {M2 1 0.42 1 0.42} {C3 1 0.75 1 0.42} {M3 1 0.75 1 0.42}
-    {C4 1 1.5 1 0.42} {M4 1 1.5 1 0.42} {C5 1 3 1 0.75} {M5 1 3 1 0.75}
-    {C6 1 6 1 1.5} {M6 1 6 1 1.5}
+    {C2 1 0.42 1 0.42} {M2 1 0.42 1 0.42} {C3 1 0.5 1 0.42} {M3 1 0.5 1 0.42}
+    {C4 1 1 1 0.42} {M4 1 1 1 0.42} {C5 1 2 1 0.75} {M5 1 2 1 0.75}
+    {C6 1 4 1 1.5} {M6 1 4 1 1.5}
     DRIVE
-    {C7 2 6 2 1.5} {M7 2 6 2 1.5} {C8 4 6 4 1.5} {M8 4 6 4 1.5} {C0 1 0.42 1 0.42} {MD 1 0.42 1 0.42}
+    {C7 2 4 2 1.5} {M7 2 4 2 1.5} {C8 4 4 4 1.5} {M8 4 4 4 1.5} {C0 1 0.42 1 0.42} {MD 1 0.42 1 0.42}
 }
 
 # LEVELS, um
@@ -23,13 +21,13 @@ set y_gn 1.525     ;# GN line, on the NMOS gate contacts
 set y_nb 1.8       ;# NMOS diffusion bottom
 set y_vin 3.85     ;# VIN bar
 set y_plate 4.55   ;# plate bars
+set y_s 4.55       ;# gate drive: S to its gate
 set y_well 4.6     ;# n-well bottom
-set y_sb 6.15      ;# gate drive: SB to its gates
-set y_s 6.85       ;# gate drive: S to its gate
-set y_pt 11.2      ;# PMOS diffusion top
-set y_gp 11.52     ;# GP line, on the PMOS gate contacts
-set y_vdd 12.25    ;# n-well tie and VDD rail
-set y_top 13.0     ;# plate pins
+set y_sb 5.3       ;# gate drive: SB to its gates
+set y_pt 9.2       ;# PMOS diffusion top
+set y_gp 9.52      ;# GP line, on the PMOS gate contacts
+set y_vdd 10.25    ;# n-well tie and VDD rail
+set y_top 11.0     ;# plate pins
 
 drc off
 load sampler
@@ -97,7 +95,7 @@ proc gate {plate x0 np wp nn wn mirror} {
     for {set i 0} {$i < $n} {incr i} {
         set x [expr {$x0 + $pitch * ($i + 0.5)}]
         foreach {device count w l y anchor line} [list nfet_01v8_lvt $nn $wn 0.25 $y_nb bottom $y_gn \
-                                                       pfet_01v8 $np $wp 0.18 $y_pt top $y_gp] {
+                                                       pfet_01v8_lvt $np $wp 0.5 $y_pt top $y_gp] {
             if {$i >= $count} continue
             lassign [finger $device $x $y $anchor $w $l $anchor] left right bottom top
             if {$mirror} { lassign [list $right $left] left right }
@@ -120,20 +118,21 @@ proc gate {plate x0 np wp nn wn mirror} {
 }
 
 # GATE DRIVE
-# SB = NAND(SMP, ENI), S = not SB, GP = not S, GN = not SB. Each column holds one NMOS and
-# one PMOS on a common gate line across the channel; drains cross it on met3.
+# Each column holds one NMOS and one PMOS on a common gate line across the channel; drains
+# cross it on met3. GN leaves from the middle column.
 proc drive {x0} {
     global pitch y_nb y_pt y_gn y_gp y_sb y_s y_vss y_vdd
+    # gate, NMOS drain, width, NMOS source, PMOS drain, width
     set cols {
-        {SMP SB 0.42 N1 SB 0.42 0}
-        {ENI N1 0.42 VSS SB 0.42 0}
-        {SB S 0.42 VSS S 0.84 1}
-        {SB GN 1 VSS GN 2 1}
-        {S GP 1.5 VSS GP 3 1}
+        {SMP SB 0.42 N1 SB 0.42}
+        {ENI N1 0.42 VSS SB 0.42}
+        {SB GN 1 VSS GN 2}
+        {SB S 0.42 VSS S 0.84}
+        {S GP 2 VSS GP 4}
     }
     set k 0
     foreach col $cols {
-        lassign $col g dn wn sn dp wp pmodel
+        lassign $col g dn wn sn dp wp
         set x [expr {$x0 + $pitch * ($k + 0.5)}]
         set px($k) $x
         lassign [finger nfet_01v8 $x $y_nb bottom $wn 0.15 top] nl nr nb nt
@@ -170,12 +169,12 @@ proc drive {x0} {
     rect metal2 $dl(0) [expr {$y_sb - 0.15}] $px(3) [expr {$y_sb + 0.15}]
     via1 $px(2) $y_sb
     via1 $px(3) $y_sb
-    via2 $dl(2) $y_s
-    rect metal2 $dl(2) [expr {$y_s - 0.15}] $px(4) [expr {$y_s + 0.15}]
+    via2 $dl(3) $y_s
+    rect metal2 $dl(3) [expr {$y_s - 0.15}] $px(4) [expr {$y_s + 0.15}]
     via1 $px(4) $y_s
     # outputs onto the gate lines, in the middle of the row
-    rect metal3 [expr {$dl(3) - 0.2}] $y_gn [expr {$dl(3) + 0.2}] $nm(3)
-    via2 $dl(3) $y_gn
+    rect metal3 [expr {$dl(2) - 0.2}] $y_gn [expr {$dl(2) + 0.2}] $nm(2)
+    via2 $dl(2) $y_gn
     rect metal3 [expr {$dl(4) - 0.2}] $pm(4) [expr {$dl(4) + 0.2}] $y_gp
     via2 $dl(4) $y_gp
     # inputs

@@ -17,26 +17,26 @@ VIN vin 0 0.75
 XDN P VDD S 0 sky130_fd_pr__nfet_01v8 w={wdn} l=0.15 ad={0.29*wdn} as={0.29*wdn} pd={2*wdn+0.58} ps={2*wdn+0.58}
 XDP P VREF VREF VREF sky130_fd_pr__pfet_01v8_hvt w={wdp} l=0.15 ad={0.29*wdp} as={0.29*wdp} pd={2*wdp+0.58} ps={2*wdp+0.58}
 XSN P 0 VIN 0 sky130_fd_pr__nfet_01v8_lvt w={wsn} l=0.25 ad={0.29*wsn} as={0.29*wsn} pd={2*wsn+0.58} ps={2*wsn+0.58}
-XSP P VDD VIN VDD sky130_fd_pr__pfet_01v8 w={wsp} l=0.18 ad={0.29*wsp} as={0.29*wsp} pd={2*wsp+0.58} ps={2*wsp+0.58}
+XSP P VDD VIN VDD sky130_fd_pr__pfet_01v8_lvt w={wsp} l=0.5 ad={0.29*wsp} as={0.29*wsp} pd={2*wsp+0.58} ps={2*wsp+0.58}
 .ends plate_load
 
 * PLATES: output sizes of cdac_drv and sampler by bit
-XLM8 m8 sm8 vdd vref vin plate_load wdn=0.5 wdp=3.8 wsn=6 wsp=24
-XLM7 m7 sm7 vdd vref vin plate_load wsn=3 wsp=12
-XLM6 m6 sm6 vdd vref vin plate_load wsn=1.5 wsp=6
-XLM5 m5 sm5 vdd vref vin plate_load wsn=0.75 wsp=3
-XLM4 m4 sm4 vdd vref vin plate_load wsp=1.5
-XLM3 m3 sm3 vdd vref vin plate_load wsp=0.75
+XLM8 m8 sm8 vdd vref vin plate_load wdn=0.5 wdp=3.8 wsn=6 wsp=16
+XLM7 m7 sm7 vdd vref vin plate_load wsn=3 wsp=8
+XLM6 m6 sm6 vdd vref vin plate_load wsn=1.5 wsp=4
+XLM5 m5 sm5 vdd vref vin plate_load wsn=0.75 wsp=2
+XLM4 m4 sm4 vdd vref vin plate_load wsp=1
+XLM3 m3 sm3 vdd vref vin plate_load wsp=0.5
 XLM2 m2 sm2 vdd vref vin plate_load
 XLM1 m1 sm1 vdd vref vin plate_load
 XLM0 m0 sm0 vdd vref vin plate_load
 XLMD md smd vdd vref vin plate_load
-XLC8 c8 sc8 vdd vref vin plate_load wdn=0.5 wdp=3.8 wsn=6 wsp=24
-XLC7 c7 sc7 vdd vref vin plate_load wsn=3 wsp=12
-XLC6 c6 sc6 vdd vref vin plate_load wsn=1.5 wsp=6
-XLC5 c5 sc5 vdd vref vin plate_load wsn=0.75 wsp=3
-XLC4 c4 sc4 vdd vref vin plate_load wsp=1.5
-XLC3 c3 sc3 vdd vref vin plate_load wsp=0.75
+XLC8 c8 sc8 vdd vref vin plate_load wdn=0.5 wdp=3.8 wsn=6 wsp=16
+XLC7 c7 sc7 vdd vref vin plate_load wsn=3 wsp=8
+XLC6 c6 sc6 vdd vref vin plate_load wsn=1.5 wsp=4
+XLC5 c5 sc5 vdd vref vin plate_load wsn=0.75 wsp=2
+XLC4 c4 sc4 vdd vref vin plate_load wsp=1
+XLC3 c3 sc3 vdd vref vin plate_load wsp=0.5
 XLC2 c2 sc2 vdd vref vin plate_load
 XLC1 c1 sc1 vdd vref vin plate_load
 XLC0 c0 sc0 vdd vref vin plate_load
