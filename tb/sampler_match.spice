@@ -10,37 +10,37 @@ VDD vdd 0 {vdd}
 VIN vs 0 PWL(0 0.2 1000n 0.61 1000.2n 1.5 2000n 1.09)
 RIN vs vin 500
 
-* CONTROLS (0.2 ns edges)
+* CONTROLS (0.2 ns edges): enabled at 10 ns, so that tracking starts from plates at VSS
 * The converter holds when TOP is let go, two cycles after the sampler closes and half a cycle
 * before it opens; the plates' own injection afterwards never reaches TOP, so the figure is read
 * at that instant (770 and 1770 ns).
-VENI eni 0 {vdd}
+VENI eni 0 PWL(0 0 10n 0 10.2n {vdd})
 VSMP smp 0 PWL(0 {vdd} 962n {vdd} 962.2n 0 1000n 0 1000.2n {vdd})
 
 * DEVICE UNDER TEST
 XS vin m8 m7 m6 m5 m4 m3 m2 m1 m0 md c8 c7 c6 c5 c4 c3 c2 c1 c0 cd smp eni gn gp vdd 0 sampler
 
 * PLATE LOADS: each plate's units of the array, top plates on VSS
-XLm8 0 m8 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mult=256
-XLm7 0 m7 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mult=128
-XLm6 0 m6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mult=64
-XLm5 0 m5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mult=32
-XLm4 0 m4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mult=16
-XLm3 0 m3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mult=8
-XLm2 0 m2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mult=4
-XLm1 0 m1 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mult=2
-XLm0 0 m0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mult=1
-XLmd 0 md sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mult=1
-XLc8 0 c8 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mult=256
-XLc7 0 c7 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mult=128
-XLc6 0 c6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mult=64
-XLc5 0 c5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mult=32
-XLc4 0 c4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mult=16
-XLc3 0 c3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mult=8
-XLc2 0 c2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mult=4
-XLc1 0 c1 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mult=2
-XLc0 0 c0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mult=1
-XLcd 0 cd sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mult=1
+XLM8 0 m8 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mult=256
+XLM7 0 m7 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mult=128
+XLM6 0 m6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mult=64
+XLM5 0 m5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mult=32
+XLM4 0 m4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mult=16
+XLM3 0 m3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mult=8
+XLM2 0 m2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mult=4
+XLM1 0 m1 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mult=2
+XLM0 0 m0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mult=1
+XLMD 0 md sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mult=1
+XLC8 0 c8 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mult=256
+XLC7 0 c7 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mult=128
+XLC6 0 c6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mult=64
+XLC5 0 c5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mult=32
+XLC4 0 c4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mult=16
+XLC3 0 c3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mult=8
+XLC2 0 c2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mult=4
+XLC1 0 c1 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mult=2
+XLC0 0 c0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mult=1
+XLCD 0 cd sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mult=1
 
 .options klu
 .control

@@ -34,6 +34,7 @@ XS vin m8 m7 m6 m5 m4 m3 m2 m1 m0 md c8 c7 c6 c5 c4 c3 c2 c1 c0 cd smp eni gn gp
 XA top m8 m7 m6 m5 m4 m3 m2 m1 m0 md c8 c7 c6 c5 c4 c3 c2 c1 c0 cd 0 cdac_array
 XD 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 den tpr eni enb gn gp
 + m8 m7 m6 m5 m4 m3 m2 m1 m0 md c8 c7 c6 c5 c4 c3 c2 c1 c0 cd top vh vcm vref vdd 0 cdac_drv
+* comparator in reset, as while sampling
 XC vh top 0 eni out outb vdd 0 comparator
 Cout out 0 5f
 Coutb outb 0 5f
