@@ -26,6 +26,7 @@ set y_well 4.6     ;# n-well bottom
 set y_sb 5.3       ;# gate drive: SB to its gates
 set y_pt 9.2       ;# PMOS diffusion top
 set y_gp 9.52      ;# GP line, on the PMOS gate contacts
+set y_gn_top 9.99  ;# GN again, beside GP where the plates cross it
 set y_vdd 10.25    ;# n-well tie and VDD rail
 set y_top 11.0     ;# plate pins
 
@@ -121,7 +122,7 @@ proc gate {plate x0 np wp nn wn mirror} {
 # Each column holds one NMOS and one PMOS on a common gate line across the channel; drains
 # cross it on met3. GN leaves from the middle column.
 proc drive {x0} {
-    global pitch y_nb y_pt y_gn y_gp y_sb y_s y_vss y_vdd
+    global pitch y_nb y_pt y_gn y_gp y_gn_top y_sb y_s y_vss y_vdd
     # gate, NMOS drain, width, NMOS source, PMOS drain, width
     set cols {
         {SMP SB 0.42 N1 SB 0.42}
@@ -175,6 +176,8 @@ proc drive {x0} {
     # outputs onto the gate lines, in the middle of the row
     rect metal3 [expr {$dl(2) - 0.2}] $y_gn [expr {$dl(2) + 0.2}] $nm(2)
     via2 $dl(2) $y_gn
+    rect metal3 [expr {$dl(2) - 0.2}] $pm(2) [expr {$dl(2) + 0.2}] $y_gn_top
+    via2 $dl(2) $y_gn_top
     rect metal3 [expr {$dl(4) - 0.2}] $pm(4) [expr {$dl(4) + 0.2}] $y_gp
     via2 $dl(4) $y_gp
     # inputs
@@ -202,6 +205,10 @@ set width $x
 rect metal2 0 [expr {$y_vin - 0.15}] $width [expr {$y_vin + 0.15}]
 rect metal2 0 [expr {$y_gn - 0.14}] $width [expr {$y_gn + 0.14}]
 rect metal2 0 [expr {$y_gp - 0.14}] $width [expr {$y_gp + 0.14}]
+# Every plate line crosses GN as it crosses GP, so that the two gate edges kick it by the same
+# charge either way. With GP alone a plate was left up to 10 mV high after the sampler opened,
+# which its driver was still taking out at the first decision.
+rect metal2 0 [expr {$y_gn_top - 0.14}] $width [expr {$y_gn_top + 0.14}]
 rect metal1 0 [expr {$y_vss - 0.3}] $width [expr {$y_vss + 0.3}]
 rect metal1 0 [expr {$y_vdd - 0.3}] $width [expr {$y_vdd + 0.3}]
 
