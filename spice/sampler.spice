@@ -20,8 +20,9 @@ XMP5 GN SB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.5
 * N: LVT, L 0.25: 7x less off-leak than 0.15
 * P: LVT, L 0.5, twice the width that L 0.35 would take
 * Power-down holds the P gates at VDD, only 0.21 V above a 1.5 V input at 1.71 V. At ff, 85 C
-* L 0.35 drew 95.6 nA from VIN there and L 0.5 draws 6.5 nA. Standard-Vt halves leak less but
-* leave a dead band near 1 V at ss_cold (tau 14 ns).
+* L 0.35 drew 95.6 nA from VIN there; L 0.5 draws 5.5 nA, and 7.8 nA as drawn in 4 um fingers,
+* whose bin leaks more per um. Standard-Vt halves leak less but leave a dead band near 1 V at
+* ss_cold (tau 14 ns).
 * M8: 256 units
 XMNM8 M8 GN VIN VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMPM8 M8 GP VIN VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
