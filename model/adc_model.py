@@ -256,8 +256,8 @@ def read_figures(path, names):
 def converter_from_runs(logs, vref, temp_c):
     """The model's parameters from the block runs of one corner and sample.
 
-    logs maps a deck's name to its log. array_weights, comparator_noise, hold_cap, hold_kick and
-    hold_delay are needed; sampler_tau, comparator_offset, dac_step and hold_droop are taken where
+    logs maps a deck's name to its log. array_weights, comparator_noise, hold_cap and hold_delay
+    are needed; hold_kick, sampler_tau, comparator_offset, dac_step and hold_droop are taken where
     given, and their terms are zero otherwise.
     """
     weights = read_figures(logs["array_weights"], ["c_top_ff"] + [f"c_ff_{p}" for p in PLATES])
@@ -272,14 +272,15 @@ def converter_from_runs(logs, vref, temp_c):
     delay = read_figures(logs["hold_delay"], [f"delay_{k}_ns" for k in range(len(DELAY_LEVELS))])
     conv.delay = tuple(delay[f"delay_{k}_ns"] * 1e-9 for k in range(len(DELAY_LEVELS)))
 
-    # input steps of +VREF/2, -VREF/2 and none
-    held = read_figures(logs["hold_kick"], ["d_up_uv", "d_down_uv", "d_still_uv"])
-    up = (held["d_up_uv"] - held["d_still_uv"]) * 1e-6
-    down = (held["d_down_uv"] - held["d_still_uv"]) * 1e-6
-    step = vref / 2
-    conv.kick = (up - down) / (2 * step)
-    conv.kick_square = (up + down) / (2 * step ** 2)
 
+    if "hold_kick" in logs:
+        # input steps of +VREF/2, -VREF/2 and none
+        held = read_figures(logs["hold_kick"], ["d_up_uv", "d_down_uv", "d_still_uv"])
+        up = (held["d_up_uv"] - held["d_still_uv"]) * 1e-6
+        down = (held["d_down_uv"] - held["d_still_uv"]) * 1e-6
+        step = vref / 2
+        conv.kick = (up - down) / (2 * step)
+        conv.kick_square = (up + down) / (2 * step ** 2)
     if "sampler_tau" in logs:
         tau = read_figures(logs["sampler_tau"], [f"tau_{k}" for k in range(len(TAU_LEVELS))])
         conv.tau = tuple(tau[f"tau_{k}"] * 1e-9 for k in range(len(TAU_LEVELS)))

@@ -26,11 +26,13 @@ CELLS = ("sampler", "cdac_array", "cdac_drv", "comparator", "vcm_gen", "pwr_swit
 KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 # A draw runs only the decks whose terms the seed moves and the figures use. The offset shifts
-# every code alike, and the settling residues and the droop are run at nominal only, which prints
-# the figures without them beside the full ones (the *_draw_terms figures) to show what they move.
+# every code alike, and the settling residues, the droop and the sampling kick (about 15 uV for
+# each volt of input step) are run at nominal only, which prints the figures without them beside
+# the full ones (the *_draw_terms figures) to show what they move.
 # The sampler's own lag (sampler_tau) is printed at nominal beside the hold's delay, which holds it.
-DRAW_DECKS = ("array_weights", "comparator_noise", "hold_cap", "hold_kick", "hold_delay")
-NOMINAL_DECKS = DRAW_DECKS + ("sampler_tau", "comparator_offset", "dac_step", "hold_droop", "codes")
+DRAW_DECKS = ("array_weights", "comparator_noise", "hold_cap", "hold_delay")
+NOMINAL_DECKS = DRAW_DECKS + ("hold_kick", "sampler_tau", "comparator_offset", "dac_step",
+                              "hold_droop", "codes")
 KIT_DECKS = ("comparator_offset", "codes")
 
 # ngspice's own failures; a failed operating point is adcmeas's check
@@ -236,7 +238,7 @@ def main(argv=None):
         print_figure("sndr60_ok", int(sndr >= 60))
     else:
         draw_terms = dataclasses.replace(conv, offset=0.0, hold_residue=0.0, main_residue=0.0,
-                                         copy_residue=0.0, droop=0.0)
+                                         copy_residue=0.0, droop=0.0, kick=0.0, kick_square=0.0)
         dnl_draw, inl_draw = adc_model.linearity(draw_terms)
         sndr_draw, _ = adc_model.sine_test(draw_terms, np.random.default_rng(0))
         print_figure("dnl_max_draw_terms_lsb", float(np.max(np.abs(dnl_draw))))

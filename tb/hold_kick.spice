@@ -23,7 +23,9 @@ RIN vs vin 500
 * From the operating point in sampling, the plates take the previous conversion's end state
 * (main plates at dmprev, copy plates at dcprev) from 150 ns. The new conversion's cycle 12
 * starts at t12: TPR rises and DEN falls, SMP rises half a cycle later, TPR falls 2.5 cycles
-* after t12 (the hold, at 1261.5 ns), and SMP falls and DEN rises half a cycle after that.
+* after t12 (the hold, at 1261.5 ns), and SMP falls and DEN rises half a cycle after that. The
+* data lines take their start values half a cycle before the hold, on the rising edge into
+* cycle 1, as the logic loads them.
 VENI eni 0 {vdd}
 VENB enb 0 0
 VTPR tpr 0 PWL(0 {vdd} 100n {vdd} 100.2n 0 {t12} 0 {t12+0.2n} {vdd}
@@ -32,8 +34,8 @@ VSMP smp 0 PWL(0 {vdd} 150n {vdd} 150.2n 0 {t12+0.5*tclk} 0 {t12+0.2n+0.5*tclk} 
 + {t12+3*tclk} {vdd} {t12+0.2n+3*tclk} 0)
 VDEN den 0 PWL(0 0 150n 0 150.2n {vdd} {t12} {vdd} {t12+0.2n} 0
 + {t12+3*tclk} 0 {t12+0.2n+3*tclk} {vdd})
-VDM dm 0 PWL(0 {dmprev*vdd} {t12+2.5*tclk} {dmprev*vdd} {t12+0.2n+2.5*tclk} 0)
-VDC dc 0 PWL(0 {dcprev*vdd} {t12+2.5*tclk} {dcprev*vdd} {t12+0.2n+2.5*tclk} {vdd})
+VDM dm 0 PWL(0 {dmprev*vdd} {t12+2*tclk} {dmprev*vdd} {t12+0.2n+2*tclk} 0)
+VDC dc 0 PWL(0 {dcprev*vdd} {t12+2*tclk} {dcprev*vdd} {t12+0.2n+2*tclk} {vdd})
 
 * FRONT END AS IN THE CONVERTER, COMPARATOR IN RESET
 XS vin m8 m7 m6 m5 m4 m3 m2 m1 m0 md c8 c7 c6 c5 c4 c3 c2 c1 c0 cd smp eni gn gp vdd 0 sampler

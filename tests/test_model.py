@@ -200,6 +200,14 @@ class Reader(unittest.TestCase):
         self.assertAlmostEqual(conv.kick_square * 1e6, -36.855, places=2)
         self.assertAlmostEqual(conv.droop, -5.20246, places=6)
 
+    def test_kick_left_out(self):
+        # a draw runs no hold_kick deck: its terms are zero and the rest is read alike
+        logs = self.logs()
+        del logs["hold_kick"]
+        conv = adc_model.converter_from_runs(logs, 1.5, 85)
+        self.assertEqual((conv.kick, conv.kick_square), (0.0, 0.0))
+        self.assertAlmostEqual(conv.delay[2], 0.955986e-9, places=15)
+
     def test_a_broken_run_fails(self):
         for deck in ("array_weights", "comparator_noise", "hold_cap", "hold_kick", "hold_delay",
                      "hold_droop", "sampler_tau"):

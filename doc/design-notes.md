@@ -468,3 +468,66 @@ every other block schematic); `doc/model.md` has the model and its runs.
   rows, each up to a met2 bridge between two row shields. The extracted netlist has no floating
   node: M8 now has 276 fF and TOP 128 fF to VSS. The worst weight error is 0.016 to 0.027 LSB
   (`signoff run signoff/cdac_array.toml`, SIGNOFF PASS).
+- **The sampler's input current in power-down (E2).** Symptom: VIN drew 95.6 nA at ff, 85 C,
+  1.71 V with a 1.5 V input and the plates parked (1.67 nA at 1.89 V). Cause: the LVT PMOS halves
+  of L 0.35 hold their gate at VDD, only 0.21 V above the input. Standard-Vt halves at L 0.15 drew
+  13.4 nA; at L 0.18 and three times the width 1.1 nA, but at ss_cold both halves of a switch sat
+  below threshold near a 1.0 V input (tau 13.9 ns there, settling 0.85 LSB). LVT at L 1.0 and three
+  times the width drew 1.5 nA but its tau(VIN) spread at ss_hot was 1.54 ns. Fix: LVT PMOS at L 0.5
+  with twice the width, and a GP driver of twice the size. Sampler alone: 7.77 nA drawn (5.55 nA on
+  the schematic, as the 4 um fingers leak more a um than one 16 um device); tau(VIN) spread at
+  ss_hot 1.22 ns (1.24 ns with the former switches on the same bench). The sleep bench prints
+  the input's current, with rows vin_sleep and vin_sleep_low_supply.
+- **sampler_tau on an ideal VCM (E4).** The deck now holds TOP through the VCM generator with the
+  comparator on it. The first version took tau from the input current, which VCM's own recovery
+  from each ramp swamped (tau of -149 to -473 ns), and read settling against VCM before the step,
+  which moves by 0.1 V after a full-scale step (73 LSB). Both are now read from the held voltage,
+  plates against TOP - VH, with the drift before each step removed. The tau figures are about
+  2 to 4 ns rather than 9 ns, as TOP's own delay is no longer counted in them.
+- **The sampler's plate lines crossed GP alone.** Symptom: once drawn, the droop in hold rose to
+  48 V/s (0.13 LSB, over its 0.1 LSB budget) and the model's DNL to 0.20 LSB at ss_hot. Cause: GP's
+  edge left the one-unit plates about 10 mV high through the wiring, and their drivers were still
+  pulling them at the first decision. Fix: a second GN line beside GP, so each plate line takes
+  equal and opposite kicks (8.8 V/s, DNL 0.104 LSB).
+- **The main-against-copy bench read 22 LSB at first.** It read the plates after the sampler
+  opened, which is injection onto floating plates that bottom-plate sampling never passes to TOP.
+  It now reads at TOP's hold instant: 0.001 to 0.004 LSB.
+- **The kit's MOS generator draws at the origin.** Every device of the first sampler drawing
+  landed at (0, 0). Each size is now drawn in its own cell and placed.
+- **The comparator's first drawing had 1.04 mV of offset.** Cause: DN carried 1.17 fF to CLKI
+  against 0.87 fF on DP; swapping coupling capacitors in the extracted netlist gave about 4.6 mV
+  for each fF of difference. Fix: CLKI, VDD and VSS run on both sides of the core, CLKI crosses DP
+  and DN twice each, and both buffer stages sit in the latch rows. DP and DN now differ by 0.04 fF
+  on CLKI and the nominal offset is 0.027 to 0.082 mV over the corners (row offset_nominal).
+- **The drawn comparator was slower.** The first drawing took 40.5 ns to decide 0.1 LSB at
+  ss_cold, against 30.2 ns on the schematic and the 40 ns budget. Lanes moved over the devices cut
+  the wiring from 187 to 137.5 fF and the decision to 36.6 ns (a scratch deck; no bench judges it).
+- **C_H larger than TOP once drawn.** At 1147 units its strips and sheet add about 0.32 fF a unit,
+  3445 against TOP's 3132 fF at tt. At 1036 units it matches within 1 % at tt, ss_cold and ff_hot,
+  so a run on the schematic of cdac_drv now sees C_H 10 % small (about 0.44 LSB of injection at tt).
+- **Injection of 0.49 LSB with the drivers extracted.** Cause: TPRE and TPRD ran on long adjacent
+  rails, and TPRE's rise kicked TPRD to 1.91 V at ss_cold, which delayed the equaliser's opening.
+  Fix: the equaliser's delay inverters sit in their own column with a VDD track between the two.
+  Injection at tt fell to 0.187 LSB.
+- **LVS found 141 groups of C_H.** Vias drawn at the cut's size gave Magic no cut; each via is now
+  drawn with its enclosure.
+- **Driver faults no longer reached the converter.** With the drivers' layout key in place the
+  converter simulates the extracted block, so a patch of the netlist alone changes nothing there.
+  Each driver fault now patches the netlist and the layout script alike.
+- **The drivers start later.** DENB and DENQ carry their drawn wiring, so the first driver conducts
+  13 ns after the sampler is off at tt (3.96 ns before), 17.3 ns at ss_cold. The plates still
+  settle in time and every code is exact; converting power rose by about 0.7 uW at tt.
+- **The model read 2 to 3 LSB from the transistors once the drivers were drawn.** Symptom: the
+  first CI run with all four blocks extracted missed model_agree at every corner (2, 2, 2 and 3
+  LSB); the model's kick was 1850 uV for each volt of input step at tt, against -21 uV/V before,
+  while the transistor codes were exact. Cause: `tb/hold_kick.spice` switched the drivers' data
+  lines to their start values on the hold edge itself, and the drawn drivers couple those lines
+  onto TOP and VH. The logic loads them on the rising edge into cycle 1, half a cycle before the
+  hold, while TOP and VH are still held at VCM. With the drivers' schematic the same deck read
+  -23 uV/V. Fix: the deck loads the data lines half a cycle before the hold, as the logic does
+  (-14 uV/V at tt, -15 uV/V at ff_hot, where the model then read the same eight codes as the
+  transistors).
+- **The sampling kick in the draws.** At about 15 uV for each volt of input step, 0.02 LSB for a
+  full-scale step, the kick is now run at nominal only, as the residues and the droop are; the
+  nominal run prints the figures without it (the *_draw_terms figures). This takes `hold_kick`,
+  about 11 s, out of each of the 101 draws.

@@ -22,10 +22,11 @@ analogue blocks. It is for simulation only; the flow reads `rtl/sar_ctrl.sv` alo
 
 | block | model |
 |---|---|
-| pwr_switch | RGOOD rises RGOOD_DELAY_NS (6 ns) after EN, falls with it at once; shorter EN pulses are lost |
+| pwr_switch | ENB rises once EN has been low for FILTER_NS (52 ns) and falls with EN's rise; ENI falls PARK_NS (22 ns) after ENB and rises with EN; RGOOD rises RGOOD_DELAY_NS (6 ns) after ENI and falls with it. The delays are inertial, so shorter pulses are lost, as in the power switch's RC stages |
+| reset switches | ENB takes TOP back to VCM whatever the plates hold, and resets the logic (its `en` is ENB inverted) |
 | sampler, TOP and VH reset | on tpr's fall VIN is held and VH takes VCM_V (0.8 V) |
 | split-MSB DAC | TOP = VCM + sum w (plate - VIN) / 1024, main and copy plates 256..1 and a dummy each: TOP = VCM - VIN + VREF/2 at the start, a main plate up on an up decision, a copy plate down on a down decision |
-| comparator | decides VH > TOP on the strobe's rise, output DECIDE_NS (10 ns) later, held until the next strobe, reset by EN |
+| comparator | decides VH > TOP on the strobe's rise, output DECIDE_NS (10 ns) later, held until the next strobe, reset by ENI |
 
 Offset, noise, settling and VCM's movement are left to the transistor benches and the model.
 
@@ -35,8 +36,11 @@ Offset, noise, settling and VCM's movement are left to the transistor benches an
 clock edge and converts every code at (k + 0.5) LSB, k = 0..1023, then the architecture's
 eight inputs in its order, then overrange inputs (VREF + 0.1 V, VREF + 0.5 LSB, -0.1 V,
 -0.5 LSB), each followed by a far in-range code. It then powers down mid-conversion and wakes
-with EN 1 ns after a rising edge, and again 1 ns before one. Every conversion is judged,
-the first after each wake too. On every change of the controls it checks:
+with EN 1 ns after a rising edge, and again 1 ns before one. Last come EN-low runts during the
+decisions: 5, 15 and 30 ns pulses, each of which must leave its conversion to present its own
+code, and pulses of 80 ns (ENB only) and 300 ns (a power-down), each of which must abort the
+conversion, so that the next code comes from a fresh one, over 13 cycles later, of the input set
+as EN returns. Every conversion is judged, the first after each wake too. On every change of the controls it checks:
 
 - the code against floor(VIN / LSB), saturated at 0 and 1023;
 - tpr never high with den, den never high with smp, the strobe only while den is high and only on
@@ -47,9 +51,12 @@ the first after each wake too. On every change of the controls it checks:
 - drdy rises on the rising edge of cycle 12 (10.5 cycles after the hold) with tpr up and den
   down, and lasts one cycle;
 - the first code at most 24 cycles after EN;
-- in power-down every control low, the plates parked, D and DRDY low.
+- in power-down every control low, the plates parked, D and DRDY low, once ENB has risen.
 
-Figures: checks = 96381, failures = 0, first_code_cycles = 23.003 (the latest first code).
+Figures (`SIGNOFF_DIR=build/logic bash scripts/logic_bench.sh`, 2026-12-25, with the runts):
+checks = 97051, failures = 0, first_code_cycles = 23.003 (the latest first code). A scratch copy
+of the view whose logic took its reset from ENI, with no filter on ENB, failed 8 checks, among
+them 575 presented for 600 after the 5 ns runt.
 
 ## The reset test
 
