@@ -1,6 +1,6 @@
 """Picture of a GDS for the docs, drawn with the kit's KLayout layer colours.
 
-Usage: klayout -zz -r scripts/layout_png.py -rd gds=GDS -rd png=PNG [-rd width=800]
+Usage: klayout -zz -r scripts/layout_png.py -rd gds=GDS -rd png=PNG [-rd size=1200]
 
 A capacitor array shows metal, capm and vias alone; a block with devices shows every drawn layer.
 """
@@ -18,7 +18,7 @@ DEVICE_LAYERS = {(65, 20), (65, 44), (64, 20), (66, 20), (67, 20), (66, 44), (67
 
 gds = globals().get("gds")
 png = globals().get("png")
-width = int(globals().get("width", "800"))
+size = int(globals().get("size", "1200"))  # pixels along the longer side
 if not gds or not png:
     raise SystemExit("usage: klayout -zz -r scripts/layout_png.py -rd gds=GDS -rd png=PNG")
 
@@ -39,7 +39,11 @@ for layer in view.each_layer():
     drawn = (layer.source_layer, layer.source_datatype)
     layer.visible = drawn in SHOWN or (has_devices and drawn in DEVICE_LAYERS)
 view.max_hier()
-view.zoom_fit()
-box = view.box()
-height = int(width * box.height() / box.width())
+box = top.dbbox()
+if box.width() >= box.height():
+    width, height = size, max(1, int(size * box.height() / box.width()))
+else:
+    width, height = max(1, int(size * box.width() / box.height())), size
+view.resize(width, height)
+view.zoom_box(box)
 view.save_image(png, width, height)
