@@ -48,8 +48,8 @@ Coutb outb 0 5f
 * SEARCH
 * The threshold is bracketed in +-20 mV of VIN (about 6 sigma of the offset) and halved eight
 * times, to 0.16 mV. Against eleven halvings the offsets of three draws at tt moved by 0.03 to
-* 0.05 mV, for three runs a search less. Both ends must have moved, or the offset lies outside the range and
-* no figure is printed.
+* 0.05 mV, for three runs a search less. Both ends must have moved, or the offset lies outside
+* the range and no figure is printed.
 .options klu
 .control
 set num_threads=1

@@ -36,68 +36,72 @@ conversion, input 0 to 1.5 V through the hub's source (1 LSB = 1.465 mV).
 
 ## Results
 
-Figures from the whole sign-off runs that `.ci/run` made in a clean clone of commit 2d42e7d on
-2026-12-25 (`signoff run signoff/orgel_split.toml`, SIGNOFF PASS; `signoff run
-signoff/cdac_array.toml`, SIGNOFF PASS). The column "netlist" says what was simulated.
-"Extracted array" means the converter's capacitor array is the netlist extracted from its layout
-(`layout/cdac_array.tcl`) and every other block is transistors from its SPICE netlist;
-"schematic" means no extracted layout takes part; "model" is the converter model, whose
-parameters come from block runs with the extracted array. signoff prints the transistor rows as
-"met on the schematic" because blocks other than the array are not drawn. Worst value over the
-corners each row is judged at (tt; ss_cold -20 C 1.71 V; ss_hot 85 C 1.71 V; ff_hot 85 C
-1.89 V). The datasheet (`doc/datasheet.md`) gives min, typ and max of each.
+Figures from the whole sign-off runs that `.ci/run` made in a clean clone of commit 95857c5 on
+2026-12-25 (`signoff run` on each configuration in `signoff/`: SIGNOFF PASS for the converter,
+the array, the comparator, the sampler and the drivers). "Four blocks extracted" means the
+converter's capacitor array, comparator, sampler and drivers are the netlists extracted from
+their layouts and the VCM generator and power switch are their SPICE netlists; signoff prints
+these rows as "met on the schematic" because those two are not drawn yet. "Schematic" means no
+extracted layout takes part; "model" is the converter model, whose parameters come from block
+runs with the four blocks extracted. Worst value over the corners each row is judged at (tt;
+ss_cold -20 C 1.71 V; ss_hot 85 C 1.71 V; ff_hot 85 C 1.89 V). The datasheet
+(`doc/datasheet.md`) gives min, typ and max of each.
 
 | row | limit | figure | where | netlist | status |
 |---|---|---|---|---|---|
-| codes_typ: worst code error, eight inputs, tt | 2 LSB | 0 LSB | tt | extracted array | met |
-| codes_all: worst code error, every corner | 3 LSB | 0 LSB | every corner | extracted array | met |
-| wake_first: first code against settled code | 2 LSB | 0 LSB | every corner | extracted array | met |
-| wake_latency: enable to first code | 2 periods | 1.770 periods | every corner | extracted array | met |
-| sleep: power-down supply plus reference current | 100 nA | 1.42 nA | ff_hot | extracted array | met |
-| sleep_stretch | 30 nA | 1.42 nA | ff_hot | extracted array | met |
-| power: supply plus reference, converting | 45 uW | 18.48 uW | tt | extracted array | met |
-| model_lin: draws with \|DNL\| <= 0.5 and \|INL\| <= 1 LSB | 0.95 | 1.00 (worst DNL 0.327, worst INL 0.257 LSB) | ss_hot, 100 draws | model | met |
-| model_sndr: draws at 58 dB (median draw) | 0.5 | 1.00 (SNDR 59.97 to 60.67 dB, median 60.44) | ss_hot, 101 draws | model | met |
+| codes_typ: worst code error, eight inputs, tt | 2 LSB | 0 LSB | tt | four blocks extracted | met |
+| codes_all: worst code error, every corner | 3 LSB | 0 LSB | every corner | four blocks extracted | met |
+| wake_first: first code against settled code | 2 LSB | 0 LSB | every corner | four blocks extracted | met |
+| wake_latency: enable to first code | 2 periods | 1.770 periods | every corner | four blocks extracted | met |
+| sleep: power-down supply plus reference current | 100 nA | 1.49 nA | ff_hot | four blocks extracted | met |
+| sleep_stretch | 30 nA | 1.49 nA | ff_hot | four blocks extracted | met |
+| power: supply plus reference, converting | 45 uW | 19.88 uW | tt | four blocks extracted | met |
+| model_lin: draws with \|DNL\| <= 0.5 and \|INL\| <= 1 LSB | 0.95 | 1.00 (worst DNL 0.332, worst INL 0.262 LSB) | ss_hot, 100 draws | model | met |
+| model_sndr: draws at 58 dB (median draw) | 0.5 | 1.00 (SNDR 59.99 to 60.71 dB, median 60.57) | ss_hot, 101 draws | model | met |
 | model_sndr_stretch: draws at 60 dB | 0.5 | 0.99 | ss_hot, 101 draws | model | met |
-| model_agree: worst model code against transistor code, eight inputs | 1 LSB | 0 LSB | every corner | model and extracted array | met |
-| vcm_stability: FVF loop phase margin, both loads | 45 deg | 60.0 deg | ss_cold (64.5 at ff_hot) | extracted array | met |
-| vcm_startup: VCM within 1 % after enable | 5 us | 3.76 us | ss_cold | extracted array | met |
+| model_agree: worst model code against transistor code, eight inputs | 1 LSB | 0 LSB | every corner | model and four blocks extracted | met |
+| vcm_stability: FVF loop phase margin, both loads | 45 deg | 60.0 deg | ss_cold (64.4 at ff_hot) | four blocks extracted | met |
+| vcm_startup: VCM within 1 % after enable | 5 us | 3.77 us | ss_cold | four blocks extracted | met |
 | logic_bench: failed checks of the self-checking bench | 0 | 0 | no corner | RTL in the behavioural view | met |
 | logic_reset: unknown outputs after reset | 0 | 0 | no corner | RTL | met |
 | flow_setup, flow_hold: routed sar_ctrl at 2.6 MHz, 5 % derate | 0 ns | 9.00 ns (slow), 0.125 ns (fast) | slow and fast Liberty | routed netlist, OpenRCX | met |
 | flow_route: DRC violations after routing | 0 | 0 | | routed netlist | met |
-| weight_error: worst systematic bit weight, array alone (cdac_array) | 0.15 LSB | 0.028 LSB | ff_hot | extracted array | met; DRC (Magic, KLayout) clean, LVS match |
-| model_sndr_nominal: nominal SNDR (project row) | 58 dB | 60.52 dB | ss_hot | model | met |
+| weight_error: worst systematic bit weight, array alone (cdac_array) | 0.15 LSB | 0.027 LSB | ff_hot | extracted array | met; DRC (Magic, KLayout) clean, LVS match |
+| offset_nominal: offset with nominal devices, comparator alone (comparator) | 0.73 mV | 0.082 mV | ss_hot | extracted comparator | met; DRC clean, LVS match |
+| main_copy: main plate against its copy, sampler alone (sampler) | 0.1 LSB | 0.0038 LSB | ff_hot | extracted sampler | met; DRC clean, LVS match |
+| drv_injection: reset and hold injection difference, drivers alone (cdac_drv) | 0.3 LSB | -0.065 LSB | ff_hot | extracted drivers | met; DRC clean, LVS match |
+| model_sndr_nominal: nominal SNDR (project row) | 58 dB | 60.61 dB | ss_hot | model | met |
 | logic_start: starts unlike the architecture's (project row) | 0 | 0 | no corner | RTL | met |
-| rail_good: EN to RGOOD (project row) | 384 ns | 5.41 ns | ss_hot | schematic | met |
-| power_all: power at every corner (project row) | 45 uW | 22.32 uW | ff_hot (15.95 to 18.48 at the others) | extracted array | met |
-| sleep_low_supply: sleep at ff, 85 C, 1.71 V (project row) | 30 nA | 1.27 nA | ff_hot at 1.71 V | extracted array | met |
-| sleep_entry_top, sleep_entry_hold, sleep_entry_high: TOP and VH from a power-down mid-conversion (project rows) | -0.05 V | 22 nV; 22 nV; 0.898 V below VDD | every corner | extracted array | met |
-| top_min_codes, top_min_wake: lowest TOP (project rows) | -0.05 V | -17.6 mV | ff_hot | extracted array | met |
-| injection: reset and hold injection difference (project row) | 0.3 LSB | 0.205 LSB | tt | extracted array | met |
-| dac_mismatch: sigma of the mid-code DNL, 30 draws (project row) | 0.12 LSB | 0.089 LSB | tt (0.084 at ss_hot) | extracted array | met |
-| comparator_offset: sigma of the offset as loaded, 30 draws (project row) | 5 mV | 3.32 mV | ss_hot (3.19 at tt) | extracted array | met |
-| device_leak, device_leak_lvt: worst off current per um (project rows) | 100, 1000 nA/um | 43.9, 850 nA/um | ff_hot | schematic | met |
+| rail_good: EN to RGOOD (project row) | 384 ns | 5.42 ns | ss_hot | schematic | met |
+| runt_filter: EN low to ENB, the runt filter (project row) | at least 36 ns | 43.3 ns | ff_hot | schematic | met |
+| runt_codes: codes around EN-low runts of 5, 15, 30 and 300 ns (project row) | 2 LSB | 0 LSB | every corner | four blocks extracted | met |
+| vin_sleep, vin_sleep_low_supply: input current in power-down (project rows) | 10 nA | 1.06 nA; 7.76 nA at 1.71 V | ff_hot | four blocks extracted | met |
+| power_all: power at every corner (project row) | 45 uW | 23.91 uW | ff_hot (17.22 to 19.88 at the others) | four blocks extracted | met |
+| sleep_low_supply: sleep at ff, 85 C, 1.71 V (project row) | 30 nA | 1.35 nA | ff_hot at 1.71 V | four blocks extracted | met |
+| sleep_entry_top, sleep_entry_hold, sleep_entry_high: TOP and VH from a power-down mid-conversion (project rows) | -0.05 V | 21 nV; 21 nV; 0.899 V below VDD | every corner | four blocks extracted | met |
+| top_min_codes, top_min_wake: lowest TOP (project rows) | -0.05 V | -15.6 mV | ff_hot | four blocks extracted | met |
+| injection: reset and hold injection difference (project row) | 0.3 LSB | 0.205 LSB | tt | four blocks extracted | met |
+| dac_mismatch: sigma of the mid-code DNL, 30 draws (project row) | 0.12 LSB | 0.089 LSB | tt (0.084 at ss_hot) | four blocks extracted | met |
+| comparator_offset: sigma of the offset as loaded, 30 draws (project row) | 5 mV | 2.97 mV | ss_hot (2.90 at tt) | four blocks extracted | met |
+| device_leak, device_leak_lvt: worst off current per um (project rows) | 100, 1000 nA/um | 43.9, 68.2 nA/um | ff_hot | schematic | met |
 
-Power of the whole IP at tt: 18.48 uW of transistors (VDD and VREF) and 9.83 uW of logic from
-OpenSTA on the routed `sar_ctrl` with the activity of 64 conversions, at most 28.3 uW in all
+Power of the whole IP at tt: 19.88 uW of transistors (VDD and VREF) and 9.83 uW of logic from
+OpenSTA on the routed `sar_ctrl` with the activity of 64 conversions, at most 29.7 uW in all
 (the transistor benches carry a stand-in for the logic's clock load, so the sum counts about
 1.7 uW twice; split by block in the datasheet). At every corner the eight codes (1020, 3, 853,
-200, 682, 341, 512, 511) came out exact, and the five planted faults of the converter's
-configuration were each caught: a minimum-length header (sleep, 537 nA), the drivers' leaking
-bin (device_leak, 1508 nA/um), the drivers' standard output PMOS (sleep_low_supply, 66.6 nA), a
-2 um TOP-VH equaliser (model_sndr_nominal, 54.19 dB) and a logic slip that clears the main
-plate instead of the copy on a down decision (logic_bench, 1025 failed checks); the array's
-configuration caught a unit wired to its neighbour's plate (LVS). `make
-test` took 1976 s on 8 cores, over the 30 minutes CI is given; codes decks took 530 to 685 s
-and wake decks 350 to 390 s of wall time, model draws 34 to 58 s, one ngspice thread each with
-seven other runs beside them. The CI run of the next commit, 5c7e3f3, which changed only
-documents, plots and the pending list, read every figure the same in 1656 s (codes decks 401
-to 418 s), so the same benches' times move by a fifth or more from run to run
-(`signoff/pending`).
-Outside CI: the crossings are in `doc/crossings.md`, the converter under three mismatch draws
-in `doc/error-budget.md`, the converter near Nyquist against the model in `doc/model.md`.
-Everything not yet built or not yet met is listed in `signoff/pending`.
+200, 682, 341, 512, 511) came out exact. The planted faults were each caught: in the
+converter's configuration a minimum-length header (sleep), the drivers' leaking bin
+(device_leak), the drivers' standard output PMOS (sleep_low_supply), a 2 um TOP-VH equaliser
+(model_sndr_nominal) and a logic slip that clears the main plate instead of the copy on a down
+decision (logic_bench); in the blocks' own configurations, by LVS, an array unit wired to its
+neighbour's plate, a crossed finger of the comparator's input pair, a copy plate's line run
+onto its main plate in the sampler, and VH's reset switch drawn narrower than TOP's. `make
+test` took 1581 s on 8 cores and used 189.8 CPU-minutes, over the 150 that leave a 2-core
+machine room in CI's 120 minutes (`signoff/pending`, rows ci-cpu and sim-time). Outside CI: the
+crossings are in `doc/crossings.md`, the converter under three mismatch draws in
+`doc/error-budget.md`, the converter near Nyquist against the model in `doc/model.md`; these
+were run with the array alone drawn. Everything not yet built or not yet met is listed in
+`signoff/pending`.
 
 ## Setting up and running
 
@@ -112,11 +116,11 @@ line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every failure is on t
     make            # builds the logic for d_cosim and converts the eight inputs at typical
     make test       # builds everything, runs the script tests, runs signoff on each configuration
 
-`make` draws the array (`make gds`) and prints the eight codes against their ideal values and
-the bench's figures, on the extracted array. `make test` is what CI runs; it ends with the
-pending list. Outside CI, `make crossings` runs each block's shortest bench at the four
+`make` draws every block's layout (`make gds`) and prints the eight codes against their ideal
+values and the bench's figures, on the four extracted blocks. `make test` is what CI runs; it
+ends with the pending list, and `.ci/run` prints its wall and CPU time. Outside CI, `make crossings` runs each block's shortest bench at the four
 crossings of `offline/crossings.toml` and `make codes-mc` the converter under three fixed
-mismatch draws; `make png` redraws the layout's picture. `make logic` runs the logic's
+mismatch draws; `make png` redraws the layouts' pictures. `make logic` runs the logic's
 self-checking bench and reset test, `make flow` takes `sar_ctrl` through the stock flow, and
 `make nyquist` converts a near-Nyquist sine on transistors at ss_hot and compares each code with
 the model's. `make plots PLOT_RUN="name"` redraws the datasheet's plots from the folder of a

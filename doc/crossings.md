@@ -16,7 +16,8 @@ to `build/crossings/`.
 ## Results
 
 `make crossings` of 2026-12-25 on the design as committed with this table (schematic blocks; the
-benches that load the array simulate the extracted array). Each figure is judged against the row
+benches that load the array simulate the extracted array). The run with the other blocks drawn
+follows in the next section. Each figure is judged against the row
 that reads it at the locked corners, or against the budget named beside it where no row reads it.
 
 | block | bench | crossing | figure | judged against | met |
@@ -49,6 +50,29 @@ that reads it at the locked corners, or against the budget named beside it where
 | pwr_switch | pwr_wake | ff_hot_lv | 4.6 ns | 384 ns | yes |
 | pwr_switch | pwr_wake | ss_hot_rclow | 5.0 ns | 384 ns | yes |
 | pwr_switch | pwr_wake | ff_cold_rchigh | 3.4 ns | 384 ns | yes |
+
+## With the comparator, sampler and drivers drawn
+
+`make crossings` of 2026-12-25 on the circuits of commit 95857c5, with the comparator, sampler and drivers
+extracted as well as the array (`offline/crossings.toml` now carries their layout keys). The
+sampler is the repaired one (LVT PMOS at L 0.5), `sampler_tau` and `dac_step` hold through the
+VCM generator with the comparator on TOP, and `pwr_wake` also reads the runt filter.
+
+| block | bench | ss_cold_hv | ff_hot_lv | ss_hot_rclow | ff_cold_rchigh | judged against | met |
+|---|---|---|---|---|---|---|---|
+| sampler | sampler_tau: tau(VIN) spread | 0.76 ns | 0.70 ns | 0.94 ns | 0.61 ns | 1.5 ns | yes |
+| sampler | sampler_tau: settling error after 770 ns | 0.113 LSB | 0.112 LSB | 0.105 LSB | 0.121 LSB | 0.25 LSB | yes |
+| cdac_drv | dac_step: injection difference | 0.124 LSB | 0.084 LSB | 0.146 LSB | 0.276 LSB | row injection, 0.3 LSB | yes |
+| cdac_drv | dac_step: bit-8 residue at 180 ns | 0.065 LSB | 0.091 LSB | 0.102 LSB | 0.055 LSB | 0.25 LSB | yes |
+| comparator | comparator_noise | 76.5 uV | 107.7 uV | 109.8 uV | 75.7 uV | 150 uV | yes |
+| comparator | comparator_offset, VH - TOP at the flip, no mismatch | -0.078 mV | -0.079 mV | -0.148 mV | -0.155 mV | 5 mV sigma budget | yes |
+| vcm_gen | vcm_start | 1.98 us, 0.890 V | 3.11 us, 0.815 V | 2.23 us, 0.810 V | 2.85 us, 0.894 V | 5 us; window 0.70 to 0.95 V | yes |
+| vcm_gen | vcm_loop | 63.6 deg | 61.8 deg | 60.8 deg | 64.5 deg | 45 deg | yes |
+| pwr_switch | pwr_wake: EN to RGOOD | 3.7 ns | 4.5 ns | 5.0 ns | 3.4 ns | 384 ns | yes |
+| pwr_switch | pwr_wake: runt filter | 48.8 ns | 56.7 ns | 67.5 ns | 39.8 ns | row runt_filter, 36 ns | yes |
+
+The injection difference at ff_cold_rchigh, 0.276 LSB, is the closest to its limit; the filter
+there, 39.8 ns, is the shortest, still over the 30 ns runts it must ignore.
 
 The converter's own benches (codes, wake, sleep) are not part of `make crossings`: each takes
 several CPU-minutes. The one crossing result that showed a converter-level fault was carried

@@ -425,13 +425,39 @@ every other block schematic); `doc/model.md` has the model and its runs.
   delay at 1.35 V read 1.28 ns against 0.96 ns at ss_hot, as TOP had not settled; with a 4 ns
   largest step instead of 2 ns it read 0.33 ns. Both were rejected. The row stays in
   `signoff/pending`.
+- **CPU time over 150 CPU-minutes: three attempts (E5).** `.ci/run` now prints make test's CPU
+  time. The CI run of commit 2d42e7d used 211 CPU-minutes with the array alone drawn; a 2-core
+  machine would need about 106 of CI's 120 minutes. With the comparator, sampler and drivers
+  extracted and the runt bench added, the CI run of commit d1eeae7 used 196.0 and that of
+  95857c5 189.8 (`make test` 1581 s on 8 cores, every configuration SIGNOFF PASS). There the
+  model took about 82 CPU-minutes (four nominal runs of about 530 s, each with its own transistor
+  codes, and 101 draws of 22 to 40 s), the offset search 31 (60 searches of 27 to 36 s), codes
+  27, wake 17, runt 12 and sleep 6.
+  (1) KLU in every transient and operating-point deck. The tool notes give 24 % less CPU for the
+  codes deck; here hold_kick took 11.1 s against 12.4 s on Sparse, and pwr_wake, whose run stopped
+  with 'timestep too small' either way, stays on Sparse. The figures did not move.
+  (2) The offset search halves its bracket eight times instead of eleven (nine runs a search
+  instead of twelve); three draws at tt moved by 0.03 to 0.05 mV.
+  (3) The sampling kick runs at nominal only, which takes `hold_kick` out of each draw (about
+  11 s); CI's total fell by only 6 CPU-minutes between the two runs, as the same decks ran up to
+  a fifth slower beside each other (hold_delay 22.4 s a draw against 24.1 s).
+  Left: a draw is mostly `hold_delay` (24 s), whose six runs the sampling distortion needs at
+  every draw, and the nominal runs repeat the codes deck for the model's agreement, since benches
+  share no results. The next step is a shorter first sampling (WAKE_CYCLES), which shortens every
+  converter deck. The row stays in `signoff/pending`.
 - **SNDR at ss_cold 1.7 dB below ss_hot.** The model's nominal SNDR at ss_cold is 58.86 dB
   against 60.52 at ss_hot (CI run of commit 2d42e7d), though its noise is lower: the hold's delay at ss_cold runs from
   -1.21 ns at 0.15 V to 2.72 ns at 1.35 V (3.93 ns, against 1.82 at ss_hot). The specification
   judges SNDR at ss_hot, where it is met; no draws were run at ss_cold and the high-input delay
-  at -20 C was not reduced.
+  at -20 C was not reduced. With the sampler, drivers and comparator drawn (CI run of commit
+  95857c5) the delay's spread at ss_cold is 4.34 ns and the nominal SNDR there 58.40 dB, against
+  60.61 dB at ss_hot.
 
 ## The signal path drawn
+
+Converter figures in this section from before the drawn comparator, sampler and drivers were
+merged come from benches with the array alone extracted; the CI runs named here have all four
+extracted. Block figures come from each block's own configuration or its scratch decks.
 
 - **An EN-low runt corrupted the conversion and DRDY presented it (E1).** Symptom: at tt with
   VIN at 600.5 LSB, EN low for 15 ns during the decisions made DRDY present 576. Cause: ENB
@@ -476,7 +502,8 @@ every other block schematic); `doc/model.md` has the model and its runs.
   times the width drew 1.5 nA but its tau(VIN) spread at ss_hot was 1.54 ns. Fix: LVT PMOS at L 0.5
   with twice the width, and a GP driver of twice the size. Sampler alone: 7.77 nA drawn (5.55 nA on
   the schematic, as the 4 um fingers leak more a um than one 16 um device); tau(VIN) spread at
-  ss_hot 1.22 ns (1.24 ns with the former switches on the same bench). The sleep bench prints
+  ss_hot 1.22 ns (1.24 ns with the former switches on the same bench), at ss_cold 1.68 ns
+  (1.60 ns), over the 1.5 ns that the sizing aims at ss_hot. The sleep bench prints
   the input's current, with rows vin_sleep and vin_sleep_low_supply.
 - **sampler_tau on an ideal VCM (E4).** The deck now holds TOP through the VCM generator with the
   comparator on it. The first version took tau from the input current, which VCM's own recovery

@@ -7,6 +7,17 @@ of 2026-12-25 at the four corners (tt; ss_cold -20 C 1.71 V; ss_hot 85 C 1.71 V;
 1.89 V). Benches that load the array simulate the extracted array; every other block is its
 schematic. A term that no run has measured says so.
 
+The comparator, sampler and drivers have since been drawn. In the CI run of commit 95857c5, with
+the array, comparator, sampler and drivers extracted, the terms read: comparator noise 91 / 72 /
+99 / 115 uV rms; kT/C 52 / 42 / 50 / 64 uV; C_TOP 3085 fF at tt, C_H 1036 units; comparator
+offset as loaded, referred to VIN, within 0.08 mV of zero, VH - TOP at the flip -0.034 / -0.101 /
+-0.039 / -0.258 mV; injection difference 0.205 / 0.127 / 0.113 / -0.028 LSB; the bit-8 step's
+residue at 180 ns up to 0.10 LSB (149 uV at ff_hot), read now with the VCM generator and the
+comparator on TOP; droop at most 0.025 LSB over a conversion; weight error at most 0.027 LSB;
+offset sigma under mismatch 2.90 mV (tt) and 2.97 mV (ss_hot); the model's nominal SNDR 61.05 /
+58.40 / 60.61 / 60.94 dB (tt / ss_cold / ss_hot / ff_hot). Every term stays inside its budget.
+The tables below keep the earlier runs.
+
 ## Random terms
 
 | term | figure | LSB rms | budget | run |

@@ -76,57 +76,59 @@ The comparator noise is an estimate from `.noise`, because ngspice has no period
 analysis and its devices are silent in a transient. The bench prints it as such.
 
 A draw runs only what its seed moves and its figures need: `array_weights`, `comparator_noise`,
-`hold_cap`, `hold_kick` and `hold_delay`. The offset moves every transition alike, so it leaves
-DNL, INL and SNDR unchanged (the sine keeps 29 LSB from either end, against an offset sigma of
-about 3 LSB). The residues and the droop are taken at nominal only. The nominal run prints its
-figures with those terms removed (dnl_max_draw_terms_lsb, inl_max_draw_terms_lsb,
+`hold_cap` and `hold_delay`. The offset moves every transition alike, so it leaves DNL, INL and
+SNDR unchanged (the sine keeps 29 LSB from either end, against an offset sigma of about 2 LSB).
+The residues, the droop and the sampling kick are taken at nominal only. The nominal run prints
+its figures with those terms removed (dnl_max_draw_terms_lsb, inl_max_draw_terms_lsb,
 sndr_draw_terms_db) to show what a draw leaves out.
 
 ## Runs
 
-From the CI run of 2026-12-25 on commit 2d42e7d (`.ci/run` in a clean clone, `signoff run
-signoff/orgel_split.toml`), extracted array, every other block schematic, eight runs side by side
-on 8 cores.
+From the CI run of 2026-12-25 on commit 95857c5 (`.ci/run` in a clean clone, `signoff run
+signoff/orgel_split.toml`), with the array, comparator, sampler and drivers extracted and the
+VCM generator and power switch schematic, eight runs side by side on 8 cores.
 
 | run | corner | samples | agree_lsb | dnl_max_lsb | inl_max_lsb | sndr_db | wall time |
 |---|---|---|---|---|---|---|---|
-| model | tt | nominal | 0 | 0.066 | 0.074 | 61.05 | 612 s |
-| model | ss_cold | nominal | 0 | 0.077 | 0.070 | 58.86 | 662 s |
-| model | ss_hot | nominal | 0 | 0.100 | 0.089 | 60.52 | 611 s |
-| model | ff_hot | nominal | 0 | 0.075 | 0.089 | 60.86 | 628 s |
-| model_nominal (no transistor codes) | ss_hot | nominal | | 0.100 | 0.089 | 60.52 | 168 s |
-| model | ss_hot | 101 draws | | 0.043 to 0.327 (median 0.149) | 0.051 to 0.257 (median 0.124) | 59.97 to 60.67 (median 60.44) | 34 to 58 s a draw (median 44.4) |
+| model | tt | nominal | 0 | 0.078 | 0.108 | 61.05 | 542 s |
+| model | ss_cold | nominal | 0 | 0.085 | 0.073 | 58.40 | 519 s |
+| model | ss_hot | nominal | 0 | 0.090 | 0.121 | 60.61 | 507 s |
+| model | ff_hot | nominal | 0 | 0.106 | 0.138 | 60.94 | 528 s |
+| model_nominal (no transistor codes) | ss_hot | nominal | | 0.090 | 0.121 | 60.61 | 154 s |
+| model | ss_hot | 101 draws | | 0.039 to 0.332 (median 0.155) | 0.051 to 0.262 (median 0.130) | 59.99 to 60.71 (median 60.57) | 22 to 40 s a draw (median 26.5) |
 
 At every corner the model and the transistors read the same eight codes, each the ideal one.
 All 100 draws of row model_lin have |DNL| <= 0.5 and |INL| <= 1 LSB; all 101 draws reach 58 dB
 and 100 of them 60 dB, so rows model_lin, model_sndr and model_sndr_stretch are met. The nominal
-run's wall time is mostly the transistor converter (codes 444 to 492 s). A draw runs
-`hold_delay` (about 20 s with the machine shared) and `hold_kick` (about 10 s), against the
-architecture's 20 s for the whole draw (`signoff/pending`, row sim-time).
+run's wall time is mostly the transistor converter. A draw is mostly `hold_delay` (about 24 s
+with the machine shared), against the architecture's 20 s for the whole draw (`signoff/pending`,
+row sim-time).
 
 Nominal parameters (tt / ss_cold / ss_hot / ff_hot):
 
 | parameter | figure |
 |---|---|
-| sampling delay at the hold, 0.15 / 0.75 / 1.35 V (hold_delay) | -0.71, -0.41, 0.00 / -1.21, -0.16, 2.72 / -0.86, 0.02, 0.96 / -0.57, -0.34, -0.08 ns |
-| its spread | 0.71 / 3.93 / 1.82 / 0.49 ns |
-| tau(VIN) spread of the sampler alone, printed only | 0.66 / 1.67 / 1.30 / 0.47 ns |
-| comparator noise (.noise estimate) | 95 / 75 / 104 / 122 uV rms |
-| kT/C of VH - TOP | 52 / 42 / 50 / 65 uV rms |
-| C_TOP | 3075 / 3907 / 3910 / 2395 fF |
-| V_os referred to VIN, with the converter's VCM generator | -0.068 / -0.302 / -0.439 / -0.420 mV |
-| k1, k2 | -21.2, +22.1 / -25.7, -13.9 / -19.2, -6.2 / -18.2, -7.3 uV/V, uV/V^2 |
-| D | -3.1 / +7.3 / -6.7 / -2.8 V/s (at most 0.020 LSB over a conversion) |
-| residues | at most 1.1 uV |
+| sampling delay at the hold, 0.15 / 0.75 / 1.35 V (hold_delay) | -2.66, -2.28, -1.91 / -4.03, -3.24, 0.31 / -3.31, -2.55, -1.60 / -1.95, -1.64, -1.45 ns |
+| its spread | 0.75 / 4.34 / 1.71 / 0.50 ns |
+| tau(VIN) spread of the sampler alone, printed only | 0.74 / 1.69 / 1.23 / 0.52 ns |
+| comparator noise (.noise estimate) | 91 / 72 / 99 / 115 uV rms |
+| kT/C of VH - TOP | 52 / 42 / 50 / 64 uV rms |
+| C_TOP | 3085 / 3917 / 3921 / 2406 fF |
+| V_os referred to VIN, with the converter's VCM generator | within 0.08 mV of zero at every corner (the search's resolution) |
+| k1, k2 | -14.2, -2.9 / -1.0, +4.3 / -10.9, -2.4 / -14.7, -5.0 uV/V, uV/V^2 |
+| D | +2.1 / +9.3 / -0.7 / +2.3 V/s (at most 0.025 LSB over a conversion) |
+| residues: hold, bit-8 main, bit-8 copy | 92, 114, 2.5 / 74, 81, 5.8 / 68, 105, 4.9 / 128, 149, 3.3 uV |
 
-Without the terms a draw leaves out, the nominal figures move by at most 0.017 LSB of DNL and
-0.03 dB of SNDR (tt: 61.05 with, 61.02 dB without; ff_hot 60.86 and 60.89). The SNDR difference
-is mostly the offset, which moves the input against the quantiser's levels and so changes the
-pattern of the quantisation error in a 4096-sample record; a draw's own offset, which it does
-not simulate, does the same.
+The residues are read in `dac_step`, which now holds TOP through the VCM generator with the
+comparator on it. They reach 0.1 LSB at 180 ns, where the deck with an ideal VCM and 20 fF for
+the comparator read at most 1.1 uV. The cause was not traced; the comparator's input device,
+whose tail floats between strobes, is the likely path of a slow tail on TOP. The budget for a
+step is 0.25 LSB at 180 ns. Without the terms a draw leaves out, the
+nominal figures move by at most 0.03 LSB of DNL and 0.04 dB of SNDR (tt: 61.05 with, 61.08 dB
+without; ss_cold 58.40 and 58.44).
 
-At ss_cold the hold's delay moves by 3.9 ns over the input range and the nominal SNDR is
-58.86 dB, inside the specification's 58 dB but below the 60 dB stretch; the SNDR rows are judged
+At ss_cold the hold's delay moves by 4.3 ns over the input range and the nominal SNDR is
+58.40 dB, inside the specification's 58 dB but below the 60 dB stretch; the SNDR rows are judged
 at ss_hot only, and no draws were run at other corners.
 
 Near Nyquist (`make nyquist`, outside CI): the whole converter at ss_hot converts 24 samples of

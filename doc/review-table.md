@@ -11,6 +11,9 @@ clone of commit 2d42e7d on 2026-12-25 (extracted array, SIGNOFF PASS), after the
 the comparator's input pair were resized and the offset deck took the converter's VCM generator; its figures are also in the README and the datasheet.
 Where a row says "CI run" alone it means the first. Rows D8 and D9 are findings made after the
 reviews, by the near-Nyquist run and by a CI run; `doc/design_review.rst` does not list them.
+Rows E1 to E6 come from the review of the converter with its array drawn; "CI run of 95857c5" is
+`.ci/run` in a clean clone of that commit on 2026-12-25, with the array, comparator, sampler and
+drivers extracted (SIGNOFF PASS on all five configurations).
 
 | finding | covered by | what the run showed |
 |---|---|---|
@@ -34,3 +37,9 @@ reviews, by the near-Nyquist run and by a CI run; `doc/design_review.rst` does n
 | D7 C_H matched to an estimate | dac_step (row injection) | C_H 1147 units against the extracted TOP of 3.05 pF. Corner runs: injection difference 0.091 / 0.021 / 0.023 / 0.151 LSB. Last CI run, with the 16 um equaliser: 0.205 / -0.033 / -0.140 / 0.098 LSB. |
 | D8 the sampling delay follows the input through the equaliser (found by the near-Nyquist run) | hold_delay in the model; row model_sndr_nominal and its planted fault | See O1: 2.96 to 12.48 ns with the 2 um equaliser, -0.86 to 0.96 ns with the 16 um LVT-NMOS equaliser at ss_hot. |
 | D9 comparator offset sigma over its 5 mV budget (found by the CI run of commit ca0287a) | row comparator_offset | 5.74 (tt) and 5.86 mV (ss_hot) with the 8 x 0.35 um input pair; 3.81 and 3.92 mV with 16 x 0.5 um on the same draws (CI run of bdec238); 3.19 and 3.32 mV on the draws of the last CI run, whose offset deck has the converter's VCM generator. Kick at the flip -0.151 / -0.170 / -0.196 / -0.057 mV (ideal VCM source in the deck), noise 95 / 75 / 104 / 122 uV rms (.noise estimate); every code exact at every corner. |
+| E1 a short EN-low pulse corrupts the conversion and DRDY reports it | bench runt (row runt_codes), pwr_wake (row runt_filter), the logic bench's runts | The power switch now filters ENB, which closes the top-plate switches and resets the logic together. CI run of 95857c5: pulses of 5, 15 and 30 ns in one conversion's decisions leave it to present 600 at every corner, and 300 ns in the next aborts it, so the next code is the wake's 300 (runt_codes 0 LSB); the filter takes 43.3 / 52.1 / 67.9 / 84.9 ns at ff_hot / tt / ss_cold / ss_hot (39.8 ns at the fast cold crossing) against 36 ns. On the earlier circuit at tt the same deck presented no code for the first conversion, as the 30 ns pulse outlasted the parking delay. The view's bench with its logic reset from ENI and no filter read 575 for 600 after the 5 ns runt. |
+| E2 VIN draws 95.6 nA in power-down at ff, 85 C, 1.71 V | sleep (rows vin_sleep, vin_sleep_low_supply) | Sampler PMOS halves LVT at L 0.5 and twice the width. CI run of 95857c5: 0.049 / 0.036 / 0.274 / 1.056 nA at tt / ss_cold / ss_hot / ff_hot and 7.76 nA at ff_hot 1.71 V (95.4 nA before in the same bench); tau(VIN) spread 1.22 ns at ss_hot (`sampler_tau` run while drawing). |
+| E3 the wake bench's two EN timings were one case | wake (rows wake_first, wake_latency) | EN now rises 10 ns before a clock edge for the first wake. CI run of 95857c5: RGOOD follows EN by 6.5 to 9.4 ns in the converter (3.7 to 5.4 ns in pwr_wake, with a lighter load on VDDS), that edge catches it at every corner and the first code comes 1.695 periods after EN; the second wake, 1 ns after an edge, reads 1.769 to 1.770. The first code equals the settled one in both wakes at every corner. |
+| E4 block decks with stale or ideal stand-ins | `tests/test_array_loads.py` (TOP loads), dac_step (row injection), sampler_tau, hold_kick | array_weights loads TOP with the comparator's 16 x 0.5 um device, held to the netlists by the test; dac_step and sampler_tau run the VCM generator and the comparator. Injection at tt moved from 0.205 to 0.247 LSB with the array alone extracted; CI run of 95857c5, all four blocks extracted: 0.205 / 0.127 / 0.113 / -0.028 LSB. A third stale stand-in was found by that CI's predecessor: hold_kick switched the data lines on the hold edge, which with the drivers drawn read as a kick of 1.85 mV/V and a model 2 to 3 LSB from the transistors; with the logic's timing the kick is -14 uV/V and model_agree 0 LSB at every corner. |
+| E5 CI near a 2-core machine's 120 minutes | `.ci/run` prints make test's CPU time; `signoff/pending` row ci-cpu | 211 CPU-minutes before; 196.0 in the CI run of d1eeae7 and 189.8 in that of 95857c5 with three more blocks drawn and the runt bench added (KLU, a shorter offset search, the kick at nominal only). Over 150; the row stays pending with its three attempts. |
+| E6 a floating substrate under the array | every drawn block's extraction (`signoff extract`) | The array has 62 substrate taps under its ring; the comparator, sampler and drivers tie their substrate and wells inside. No extracted netlist holds UNTIED_SUBSTRATE. Worst weight error 0.016 to 0.027 LSB (row weight_error, CI run of 95857c5). |
