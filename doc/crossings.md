@@ -53,8 +53,9 @@ that reads it at the locked corners, or against the budget named beside it where
 
 ## With the comparator, sampler and drivers drawn
 
-`make crossings` of 2026-12-25 on the circuits of commit 95857c5, with the comparator, sampler and drivers
-extracted as well as the array (`offline/crossings.toml` now carries their layout keys). The
+`make crossings` of 2026-12-25 on the circuits of commit 95857c5, with the comparator, sampler
+and drivers extracted as well as the array (`offline/crossings.toml` now carries their layout
+keys). The
 sampler is the repaired one (LVT PMOS at L 0.5), `sampler_tau` and `dac_step` hold through the
 VCM generator with the comparator on TOP, and `pwr_wake` also reads the runt filter.
 
