@@ -247,21 +247,13 @@ foreach plate $plates {
     set x [expr {$x + $column}]
 }
 set x [expr {$x + 6}]
-place cdac_drv_enable $x
-taps cdac_drv_enable $x
-set x [expr {$x + 17}]
-place cdac_drv_reset $x
-taps cdac_drv_reset $x
-set x [expr {$x + 15}]
-place cdac_drv_reset_top $x
-taps cdac_drv_reset_top $x
-set x [expr {$x + 7}]
-place cdac_drv_equaliser $x
-taps cdac_drv_equaliser $x
-set x [expr {$x + 7}]
-place cdac_drv_reset_hold $x
-taps cdac_drv_reset_hold $x
-set xch [expr {$x + 8}]
+foreach {cell width} {cdac_drv_enable 17 cdac_drv_reset 15 cdac_drv_reset_top 7
+                      cdac_drv_equaliser 7 cdac_drv_reset_hold 8} {
+    place $cell $x
+    taps $cell $x
+    set x [expr {$x + $width}]
+}
+set xch $x
 
 # C_H: 37 x 28 units and a ring of dummies, 1.9 um apart
 set cpitch 1.9

@@ -225,7 +225,9 @@ def top_lowest(columns):
 
 # BENCHES
 
-def codes_bench(table, expected, vdd, vref, log, clock_period):
+def converted(table, expected, vdd, log):
+    """A converter run's table: its time, columns, codes in order, worst error against the
+    expected codes, and the rising edges of CLK and DRDY."""
     check_log(log)
     _, columns = load_table(table)
     time = column(columns, next(iter(columns)))
@@ -233,6 +235,11 @@ def codes_bench(table, expected, vdd, vref, log, clock_period):
     error = worst_error(codes, expected)
     reads = crossings(time, column(columns, "v(clk)"), vdd / 2, "rise")
     readies = crossings(time, column(columns, "v(drdy)"), vdd / 2, "rise")
+    return time, columns, codes, error, reads, readies
+
+
+def codes_bench(table, expected, vdd, vref, log, clock_period):
+    time, columns, codes, error, reads, readies = converted(table, expected, vdd, log)
     if not readies:
         raise MeasureError("no DRDY")
     # the latch is read at every rising edge from the first conversion's decisions on
@@ -258,13 +265,7 @@ def codes_bench(table, expected, vdd, vref, log, clock_period):
 def runt_bench(table, expected, vdd, log, clock_period):
     """Every code presented with DRDY around EN-low pulses, against its ideal code in order; a
     conversion that presents no code must be one that the expected list leaves out."""
-    check_log(log)
-    _, columns = load_table(table)
-    time = column(columns, next(iter(columns)))
-    codes = read_codes(time, columns, vdd)
-    error = worst_error(codes, expected)
-    reads = crossings(time, column(columns, "v(clk)"), vdd / 2, "rise")
-    readies = crossings(time, column(columns, "v(drdy)"), vdd / 2, "rise")
+    time, columns, codes, error, reads, readies = converted(table, expected, vdd, log)
     strobes = [t - 1e-9 for ready in readies for t in reads if ready - 10 * clock_period < t < ready]
     check_latch(time, columns, vdd, strobes)
     return codes, {"err_max_lsb": error, "top_min_v": top_lowest(columns)}
