@@ -50,8 +50,8 @@ when it does not, and as right as every later code. EN may fall at any time: the
 clamps TOP and the hold node before it parks the plates, so power-down from the middle of a
 conversion leaves every node inside the rails.
 
-EN is filtered. A low pulse shorter than 43 ns (the fastest corner; 52 ns at tt) is ignored and
-the conversion in progress finishes with its own code. A longer one aborts the conversion: no
+EN is filtered. A low pulse shorter than 39 ns (39.8 ns at ff, -20 C, 1.89 V, the fastest case
+run; 52 ns at tt) is ignored and the conversion in progress finishes with its own code. A longer one aborts the conversion: no
 DRDY comes until a fresh conversion, which starts after the same wake as at power-up. Past a
 further 18 to 35 ns the converter powers down as well.
 
