@@ -430,7 +430,9 @@ every other block schematic); `doc/model.md` has the model and its runs.
   machine would need about 106 of CI's 120 minutes. With the comparator, sampler and drivers
   extracted and the runt bench added, the CI run of commit d1eeae7 used 196.0 and that of
   95857c5 189.8 (`make test` 1581 s on 8 cores, every configuration SIGNOFF PASS); that of
-  0cca7fe, held to 6 cores, 195.2 with the same figures. There the
+  0cca7fe, held to 6 cores, 195.2 with the same figures. Held to 2 cores (`taskset -c 6,7 bash
+  .ci/run`, commit 31ef2af, with the 6-core run beside it for its first 35 minutes) CI passed in
+  5526 s, 92 of its 120 minutes, and used 180.9 CPU-minutes: fewer runs side by side run faster. There the
   model took about 82 CPU-minutes (four nominal runs of about 530 s, each with its own transistor
   codes, and 101 draws of 22 to 40 s), the offset search 31 (60 searches of 27 to 36 s), codes
   27, wake 17, runt 12 and sleep 6.

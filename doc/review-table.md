@@ -41,5 +41,5 @@ drivers extracted (SIGNOFF PASS on all five configurations).
 | E2 VIN draws 95.6 nA in power-down at ff, 85 C, 1.71 V | sleep (rows vin_sleep, vin_sleep_low_supply) | Sampler PMOS halves LVT at L 0.5 and twice the width. CI run of 95857c5: 0.049 / 0.036 / 0.274 / 1.056 nA at tt / ss_cold / ss_hot / ff_hot and 7.76 nA at ff_hot 1.71 V (95.4 nA before in the same bench); tau(VIN) spread 1.22 ns at ss_hot (`sampler_tau` run while drawing). |
 | E3 the wake bench's two EN timings were one case | wake (rows wake_first, wake_latency) | EN now rises 10 ns before a clock edge for the first wake. CI run of 95857c5: RGOOD follows EN by 6.5 to 9.4 ns in the converter (3.7 to 5.4 ns in pwr_wake, with a lighter load on VDDS), that edge catches it at every corner and the first code comes 1.695 periods after EN; the second wake, 1 ns after an edge, reads 1.769 to 1.770. The first code equals the settled one in both wakes at every corner. |
 | E4 block decks with stale or ideal stand-ins | `tests/test_array_loads.py` (TOP loads), dac_step (row injection), sampler_tau, hold_kick | array_weights loads TOP with the comparator's 16 x 0.5 um device, held to the netlists by the test; dac_step and sampler_tau run the VCM generator and the comparator. Injection at tt moved from 0.205 to 0.247 LSB with the array alone extracted; CI run of 95857c5, all four blocks extracted: 0.205 / 0.127 / 0.113 / -0.028 LSB. A third stale stand-in was found by that CI's predecessor: hold_kick switched the data lines on the hold edge, which with the drivers drawn read as a kick of 1.85 mV/V and a model 2 to 3 LSB from the transistors; with the logic's timing the kick is -14 uV/V and model_agree 0 LSB at every corner. |
-| E5 CI near a 2-core machine's 120 minutes | `.ci/run` prints make test's CPU time; `signoff/pending` row ci-cpu | 211 CPU-minutes before; 196.0 in the CI run of d1eeae7 and 189.8 in that of 95857c5 with three more blocks drawn and the runt bench added (KLU, a shorter offset search, the kick at nominal only). Over 150; the row stays pending with its three attempts. |
+| E5 CI near a 2-core machine's 120 minutes | `.ci/run` prints make test's CPU time; `signoff/pending` row ci-cpu | 211 CPU-minutes before; 196.0 in the CI run of d1eeae7 and 189.8 in that of 95857c5 with three more blocks drawn and the runt bench added (KLU, a shorter offset search, the kick at nominal only). Held to 2 cores, the CI of commit 31ef2af passed in 5526 s (92 of 120 minutes) with 180.9 CPU-minutes. Over 150; the row stays pending with its three attempts. |
 | E6 a floating substrate under the array | every drawn block's extraction (`signoff extract`) | The array has 62 substrate taps under its ring; the comparator, sampler and drivers tie their substrate and wells inside. No extracted netlist holds UNTIED_SUBSTRATE. Worst weight error 0.016 to 0.027 LSB (row weight_error, CI run of 95857c5). |
