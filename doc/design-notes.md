@@ -561,3 +561,8 @@ extracted. Block figures come from each block's own configuration or its scratch
   full-scale step, the kick is now run at nominal only, as the residues and the droop are; the
   nominal run prints the figures without it (the *_draw_terms figures). This takes `hold_kick`,
   about 11 s, out of each of the 101 draws.
+- **Overrange with the blocks drawn.** A scratch copy of the codes deck (not committed) converted
+  1.65 V, 3.5 LSB, -0.1 V and 1020.5 LSB after a wake on the circuits of commit 431f229, four
+  blocks extracted: 1023, 3, 0 and 1020 at every corner. The lowest TOP was -57.8 mV at ss_cold
+  and -42.7 mV at ss_hot, in overrange only (-70 mV at ss_cold with the array alone drawn), and
+  the highest 1.689 V at ff_hot.
