@@ -272,7 +272,6 @@ def converter_from_runs(logs, vref, temp_c):
     delay = read_figures(logs["hold_delay"], [f"delay_{k}_ns" for k in range(len(DELAY_LEVELS))])
     conv.delay = tuple(delay[f"delay_{k}_ns"] * 1e-9 for k in range(len(DELAY_LEVELS)))
 
-
     if "hold_kick" in logs:
         # input steps of +VREF/2, -VREF/2 and none
         held = read_figures(logs["hold_kick"], ["d_up_uv", "d_down_uv", "d_still_uv"])

@@ -8,7 +8,8 @@ XI1N ENF EN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps
 * ENB closes the top-plate switches and resets the logic, so it must not answer an EN-low runt
 * that leaves ENI high: it rises only once EN has been low for the filter's delay, and both act
 * together or not at all. Rising EN passes straight through.
-* weak long pull-down into 290 fF: 50 to 100 ns, over the 30 ns runts the converter ignores
+* weak long pull-down into 290 fF: 43 to 85 ns over the corners (40 ns at ff, -20 C, 1.89 V),
+* over the 30 ns runts the converter ignores
 XF1P ENFL ENF VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XF1N ENFL ENF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XFC ENFL VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12
