@@ -100,7 +100,8 @@ test` took 1581 s on 8 cores and used 189.8 CPU-minutes, over the 150 that leave
 machine room in CI's 120 minutes (`signoff/pending`, rows ci-cpu and sim-time). The CI run of
 commit 0cca7fe, held to 6 cores, read every figure the same (2099 s, 195.2 CPU-minutes), and
 that of commit 31ef2af held to 2 cores, as on the smallest CI machine, passed in 5526 s
-(92 of CI's 120 minutes) with 180.9 CPU-minutes. Outside CI: the
+(92 of CI's 120 minutes) with 180.9 CPU-minutes. The last CI run, on commit 5b31b12, passed in
+1341 s with 160.3 CPU-minutes and the same figures. Outside CI: the
 crossings are in `doc/crossings.md`, the converter under three mismatch draws in
 `doc/error-budget.md`, the converter near Nyquist against the model in `doc/model.md`; these
 were run with the array alone drawn. Everything not yet built or not yet met is listed in
