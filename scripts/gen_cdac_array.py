@@ -4,9 +4,10 @@
 Main half M8..M0 (256..1 units) and MD (1 unit), copy half C8..C0 and CD the
 same: 1024 units of sky130_fd_pr__cap_mim_m3_1, 1 x 1 um, each its own
 instance so that each unit takes its own mismatch draw. Top plates (c0, capm)
-on TOP, bottom plates (c1, met3) on the plate nets. The ring of 132 dummy
-units around the 32 x 32 array (layout/cdac_array.tcl) has both plates on
-VSS, as drawn.
+on TOP, bottom plates (c1, met3) on the plate nets. The 198 dummy units around
+the two halves of the array (layout/cdac_array.tcl: a column at each side
+of each half, 16 a half in the row below and 15 in the row above) have both
+plates on VSS, as drawn.
 
 The wiring is drawn: the extracted netlist carries it, so no wire load is
 estimated here.
@@ -42,7 +43,7 @@ def main():
         lines.append("* %s: %d unit%s" % (plate, n, "" if n == 1 else "s"))
         for i in range(n):
             lines.append(cap("U%s_%03d" % (plate, i), "TOP", plate))
-    ring = 4 * (ARRAY_SIDE + 1)
+    ring = 4 * (ARRAY_SIDE + 2) + ARRAY_SIDE + (ARRAY_SIDE - 2)
     lines.append("* DUMMY RING: %d units, both plates on VSS as drawn" % ring)
     for i in range(ring):
         lines.append(cap("UDUM_%03d" % i, "VSS", "VSS"))
