@@ -255,10 +255,10 @@ foreach {cell width} {cdac_drv_enable 17 cdac_drv_reset 15 cdac_drv_reset_top 7
 }
 set xch $x
 
-# C_H: 37 x 28 units and a ring of dummies, 1.9 um apart
+# C_H: 37 x 29 units and a ring of dummies, 1.9 um apart
 set cpitch 1.9
 set nx 39
-set ny 30
+set ny 31
 set ych 3.0
 proc unitx {i} { expr {$::xch + $i * $::cpitch} }
 proc unity {j} { expr {$::ych + $j * $::cpitch} }

@@ -3,7 +3,7 @@
 
 import argparse
 
-HOLD_UNITS = 1036  # C_H in DAC units; with its drawn wiring, equal to TOP as loaded at tt
+HOLD_UNITS = 1073  # C_H in DAC units, sized for equal reset and hold injection on TOP and VH
 MARKER = "typed out by scripts/gen_cdac_drv.py"
 
 

@@ -1,78 +1,10 @@
 cdac_drv: reset and hold injection, TOP against VH
+.include $ROOT/spice/cdac_array.spice
 .param lsb = {vref/1024}
 
-* TOP LOAD: 37 rows of 31 MIM units, each its own instance, as the array's extracted TOP
-* (3.05 pF at tt) that tracks the cap corners like C_H
-.subckt top_row T VSS
-XC00 T VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XC01 T VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XC02 T VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XC03 T VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XC04 T VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XC05 T VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XC06 T VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XC07 T VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XC08 T VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XC09 T VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XC10 T VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XC11 T VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XC12 T VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XC13 T VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XC14 T VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XC15 T VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XC16 T VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XC17 T VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XC18 T VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XC19 T VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XC20 T VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XC21 T VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XC22 T VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XC23 T VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XC24 T VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XC25 T VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XC26 T VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XC27 T VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XC28 T VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XC29 T VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XC30 T VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-.ends top_row
-XT00 top 0 top_row
-XT01 top 0 top_row
-XT02 top 0 top_row
-XT03 top 0 top_row
-XT04 top 0 top_row
-XT05 top 0 top_row
-XT06 top 0 top_row
-XT07 top 0 top_row
-XT08 top 0 top_row
-XT09 top 0 top_row
-XT10 top 0 top_row
-XT11 top 0 top_row
-XT12 top 0 top_row
-XT13 top 0 top_row
-XT14 top 0 top_row
-XT15 top 0 top_row
-XT16 top 0 top_row
-XT17 top 0 top_row
-XT18 top 0 top_row
-XT19 top 0 top_row
-XT20 top 0 top_row
-XT21 top 0 top_row
-XT22 top 0 top_row
-XT23 top 0 top_row
-XT24 top 0 top_row
-XT25 top 0 top_row
-XT26 top 0 top_row
-XT27 top 0 top_row
-XT28 top 0 top_row
-XT29 top 0 top_row
-XT30 top 0 top_row
-XT31 top 0 top_row
-XT32 top 0 top_row
-XT33 top 0 top_row
-XT34 top 0 top_row
-XT35 top 0 top_row
-XT36 top 0 top_row
+* TOP LOAD: the array itself, extracted, with every plate on VSS, so TOP's capacitance follows
+* the drawn array's units and wiring at every corner
+XA top 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 cdac_array
 
 * SUPPLIES, REFERENCE AND VCM
 VDD vdd 0 {vdd}
