@@ -68,5 +68,36 @@ if moved_lo * moved_hi > 0
 else
   echo "search: the trip point lies outside +-4 mV"
 end
+
+* DECISION TIME
+* 0.1 LSB either side of the trip point, from the strobe's edge to the latch input that falls
+* (SB for a high decision, RB for a low one): OUT itself moves only when the decision differs
+* from the reset state.
+let step = 0.1 * 1.5 / 1024
+let centre = (lo + hi) / 2
+let worst = 0
+foreach side 1 -1
+  let trial = centre + $side * step
+  alterparam dvin = $&trial
+  reset
+  save v(clk) v(xc.sb) v(xc.rb) v(vdd)
+  tran 50p 60n 0 0.2n
+  meas tran vdd_v find v(vdd) at=5n
+  let half = vdd_v / 2
+  meas tran t_clk when v(clk)=$&half rise=1
+  if $side > 0
+    meas tran t_out when v(xc.sb)=$&half fall=1
+  else
+    meas tran t_out when v(xc.rb)=$&half fall=1
+  end
+  let took = (t_out - t_clk) * 1e9
+  set took_v = "$&took"
+  setplot const
+  destroy all
+  if $took_v > worst
+    let worst = $took_v
+  end
+end
+echo "decision_ns = $&worst"
 .endc
 .end
