@@ -16,7 +16,7 @@ MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS  := $(basename $(notdir $(wildcard layout/*.tcl)))
 GDS      := $(LAYOUTS:%=build/gds/%.gds)
 
-.PHONY: all codes codes-mc nyquist cosim gds png plots logic flow test unit signoff pending crossings clean
+.PHONY: all codes codes-mc nyquist cosim gds png plots logic flow test unit signoff pending crossings device-leak clean
 
 all: codes
 
@@ -43,6 +43,12 @@ build/gds/%.gds: layout/%.tcl
 	@test -f $@ || { tail -n 30 build/gds/$*.log; exit 1; }
 
 png: $(LAYOUTS:%=doc/%.png)
+
+# OFF-CURRENT DECK: every MOS size of the schematics and of the drawn blocks as extracted
+device-leak: $(GDS)
+	rm -rf build/device-leak
+	$(SIGNOFF) extract signoff/orgel_split.toml --to build/device-leak
+	$(PYTHON) scripts/gen_device_leak.py --drawn build/device-leak
 
 doc/%.png: build/gds/%.gds scripts/layout_png.py
 	$(KLAYOUT) -zz -r scripts/layout_png.py -rd gds=$< -rd png=$@

@@ -1,4 +1,5 @@
 import os
+import subprocess
 import sys
 import tempfile
 import unittest
@@ -12,8 +13,13 @@ ROOT = os.path.join(os.path.dirname(__file__), "..")
 class DeviceLeakDeckTest(unittest.TestCase):
 
     def test_deck_holds_every_size(self):
-        # a size added to a leaf block without retyping the deck would go unjudged
-        expected = gen_device_leak.deck(gen_device_leak.sizes_in(gen_device_leak.leaf_netlists()))
+        # a size added to a leaf block, or a finger size of a drawn one, without retyping the
+        # deck would go unjudged
+        folder = tempfile.mkdtemp()
+        subprocess.run(["signoff", "extract", "signoff/orgel_split.toml", "--to", folder],
+                       cwd=ROOT, check=True, capture_output=True)
+        paths = gen_device_leak.leaf_netlists() + gen_device_leak.drawn_netlists(folder)
+        expected = gen_device_leak.deck(gen_device_leak.sizes_in(paths))
         with open(os.path.join(ROOT, "tb", "device_leak.spice")) as handle:
             self.assertEqual(handle.read(), expected)
 
@@ -30,6 +36,10 @@ class DeviceLeakDeckTest(unittest.TestCase):
                          ".ends block\n")
         self.assertEqual(gen_device_leak.sizes_in([path]),
                          [("nfet_01v8", 0.42, 0.5), ("pfet_01v8_hvt", 0.42, 0.35)])
+
+    def test_no_drawn_netlist_fails(self):
+        with self.assertRaises(ValueError):
+            gen_device_leak.drawn_netlists(tempfile.mkdtemp())
 
     def test_device_without_size_fails(self):
         folder = tempfile.mkdtemp()
