@@ -56,18 +56,22 @@ let inj_vh_mv = (v1 - v0) * 1000
 echo "inj_top_mv = $&inj_top_mv"
 echo "inj_vh_mv = $&inj_vh_mv"
 * hold step: all plates, settle at +180 ns against +380 ns
-meas tran h1 find v(top) at=822.2n
-meas tran h2 find v(top) at=1022.2n
+* The residues are read on TOP - VH, as the comparator compares them: after each step the
+* comparator's idle tail node recharges through its input pair for some 100 ns and pulls both
+* inputs with it, which TOP alone would count as settling.
+let dtop = v(top) - v(vh)
+meas tran h1 find dtop at=822.2n
+meas tran h2 find dtop at=1022.2n
 let hold_err_lsb = abs(h1 - h2) / lsbv
 echo "hold_err_lsb = $&hold_err_lsb"
-meas tran a1 find v(top) at=1206.8n
-meas tran a2 find v(top) at=1406.8n
+meas tran a1 find dtop at=1206.8n
+meas tran a2 find dtop at=1406.8n
 let m8_err_lsb = abs(a1 - a2) / lsbv
 let m8_step_mv = (a2 - h2) * 1000
 echo "m8_step_mv = $&m8_step_mv"
 echo "m8_err_lsb = $&m8_err_lsb"
-meas tran b1 find v(top) at=1591.4n
-meas tran b2 find v(top) at=1791.4n
+meas tran b1 find dtop at=1591.4n
+meas tran b2 find dtop at=1791.4n
 let c8_err_lsb = abs(b1 - b2) / lsbv
 let c8_step_mv = (b2 - a2) * 1000
 echo "c8_step_mv = $&c8_step_mv"
