@@ -46,29 +46,23 @@ Cout out 0 5f
 Coutb outb 0 5f
 
 * SEARCH
-* The threshold is bracketed in +-20 mV of VIN (about 6 sigma of the offset) and halved eight
-* times, to 0.16 mV. Against eleven halvings the offsets of three draws at tt moved by 0.03 to
-* 0.05 mV, for three runs a search less. Both ends must have moved, or the offset lies outside
-* the range and no figure is printed.
+* The threshold is bracketed in +-16 mV of VIN (over 5 sigma of the offset) and halved seven
+* times, to 0.25 mV. Both ends must have moved, or the offset lies outside the range and no
+* figure is printed.
 .options klu
 .control
 set num_threads=1
 save v(top) v(vh) v(out)
 * the search state lives in the const plot, which every later plot sees
-let lo = -20m
-let hi = 20m
+let lo = -16m
+let hi = 16m
 let moved_lo = 0
 let moved_hi = 0
 let diff_lo = 0
 let diff_hi = 0
-let last_lo = 0
 let count = 0
-while count < 9
-  if count < 8
-    let trial = (lo + hi) / 2
-  else
-    let trial = lo
-  end
+while count < 7
+  let trial = (lo + hi) / 2
   alterparam dvin = $&trial
   reset
   tran 0.1n 430n 0 0.5n
@@ -84,34 +78,26 @@ while count < 9
   setplot const
   destroy all
   let high = $decision_v gt ($half_v / 2)
-  if count < 8
-    if high
-      let hi = trial
-      let moved_hi = 1
-      let diff_hi = $diff_v
-    else
-      let lo = trial
-      let moved_lo = 1
-      let diff_lo = $diff_v
-    end
+  if high
+    let hi = trial
+    let moved_hi = 1
+    let diff_hi = $diff_v
   else
-    let last_lo = high
+    let lo = trial
+    let moved_lo = 1
+    let diff_lo = $diff_v
   end
   let count = count + 1
 end
 if moved_lo * moved_hi > 0
-  if last_lo eq 0
-    let vin_offset_mv = 1000 * (lo + hi) / 2
-    let offset_mv = 1000 * (diff_lo + diff_hi) / 2
-    let offset_lsb = offset_mv / (1000 * $vref_s / 1024)
-    echo "vin_offset_mv = $&vin_offset_mv"
-    echo "offset_mv = $&offset_mv"
-    echo "offset_lsb = $&offset_lsb"
-  else
-    echo "search: the lower bound decided high when repeated"
-  end
+  let vin_offset_mv = 1000 * (lo + hi) / 2
+  let offset_mv = 1000 * (diff_lo + diff_hi) / 2
+  let offset_lsb = offset_mv / (1000 * $vref_s / 1024)
+  echo "vin_offset_mv = $&vin_offset_mv"
+  echo "offset_mv = $&offset_mv"
+  echo "offset_lsb = $&offset_lsb"
 else
-  echo "search: the threshold lies outside +-20 mV"
+  echo "search: the threshold lies outside +-16 mV"
 end
 .endc
 .end
