@@ -566,3 +566,62 @@ extracted. Block figures come from each block's own configuration or its scratch
   blocks extracted: 1023, 3, 0 and 1020 at every corner. The lowest TOP was -57.8 mV at ss_cold
   and -42.7 mV at ss_hot, in overrange only (-70 mV at ss_cold with the array alone drawn), and
   the highest 1.689 V at ff_hot.
+
+## The reference's energy
+
+Figures in this section come from `signoff sim signoff/orgel_split.toml BENCH --corner CORNER`
+runs of 2026-12-25 with the array, comparator, sampler and drivers extracted, from
+`signoff run` of the block configurations, and from a charge bookkeeping of the extracted
+capacitances (a scratch script, not committed) that steps the twenty plates through the codes
+bench's seven conversions in the window over which it averages p_ref_uw (codes 3, 853, 200,
+682, 341, 512 and 511, each sampled after the one before).
+
+- **The reference drew 2.19 times the split-MSB scheme's ideal energy (E7).** Symptom: 1.210 uW
+  from VREF at tt against 0.553 uW for ideal unit capacitors of 2.846 fF. Cause, term by term
+  from the bookkeeping, which reproduced the measurement within 3 %: TOP's own parasitic
+  0.004 uW; the array's plates to VSS (the met2 shield under every plate and the substrate)
+  0.27 uW; the array's plates to each other, mostly the main and copy buses of one bit running
+  side by side at 0.8 um for about 115 um on both sides and their joins below, 0.30 uW, as a
+  main plate at VSS and its copy at VREF charge that capacitance at every hold; the drivers' and
+  sampler's wiring on the plates 0.053 uW; the rest, the drivers' and sampler's junctions and the
+  overlap of a driver's two halves, 0.035 uW. A driver alone into 10 fF to 1 pF drew 7.5 fC more
+  than C V on an up step and 1.3 to 2.3 fC back on a down step, so the overlap is small. Fix:
+  the array is drawn again. The units of one plate in a half-row share one met3 bottom plate and
+  nothing runs under the plates; the buses run once, down a central channel between the two
+  halves, with the mains' and copies' tracks swapping halves between rows 15 and 16 in a 6.5 um
+  gap; the plates further out in the mixed rows leave on met1 under the plates inside them. Now
+  the bookkeeping gives 0.665 uW for the array and the codes bench reads p_ref_uw 0.754 uW at tt,
+  1.36 times the ideal (0.774 uW at 1.4 times). The ideal conventional array would draw
+  0.924 uW on the same codes.
+- **The first strip layout put 0.17 LSB of systematic error on bit 5.** Symptom:
+  weight_error 0.170 LSB at ff_hot (0.027 before); M5 +0.42 % a unit, M4 +0.23 %, the single
+  units -1.4 to -1.9 % against M8. Cause: two effects of the same size. A shared bottom plate
+  collects TOP's fringe in the gaps between its own units but not at its two ends, so a plate of
+  n units loses about 1.4 % of a unit per end over n units; and the mixed rows' plates ran their
+  stubs in the channel under the TOP strips of the units inside them, about 0.5 % of a unit a
+  crossing. The two happened to cancel in the mid-code step (-0.044 LSB), not in each weight.
+  Fix: TOP's contacts and strips are centred on the units; the passing lines run under the inner
+  plates, which shield them from TOP; the outer unit of each mixed plate carries a met3 tab under
+  its own TOP strip, covered by met4, sized from the extraction (0.57, 0.72 and 0.75 um wide for
+  bits 3, 2 and the single units; none for the 8- and 4-unit plates). The worst weight error is
+  now 0.033 to 0.056 LSB over the corners (`signoff run signoff/cdac_array.toml`, SIGNOFF PASS)
+  and the mid-code step -0.05 LSB at tt (bookkeeping of the extracted capacitances).
+- **The redrawn array moved the injection difference to 0.33 LSB at tt.** Symptom: row injection
+  missed (0.327 LSB against 0.3; 0.205 before), with TOP's capacitance only 1.1 % lower. Cause:
+  when the resets and the equaliser open, TOP still reaches VIN through the plates and the
+  sampler, and with a tenth of the plates' former capacitance to VSS the plates follow TOP's
+  kick, so TOP takes less of the switches' charge and VH more (-3.08 mV on TOP, -3.56 mV on VH).
+  Fix: C_H grows from 1036 to 1073 units, 5 % over TOP's own capacitance: -0.096 to 0.248 LSB
+  over the corners in the converter, -0.093 to -0.038 LSB in the drivers' own bench, whose TOP
+  is now the extracted array itself with its plates on VSS, so that it follows the array at
+  every corner (the former 1147 MIM units were 2.4 % low at the low capacitance corner).
+- **The bit-8 residue at 180 ns was two figures.** Symptom: the error budget gave both under
+  0.0007 LSB and up to 0.10 LSB. Cause: dac_step read TOP alone. M8 reaches VREF within 10 uV in
+  20 ns; what TOP did after that was follow the comparator's idle tail node, which its input pair
+  recharges for some 100 ns once TOP has moved by 355 mV, and VH follows it too (with the
+  comparator removed the residue was 0, with VCM held by an ideal source 0.070 LSB). Fix: dac_step
+  reads its residues on TOP - VH, as the comparator compares them: the bit-8 residue at 180 ns is
+  0.031 to 0.068 LSB over the corners (ff_hot the largest), the copy step's 0.0004 to 0.0013 LSB.
+- **A driver's output pays twice for one wire.** Each plate carries about 8.5 fF of the drivers'
+  own wiring (2.9 fF to its data line, 2.4 fF to VDD, 1.1 fF to VREF); on the small plates that is
+  several times their capacitance to TOP, but in all it costs 0.05 uW. It is left as drawn.
