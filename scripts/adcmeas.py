@@ -332,7 +332,8 @@ def nyquist_bench(table, vdd, vref, log, clock_period):
 
 
 def wake_bench(table, vdd, log, clock_period):
-    """Per wake: the first code against the next (settled) one, and enable to first DRDY."""
+    """Per wake: the first code against the next (settled) one, enable to first DRDY, and the
+    supply plus reference energy over that time."""
     check_log(log)
     _, columns = load_table(table)
     time = column(columns, next(iter(columns)))
@@ -341,8 +342,9 @@ def wake_bench(table, vdd, log, clock_period):
         raise MeasureError("no enable")
     codes = read_codes(time, columns, vdd)
     readies = crossings(time, column(columns, "v(drdy)"), vdd / 2, "rise")
+    power = column(columns, "ptot")
     bounds = enables[1:] + [time[-1]]
-    first_errors, periods, rows = [], [], []
+    first_errors, periods, energies, rows = [], [], [], []
     for enable, bound in zip(enables, bounds):
         wake_codes = [code for when, code in codes if enable < when < bound]
         wake_readies = [when for when in readies if enable < when < bound]
@@ -350,14 +352,15 @@ def wake_bench(table, vdd, log, clock_period):
             raise MeasureError(f"fewer than two codes after the enable at {enable:g} s")
         first_errors.append(abs(wake_codes[0] - wake_codes[1]))
         periods.append((wake_readies[0] - enable) / (13 * clock_period))
-        rows.append((enable, wake_codes[0], wake_codes[1], periods[-1]))
+        energies.append(average(time, power, enable, wake_readies[0]) * (wake_readies[0] - enable))
+        rows.append((enable, wake_codes[0], wake_codes[1], periods[-1], energies[-1]))
     reads = crossings(time, column(columns, "v(clk)"), vdd / 2, "rise")
     strobes = []
     for enable, ready in zip(enables, [min(r for r in readies if r > e) for e in enables]):
         strobes += [t - 1e-9 for t in reads if ready - 10 * clock_period < t < ready]
     check_latch(time, columns, vdd, strobes)
     return rows, {"first_err_lsb": max(first_errors), "first_code_periods": max(periods),
-                  "top_min_v": top_lowest(columns)}
+                  "wake_energy_nj": max(energies) * 1e9, "top_min_v": top_lowest(columns)}
 
 
 def sleep_bench(table, vdd, log, clock_period, cycles, decisions=None):
@@ -469,9 +472,9 @@ def main(argv=None):
                       f"error {code - ideal:+d}")
         elif args.bench == "wake":
             rows, figures = wake_bench(args.table, vdd, args.log, args.clock)
-            for enable, first, settled, periods in rows:
+            for enable, first, settled, periods, energy in rows:
                 print(f"enable at {enable * 1e6:8.3f} us: first {first:4d}  settled {settled:4d}  "
-                      f"after {periods:.3f} periods")
+                      f"after {periods:.3f} periods, {energy * 1e9:.4f} nJ")
         elif args.bench == "nyquist":
             rows, figures = nyquist_bench(args.table, vdd, reference_voltage(args.vref), args.log,
                                           args.clock)

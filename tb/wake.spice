@@ -50,10 +50,12 @@ Cdrdy drdy 0 50f
 .control
 save v(clk) v(en) v(drdy) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
 + v(xadc.cmp) v(xadc.cmpb) v(xadc.top) v(xadc.vdds) v(xadc.vcm) v(xadc.rgood)
++ v(vdd) v(vref_src) i(vdd) i(vref)
 tran 1n 31.2u
+let ptot = -(v(vdd)*i(vdd) + v(vref_src)*i(vref))
 set wr_singlescale
 set wr_vecnames
 wrdata wake.dat v(clk) v(en) v(drdy) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
-+ v(xadc.cmp) v(xadc.cmpb) v(xadc.top) v(xadc.vdds) v(xadc.vcm) v(xadc.rgood)
++ v(xadc.cmp) v(xadc.cmpb) v(xadc.top) v(xadc.vdds) v(xadc.vcm) v(xadc.rgood) ptot
 .endc
 .end

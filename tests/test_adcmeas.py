@@ -263,14 +263,14 @@ class WakeTest(unittest.TestCase):
         self.log = write_log(self.folder)
 
     def two_wakes(self, first_codes, settled_codes, enables=(1e-6, 30e-6), ready_delay=6.5e-6,
-                  stop=None, top=lambda time: 0.8):
+                  stop=None, top=lambda time: 0.8, power=lambda time: 20e-6):
         step = 2e-9
         stop = stop or enables[1] + ready_delay + CONVERSION + 2 * PERIOD
         readies = []
         for enable, first, settled in zip(enables, first_codes, settled_codes):
             readies += [(enable + ready_delay, first), (enable + ready_delay + CONVERSION, settled)]
         names = ["time", "v(clk)", "v(en)", "v(drdy)"] + adcmeas.DATA_NAMES + [
-            "v(xadc.cmp)", "v(xadc.cmpb)", "v(xadc.top)"]
+            "v(xadc.cmp)", "v(xadc.cmpb)", "v(xadc.top)", "ptot"]
         rows = []
         for index in range(int(stop / step) + 1):
             time = index * step
@@ -284,7 +284,7 @@ class WakeTest(unittest.TestCase):
                     drdy = VDD
             rows.append([time, clock, VDD if enabled else 0.0, drdy]
                         + [VDD * ((code >> bit) & 1) for bit in range(9, -1, -1)]
-                        + [0.0, VDD, top(time)])
+                        + [0.0, VDD, top(time), power(time)])
         return write_table(self.folder, names, rows)
 
     def test_known_answer(self):
@@ -311,6 +311,29 @@ class WakeTest(unittest.TestCase):
             table = self.two_wakes([3, 1020], [3, 1020], top=top)
             _, figures = adcmeas.wake_bench(table, VDD, self.log, PERIOD)
             self.assertAlmostEqual(figures["top_min_v"], -0.12)
+
+    def test_wake_energy(self):
+        # 20 uW for the 6.5 us from EN to the first DRDY
+        table = self.two_wakes([3, 1020], [3, 1020])
+        rows, figures = adcmeas.wake_bench(table, VDD, self.log, PERIOD)
+        self.assertAlmostEqual(figures["wake_energy_nj"], 0.13, places=3)
+        self.assertAlmostEqual(rows[0][4], 0.13e-9, places=12)
+
+    def test_wake_energy_worst_both_orders(self):
+        for early, late in ((40e-6, 20e-6), (20e-6, 40e-6)):
+            table = self.two_wakes([3, 1020], [3, 1020],
+                                   power=lambda time: early if time < 20e-6 else late)
+            _, figures = adcmeas.wake_bench(table, VDD, self.log, PERIOD)
+            self.assertAlmostEqual(figures["wake_energy_nj"], 0.26, places=3)
+
+    def test_wake_without_power_fails(self):
+        table = self.two_wakes([3, 1020], [3, 1020])
+        with open(table) as handle:
+            lines = handle.read().splitlines()
+        with open(table, "w") as handle:
+            handle.write("\n".join(" ".join(line.split()[:-1]) for line in lines) + "\n")
+        with self.assertRaises(adcmeas.MeasureError):
+            adcmeas.wake_bench(table, VDD, self.log, PERIOD)
 
     def test_one_code_fails(self):
         # the run ends before the second wake's settled code
