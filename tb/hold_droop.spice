@@ -54,7 +54,10 @@ Coutb outb 0 5f
 .control
 set num_threads=1
 save v(top) v(vh)
-tran 0.1n 5.2u 0 5n
+* The step is held at 1 ns: when the drivers take the floating plates at the start of the
+* decisions, TOP moves by several mV within a few ns, and at 5 ns that left a numerical tail
+* of 0.4 mV on TOP at the first strobe.
+tran 0.1n 5.2u 0 1n
 let d = v(vh) - v(top)
 meas tran d_first find d at=1645.5n
 meas tran d_last find d at=5107.0n

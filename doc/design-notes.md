@@ -625,3 +625,14 @@ bench's seven conversions in the window over which it averages p_ref_uw (codes 3
 - **A driver's output pays twice for one wire.** Each plate carries about 8.5 fF of the drivers'
   own wiring (2.9 fF to its data line, 2.4 fF to VDD, 1.1 fF to VREF); on the small plates that is
   several times their capacitance to TOP, but in all it costs 0.05 uW. It is left as drawn.
+- **The model read a droop of -89 V/s once the array was redrawn.** Symptom: hold_droop gave
+  -58 V/s at tt and -89 V/s at ss_hot (2 and -0.7 V/s before), the model's nominal DNL rose from
+  0.09 to 0.29 LSB at ss_hot, and VH did not move. Cause: numerical. When the drivers take the
+  floating plates at the start of the decisions, the copy drivers' PMOS couple their gates' fall
+  onto the plates, and with a tenth of the plates' former capacitance to VSS the plates and TOP
+  dip together by some 8 mV for a few ns. The deck ran at a 5 ns largest step, which left a slow
+  tail of 0.4 mV on TOP at the first strobe; at 1 ns the dip settles within 50 ns and the droop is
+  -1.2 to 0.2 V/s over the corners. Fix: hold_droop runs at 1 ns, as the converter decks do.
+  `hold_delay` keeps its 2 ns step; its delays move by up to 0.2 ns between 2, 1 and 0.5 ns
+  steps (-3.85, -3.30, -2.34 ns at 2 ns; -4.03, -3.30, -2.15 ns at 0.5 ns at ss_hot), which is the
+  numerical floor of reading a 0.41 V/us ramp's 2.6 mV.
