@@ -37,8 +37,10 @@ Xrail VDDS VSS sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
 Xleak VDDS VSS VSS sky130_fd_pr__res_high_po_0p35 l=1200
 
 * LOGIC
-* The logic's reset takes ENB, which closes the top-plate switches; sar_cosim inverts it.
-abin [CMP RGOOD ENB CLKI] [cmp_d rgood_d enb_d clk_d] bridge_in
+* The logic's reset takes ENB, which closes the top-plate switches; sar_cosim inverts it. ENB
+* reaches it through a kit cell on VDDS, whose input threshold the logic's own gates share.
+Xrstb ENB VSS VSS VDD VDDS ENBK sky130_fd_sc_hd__buf_1
+abin [CMP RGOOD ENBK CLKI] [cmp_d rgood_d enb_d clk_d] bridge_in
 asar [cmp_d rgood_d enb_d clk_d]
 + [drdy_d d9_d d8_d d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d
 +  dc8_d dc7_d dc6_d dc5_d dc4_d dc3_d dc2_d dc1_d dc0_d

@@ -7,15 +7,37 @@ XI1N ENF EN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps
 * RUNT FILTER
 * ENB closes the top-plate switches and resets the logic, so it must not answer an EN-low runt
 * that leaves ENI high: it rises only once EN has been low for the filter's delay, and both act
-* together or not at all. Rising EN passes straight through.
-* weak long pull-down into 290 fF: 43 to 85 ns over the corners (40 ns at ff, -20 C, 1.89 V),
-* over the 30 ns runts the converter ignores
+* together or not at all.
+* pull-up in two 2 um fingers: ENFL recovers within 2 ns, so ENB falls within a few ns of EN
 XF1P ENFL ENF VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XF1Q ENFL ENF VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* weak long pull-down into 290 fF: 43 to 85 ns over the corners, over the 30 ns runts the
+* converter ignores
 XF1N ENFL ENF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XFC ENFL VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-* 2 um P on the 290 fF and after it: ENB falls within a few ns of EN at wake
-XF2P ENB ENFL VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XF2N ENB ENFL VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* ENS: the filter's threshold, P twice N
+XF2P ENS ENFL VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XF2N ENS ENFL VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ENB LATCH
+* An EN-low about as long as the filter's delay leaves ENFL near the threshold, and ENB taken
+* straight from it would rise part way, enough for one of its two loads and not the other. ENS
+* sets a latch instead, which holds ENB high until the parking delay has run (ENBH low) and
+* releases it once EN is back, so every ENB pulse is full swing and at least the parking delay
+* long. At wake ENBH is already low and ENB follows ENS.
+* QN = AOI21(Q, ENBH, ENS); its only loads are Q and the output stage, so it resolves in tens
+* of ps from a marginal set
+XL1N QN ENS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XL2N QN Q LX VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XL3N LX ENBH VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XL1P LY ENS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XL2P QN Q LY VDD sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XL3P QN ENBH LY VDD sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XL4P Q QN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XL4N Q QN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* 2 um P: ENB drives the drivers' reset gate, the logic's reset cell and the parking delay
+XF3P ENB QN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XF3N ENB QN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * PARKING DELAY
 * ENB closes the top-plate reset switches. ENI falls only after this delay and parks the
@@ -27,11 +49,18 @@ XD1N ENBL ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=
 XDC ENBL VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 XD2P ENBD ENBL VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XD2N ENBD ENBL VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* ENBH: the latch's hold, a clean edge rather than the slow ENBL, which left the latch at a
+* stable mid-level ENB in the operating point at ss_hot
+XD3P ENBH ENBD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XD3N ENBH ENBD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * ENI = NAND(ENF, ENBD): rising EN raises it through two gates, past the filter's cap. The two
 * NMOS in series are twice the width of the 1 um inverter NMOS they replace, so ENI falls as
 * fast into its fan-out.
+* ENF's P in two 2 um fingers: ENI carries about 0.3 pF, most of it the drivers' drawn line, and
+* a single finger left RGOOD 9.2 ns after EN at ss_hot
 XI2PA ENI ENF VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XI2PC ENI ENF VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XI2PB ENI ENBD VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XI2NA ENI ENF EX VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XI2NB EX ENBD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -12,6 +12,76 @@ vclk clk 0 pulse(0 {vdd} 0.1u 1n 1n 191.3n 384.6n)
 * SWITCH
 xp en vdd vdds eni enb rgood 0 pwr_switch
 
+* ENABLE LOADS
+* Every gate on ENI and ENB in the other blocks, with its source and drain on its own rail, on a
+* supply of their own so that vdd carries the switch's current alone. The drawn blocks' wiring
+* on the two lines is one capacitor each, from their extracted netlists: 225 fF on ENI (drivers
+* 216, comparator 7, sampler 1) and 12 fF on ENB (drivers).
+vdl vdl 0 {vdd}
+xld eni enb vdl 0 drv_enable_load
+xls eni vdl 0 sampler_enable_load
+xlc eni vdl 0 comparator_enable_load
+xlv eni vdl 0 vcm_enable_load
+xwi eni 0 sky130_fd_pr__cap_mim_m3_1 w=10.45 l=10.45
+xwb enb 0 sky130_fd_pr__cap_mim_m3_1 w=2.27 l=2.27
+* the logic's reset input, as in adc_top
+xrb enb 0 0 vdd vdds rst sky130_fd_sc_hd__buf_1
+
+.subckt drv_plate_load ENI VDD VSS
+XMNGA VSS ENI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPGA VDD ENI VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends drv_plate_load
+
+.subckt drv_enable_load ENI ENB VDD VSS
+XMNDEB VSS ENI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPDEB VDD ENI VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNTPB VSS ENI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPTPB VDD ENI VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNTPC VSS ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPTPC VDD ENB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNCI VSS ENI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPCI VDD ENI VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM8 ENI VDD VSS drv_plate_load
+XM7 ENI VDD VSS drv_plate_load
+XM6 ENI VDD VSS drv_plate_load
+XM5 ENI VDD VSS drv_plate_load
+XM4 ENI VDD VSS drv_plate_load
+XM3 ENI VDD VSS drv_plate_load
+XM2 ENI VDD VSS drv_plate_load
+XM1 ENI VDD VSS drv_plate_load
+XM0 ENI VDD VSS drv_plate_load
+XMD ENI VDD VSS drv_plate_load
+XC8 ENI VDD VSS drv_plate_load
+XC7 ENI VDD VSS drv_plate_load
+XC6 ENI VDD VSS drv_plate_load
+XC5 ENI VDD VSS drv_plate_load
+XC4 ENI VDD VSS drv_plate_load
+XC3 ENI VDD VSS drv_plate_load
+XC2 ENI VDD VSS drv_plate_load
+XC1 ENI VDD VSS drv_plate_load
+XC0 ENI VDD VSS drv_plate_load
+XCD ENI VDD VSS drv_plate_load
+.ends drv_enable_load
+
+.subckt sampler_enable_load ENI VDD VSS
+XMN2 VSS ENI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP2 VDD ENI VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends sampler_enable_load
+
+.subckt comparator_enable_load ENI VDD VSS
+XQ2P VDD ENI VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XQ2N VSS ENI VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XR3P VDD ENI VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XR3N VSS ENI VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+.ends comparator_enable_load
+
+.subckt vcm_enable_load ENI VDD VSS
+XIP VDD ENI VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XIN VSS ENI VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XNF VSS ENI VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPF VDD ENI VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+.ends vcm_enable_load
+
 * VDDS LOAD
 * 1.5 pF: logic wells, gates, wiring
 xcl vdds 0 sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24

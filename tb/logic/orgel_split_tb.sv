@@ -198,7 +198,8 @@ module orgel_split_tb;
   endtask
 
   // A longer one aborts the conversion: the next code comes from a fresh one, of the input set
-  // as EN returns.
+  // as EN returns. Under the filter and parking delays together, ENB is still held and ENI high
+  // just after EN returns.
   task automatic runt_aborted(input int strobe, input real width_ns, input real v_next);
     wait (strobes == strobe);
     @(posedge clk);
@@ -207,6 +208,10 @@ module orgel_split_tb;
     vin = v_next;
     t_en = $realtime;
     first_code = 1'b1;
+    if (width_ns < adc.FILTER_NS + adc.PARK_NS) begin
+      #1.0;
+      check(adc.enb && adc.eni, $sformatf("ENB let go or ENI low 1 ns after a %0.0f ns runt", width_ns));
+    end
     @(posedge drdy);
     #0.002;
     check($realtime - t_en > 13 * PERIOD_NS,
@@ -247,13 +252,16 @@ module orgel_split_tb;
     wake(-1.0, 1020.5 * LSB_V);
     convert(3.5 * LSB_V);
 
-    // runts during the decisions: 5, 15 and 30 ns pass; 80 ns aborts with ENI high; 300 ns
-    // powers down as well
+    // runts during the decisions: 5, 15 and 30 ns pass; 60 ns aborts with ENI high, and ENB
+    // stays high for the parking delay after EN is back; 80 ns drops ENI for a moment and
+    // 300 ns powers down
     runt_kept(3, 5.0, 600.5 * LSB_V);
     runt_kept(5, 15.0, 300.5 * LSB_V);
     runt_kept(7, 30.0, 900.5 * LSB_V);
     vin = 100.5 * LSB_V;
-    runt_aborted(4, 80.0, 700.5 * LSB_V);
+    runt_aborted(4, 60.0, 700.5 * LSB_V);
+    vin = 150.5 * LSB_V;
+    runt_aborted(4, 80.0, 800.5 * LSB_V);
     vin = 200.5 * LSB_V;
     runt_aborted(6, 300.0, 40.5 * LSB_V);
     convert(1000.5 * LSB_V);
