@@ -125,6 +125,36 @@ def worst_error(codes, expected):
     return max(abs(code - ideal) for (_, code), ideal in zip(codes, expected))
 
 
+def parse_expect(text, optional_allowed):
+    """(code, optional) for each comma-separated entry; "N?" is a conversion that a runt may
+    abort, so that it presents no code."""
+    entries = []
+    for item in text.split(","):
+        item = item.strip()
+        optional = item.endswith("?")
+        if optional and not optional_allowed:
+            raise MeasureError(f"'{item}': no conversion may be left out here")
+        number = item[:-1] if optional else item
+        if not number.isdigit():
+            raise MeasureError(f"'{item}' is not a code")
+        entries.append((int(number), optional))
+    if not entries or all(optional for _, optional in entries):
+        raise MeasureError("no code that must be presented")
+    return entries
+
+
+def expected_codes(codes, entries):
+    """The ideal codes in order for the codes presented: every entry, or the required ones alone
+    when every conversion that may be aborted was."""
+    everything = [code for code, _ in entries]
+    required = [code for code, optional in entries if not optional]
+    if len(codes) == len(everything):
+        return everything
+    if len(codes) == len(required):
+        return required
+    raise MeasureError(f"{len(codes)} codes for {len(required)} to {len(everything)} conversions")
+
+
 # LATCH AND OPERATING POINT CHECKS
 
 def check_latch(time, columns, vdd, strobe_times):
@@ -225,17 +255,22 @@ def top_lowest(columns):
 
 # BENCHES
 
-def converted(table, expected, vdd, log):
-    """A converter run's table: its time, columns, codes in order, worst error against the
-    expected codes, and the rising edges of CLK and DRDY."""
+def presented(table, vdd, log):
+    """A converter run's table: its time, columns, codes in order, and the rising edges of CLK
+    and DRDY."""
     check_log(log)
     _, columns = load_table(table)
     time = column(columns, next(iter(columns)))
     codes = read_codes(time, columns, vdd)
-    error = worst_error(codes, expected)
     reads = crossings(time, column(columns, "v(clk)"), vdd / 2, "rise")
     readies = crossings(time, column(columns, "v(drdy)"), vdd / 2, "rise")
-    return time, columns, codes, error, reads, readies
+    return time, columns, codes, reads, readies
+
+
+def converted(table, expected, vdd, log):
+    """As presented, with the worst error against the expected codes."""
+    time, columns, codes, reads, readies = presented(table, vdd, log)
+    return time, columns, codes, worst_error(codes, expected), reads, readies
 
 
 def codes_bench(table, expected, vdd, vref, log, clock_period):
@@ -262,13 +297,15 @@ def codes_bench(table, expected, vdd, vref, log, clock_period):
     return codes, figures
 
 
-def runt_bench(table, expected, vdd, log, clock_period):
+def runt_bench(table, entries, vdd, log, clock_period):
     """Every code presented with DRDY around EN-low pulses, against its ideal code in order; a
-    conversion that presents no code must be one that the expected list leaves out."""
-    time, columns, codes, error, reads, readies = converted(table, expected, vdd, log)
+    conversion that presents no code must be one that the entries mark as optional."""
+    time, columns, codes, reads, readies = presented(table, vdd, log)
+    expected = expected_codes(codes, entries)
+    error = worst_error(codes, expected)
     strobes = [t - 1e-9 for ready in readies for t in reads if ready - 10 * clock_period < t < ready]
     check_latch(time, columns, vdd, strobes)
-    return codes, {"err_max_lsb": error, "top_min_v": top_lowest(columns)}
+    return codes, expected, {"err_max_lsb": error, "top_min_v": top_lowest(columns)}
 
 
 def nyquist_samples(table, vdd, log, clock_period):
@@ -443,7 +480,8 @@ def main(argv=None):
     parser.add_argument("bench", choices=["codes", "runt", "wake", "sleep", "nyquist"])
     parser.add_argument("--table", required=True)
     parser.add_argument("--log", required=True)
-    parser.add_argument("--expect", help="codes, runt: ideal codes in order, comma separated")
+    parser.add_argument("--expect", help="codes, runt: ideal codes in order, comma separated; "
+                        "runt: N? for a conversion that may present no code")
     parser.add_argument("--vdd", type=float, default=None)
     parser.add_argument("--vref", type=float, default=None, help="codes: reference voltage")
     parser.add_argument("--clock", type=float, default=1 / 2.6e6, help="clock period in s")
@@ -458,12 +496,13 @@ def main(argv=None):
         if args.bench in ("codes", "runt"):
             if not args.expect:
                 raise MeasureError(f"{args.bench} needs --expect")
-            expected = [int(text) for text in args.expect.split(",")]
+            entries = parse_expect(args.expect, optional_allowed=args.bench == "runt")
             if args.bench == "codes":
+                expected = [code for code, _ in entries]
                 vref = reference_voltage(args.vref)
                 codes, figures = codes_bench(args.table, expected, vdd, vref, args.log, args.clock)
             else:
-                codes, figures = runt_bench(args.table, expected, vdd, args.log, args.clock)
+                codes, expected, figures = runt_bench(args.table, entries, vdd, args.log, args.clock)
             for (when, code), ideal in zip(codes, expected):
                 print(f"code at {when * 1e6:8.3f} us: {code:4d}  ideal {ideal:4d}  "
                       f"error {code - ideal:+d}")

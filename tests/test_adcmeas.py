@@ -172,39 +172,70 @@ class CodesTest(unittest.TestCase):
 
 
 class RuntTest(unittest.TestCase):
-    """Codes presented with DRDY around EN-low pulses, against the expected list in order."""
+    """Codes presented with DRDY around EN-low pulses, against the expected list in order; an
+    entry marked optional is a conversion that a runt may abort."""
 
     def setUp(self):
         self.folder = tempfile.mkdtemp()
         self.log = write_log(self.folder)
 
-    def runt(self, codes, expected, **options):
+    def runt(self, codes, expect, **options):
         names, rows = conversion_table(codes, **options)
         table = write_table(self.folder, names, rows)
-        return adcmeas.runt_bench(table, expected, VDD, self.log, PERIOD)
+        entries = adcmeas.parse_expect(expect, optional_allowed=True)
+        return adcmeas.runt_bench(table, entries, VDD, self.log, PERIOD)
 
     def test_known_answer(self):
-        codes, figures = self.runt([600, 300], [600, 300])
+        codes, _, figures = self.runt([600, 300], "600,300")
         self.assertEqual([code for _, code in codes], [600, 300])
         self.assertEqual(figures["err_max_lsb"], 0)
 
     def test_wrong_code_both_orders(self):
         for codes in ([576, 301], [599, 276]):
-            _, figures = self.runt(codes, [600, 300])
+            _, _, figures = self.runt(codes, "600,300")
             self.assertEqual(figures["err_max_lsb"], 24)
 
     def test_extra_code_fails(self):
         # a conversion cut by a runt that still presents a code
         with self.assertRaises(adcmeas.MeasureError):
-            self.runt([600, 457, 300], [600, 300])
+            self.runt([600, 457, 300], "600,300")
 
     def test_missing_code_fails(self):
         with self.assertRaises(adcmeas.MeasureError):
-            self.runt([600], [600, 300])
+            self.runt([600], "600,300")
 
     def test_latch_off_rail_fails(self):
         with self.assertRaises(adcmeas.MeasureError):
-            self.runt([600, 300], [600, 300], latch=lambda time: (0.9, 0.9))
+            self.runt([600, 300], "600,300", latch=lambda time: (0.9, 0.9))
+
+    def test_optional_conversion_aborted(self):
+        _, expected, figures = self.runt([600, 300], "600,450?,300")
+        self.assertEqual(expected, [600, 300])
+        self.assertEqual(figures["err_max_lsb"], 0)
+
+    def test_optional_conversion_presented(self):
+        _, expected, figures = self.runt([600, 450, 300], "600,450?,300")
+        self.assertEqual(expected, [600, 450, 300])
+        self.assertEqual(figures["err_max_lsb"], 0)
+
+    def test_optional_conversion_wrong_both_orders(self):
+        for codes, error in (([600, 410, 300], 40), ([600, 450, 340], 40), ([640, 450, 300], 40)):
+            _, _, figures = self.runt(codes, "600,450?,300")
+            self.assertEqual(figures["err_max_lsb"], error)
+
+    def test_required_conversion_missing_fails(self):
+        # one code where two or three are expected
+        with self.assertRaises(adcmeas.MeasureError):
+            self.runt([600], "600,450?,300")
+
+    def test_expect_garbled_fails(self):
+        for text in ("600,,300", "600,x", "450?", "600,-3", ""):
+            with self.subTest(text=text), self.assertRaises(adcmeas.MeasureError):
+                adcmeas.parse_expect(text, optional_allowed=True)
+
+    def test_optional_refused_for_codes(self):
+        with self.assertRaises(adcmeas.MeasureError):
+            adcmeas.parse_expect("600,450?", optional_allowed=False)
 
 
 class TableTest(unittest.TestCase):
