@@ -34,10 +34,11 @@ set nrow {
     nfet_01v8 2 0.5 1.2 ENBD VSS EX
     nfet_01v8 2 0.5 0.6 ENF EX ENI
     nfet_01v8 1 0.5 0.6 ENI HG VSS
+    nfet_01v8 1 0.5 0.6 ENI VSS HG
     nfet_01v8 1 0.5 1.2 HG VSS VDDS
-    nfet_01v8 0.5 0.5 0.6 HG VSS RGOOD
-    nfet_01v8 0.5 0.5 0.6 DG RGOOD VSS
-    nfet_01v8 0.42 8 0.6 ENI VSS DG
+    nfet_01v8 0.42 6 1.2 ENI VSS DG
+    nfet_01v8 0.5 0.5 0.6 DG VSS RGOOD
+    nfet_01v8 0.5 0.5 0.6 HG RGOOD VSS
 }
 set prow {
     pfet_01v8 2 0.35 0 EN ENF VDD
@@ -55,7 +56,7 @@ set prow {
     pfet_01v8 2 0.35 1.2 ENBD ENI VDD
     pfet_01v8 2 0.35 0.6 ENF VDD ENI
     pfet_01v8 2 0.35 0.6 ENF ENI VDD
-    pfet_01v8 2 0.35 0.6 ENI HG VDD
+    pfet_01v8 2 0.35 15.4 ENI HG VDD
     pfet_01v8 5 0.35 1.2 HG VDD VDDS
     pfet_01v8 5 0.35 0.6 HG VDDS VDD
     pfet_01v8 5 0.35 0.6 HG VDD VDDS
@@ -226,17 +227,17 @@ foreach net [lsort [dict keys $channels_of]] {
 }
 
 # FILTER CAPACITORS
-# 290 fF on ENFL and 100 fF on ENBL below the rows, top plates reached from their lanes through
+# ENFL's and ENBL's capacitors below the rows, top plates reached from their lanes through
 # met4. VSS lanes run down onto each bottom plate from the VSS track.
-foreach {net w dx} {ENFL 12 -2.0 ENBL 7 -1.5} {
-    set cell cap_mim_$w
+foreach {net w dx} {ENFL 11.2 -2.0 ENBL 6.1 -1.5} {
+    set cell [string map {. p} cap_mim_$w]
     load $cell
     sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] [list w $w l $w]]
     load pwr_switch
     set half [expr {$w / 2.0 + 0.2}]
     set cx [expr {$lanes($net) + $dx}]
     set cy [expr {$cap_top - $half}]
-    lappend caps [expr {$cx - $half}] [expr {$cx + $half}]
+    lappend caps [expr {$cx - $w / 2.0 - 0.93}] [expr {$cx + $w / 2.0 + 0.93}]
     box [format %.3fum $cx] [format %.3fum $cy] [format %.3fum $cx] [format %.3fum $cy]
     getcell $cell child 0 0
     set lx $lanes($net)

@@ -14,7 +14,7 @@ XF1Q ENFL ENF VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58
 * weak long pull-down into 290 fF: 43 to 85 ns over the corners, over the 30 ns runts the
 * converter ignores
 XF1N ENFL ENF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XFC ENFL VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+XFC ENFL VSS sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
 * ENS: the filter's threshold, P twice N
 XF2P ENS ENFL VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XF2N ENS ENFL VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -46,7 +46,7 @@ XF3N ENB QN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps
 XD1P ENBL ENB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XD1N ENBL ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * 100 fF
-XDC ENBL VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XDC ENBL VSS sky130_fd_pr__cap_mim_m3_1 w=6.1 l=6.1
 XD2P ENBD ENBL VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XD2N ENBD ENBL VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * ENBH: the latch's hold, a clean edge rather than the slow ENBL, which left the latch at a
@@ -64,9 +64,10 @@ XI2PC ENI ENF VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58
 XI2PB ENI ENBD VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XI2NA ENI ENF EX VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XI2NB EX ENBD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* header gate, high in power-down
+* header gate, high in power-down; N in two 1 um fingers into the header's 7 um2 of gate
 XI3P HG ENI VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XI3N HG ENI VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XI3M HG ENI VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * HEADER
 * 4 x 5 um, l 0.35: 6 ns ramp, pA off
@@ -81,8 +82,9 @@ XPD VDDS HG VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps
 * RAIL-GOOD DETECTOR
 * lvt: conducts until VDDS is within |Vtp| of VDD
 XDP DG VDDS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* weak long pull-down, off while EN is low
-XDN DG ENI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* weak long pull-down, off while EN is low. DG carries its drawn line as well, and at L 8 it
+* fell slowly enough to leave RGOOD 10 ns after EN at ss_hot in the converter.
+XDN DG ENI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * NOR: RGOOD = ENI and not DG
 XNP1 RN DG VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNP2 RGOOD HG RN VDD sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
