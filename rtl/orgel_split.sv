@@ -4,9 +4,9 @@
 
 module orgel_split #(
     parameter real VCM_V          = 0.8,   // vcm_gen level, window 0.70 to 0.95 V
-    parameter real RGOOD_DELAY_NS = 6.0,   // pwr_switch EN to RGOOD, 5.4 ns at ss_hot
-    parameter real FILTER_NS      = 52.0,  // pwr_switch EN low to ENB, 43 to 85 ns over corners
-    parameter real PARK_NS        = 22.0,  // pwr_switch ENB to ENI falling, 18 to 35 ns
+    parameter real RGOOD_DELAY_NS = 6.5,   // pwr_switch EN to RGOOD, 8.7 ns at ss_hot
+    parameter real FILTER_NS      = 52.0,  // pwr_switch EN low to ENB, 44 to 84 ns over corners
+    parameter real PARK_NS        = 22.0,  // pwr_switch ENB to ENI falling, 19 to 36 ns
     parameter real DECIDE_NS      = 10.0   // comparator strobe to output, 40 ns allowed
 ) (
     inout  wire        VDD,

@@ -11,8 +11,8 @@ XI1N ENF EN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps
 * pull-up in two 2 um fingers: ENFL recovers within 2 ns, so ENB falls within a few ns of EN
 XF1P ENFL ENF VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XF1Q ENFL ENF VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* weak long pull-down into 290 fF: 43 to 85 ns over the corners, over the 30 ns runts the
-* converter ignores
+* weak long pull-down into 258 fF and the drawn node's 23 fF: 44 to 84 ns over the corners,
+* over the 30 ns runts the converter ignores
 XF1N ENFL ENF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XFC ENFL VSS sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
 * ENS: the filter's threshold, P twice N
@@ -25,8 +25,8 @@ XF2N ENS ENFL VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 
 * sets a latch instead, which holds ENB high until the parking delay has run (ENBH low) and
 * releases it once EN is back, so every ENB pulse is full swing and at least the parking delay
 * long. At wake ENBH is already low and ENB follows ENS.
-* QN = AOI21(Q, ENBH, ENS); its only loads are Q and the output stage, so it resolves in tens
-* of ps from a marginal set
+* QN = AOI21(Q, ENBH, ENS); its only loads are Q and the output stage, so that a marginal set
+* is decided before EN's return can undo it
 XL1N QN ENS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XL2N QN Q LX VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XL3N LX ENBH VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -42,10 +42,10 @@ XF3N ENB QN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps
 * PARKING DELAY
 * ENB closes the top-plate reset switches. ENI falls only after this delay and parks the
 * plates, turns off the header and VCM, so TOP and VH are held to VCM before any plate moves.
-* weak long pull-down: 18 to 35 ns from ff_hot to ss_hot
+* weak long pull-down: 19 to 36 ns from ff_hot to ss_hot
 XD1P ENBL ENB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XD1N ENBL ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 100 fF
+* 78 fF and the drawn node's 17 fF
 XDC ENBL VSS sky130_fd_pr__cap_mim_m3_1 w=6.1 l=6.1
 XD2P ENBD ENBL VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XD2N ENBD ENBL VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58

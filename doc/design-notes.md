@@ -566,3 +566,79 @@ extracted. Block figures come from each block's own configuration or its scratch
   blocks extracted: 1023, 3, 0 and 1020 at every corner. The lowest TOP was -57.8 mV at ss_cold
   and -42.7 mV at ss_hot, in overrange only (-70 mV at ss_cold with the array alone drawn), and
   the highest 1.689 V at ff_hot.
+
+## Power switch: the runt window and the drawing
+
+Figures here come from `signoff sim signoff/orgel_split.toml BENCH --corner CORNER` with the
+other four drawn blocks extracted, from `signoff run signoff/pwr_switch.toml` (the drawn switch
+alone, extracted), or from scratch decks outside the project, as each note says.
+
+- **An EN-low pulse as long as the filter's delay reset one side only (F1).** Symptom: the new
+  `runt_window` bench, run once at tt on the landed power switch (commit 62ff9a0, switch
+  schematic, drivers extracted), counted 4 of its 21 EN-low widths (52.77 to 53.37 ns, against a
+  filter delay of 53.77 ns) at which one reset acted and the other did not. ENB peaked at 0.46 to
+  1.40 V across the whole sweep; the kit cell that now feeds the logic's reset passed it on from
+  an ENB peak of 0.85 V, TPRQ only from about 1.05 V. With the ideal 1.2 V bridge of the earlier
+  benches the order was the other way round, which is the case that presented 640 for 600.
+  Cause: ENB was an inverter on the slow node ENFL, so a pulse near the filter's delay left it
+  part way up. Fix: the threshold inverter on ENFL (ENS) sets a latch, an AOI21 and an inverter,
+  that drives ENB and holds it until EN is back and the parking delay has run since ENB rose
+  (ENBH, the parking chain's output inverted). Every ENB pulse is then full swing and at least the
+  parking delay long, and the drivers' reset gate and the logic's reset cell both take ENB. With
+  the fix the bench counts 0 at every corner on the schematic (threshold 1.0 to 1.6 ns under
+  the filter's delay of 43.5 to 84.7 ns) and 0 at tt with the switch drawn (threshold 50.54 ns,
+  filter 52.14 ns). A bisection in scratch decks put the step from an untouched ENB to a full
+  one within 0.02 ps at each corner; the largest ENB bump left under it was 0.18 V at ff_hot,
+  with TPRQ under 1 mV and the reset cell's output under 20 uV.
+- **A Schmitt trigger on ENFL was too slow to decide.** The first attempt (scratch decks, tt)
+  put a six-transistor Schmitt trigger in place of ENB's inverter. With feedback strong enough
+  to snap (thresholds 0.53 and 1.41 V) it still drove ENB's 40 fF itself and regenerated too
+  slowly: widths within 0.1 ns of its threshold left ENB peaks anywhere from 0.09 to 1.65 V, and
+  at 0.01 ns steps the two resets disagreed at four of them. With weak feedback ENB's peak grew
+  over 4 ns of pulse width, as with the inverter.
+- **A latch released by a second threshold on ENFL did not hold long enough.** The second
+  attempt held the latch while ENFL stayed under a second, higher threshold. A standard PMOS
+  keeps that threshold under VDD - |Vtp|, so it sat only 50 mV over the set threshold; ENFL
+  crossed it soon after EN returned, the hold faded while the latch was still deciding, and a
+  0.01 ns sweep found ENB at 0.61 V at one width and TPRQ part way at the next.
+- **A latch held by ENBL rested at mid-level.** Holding the latch on ENBL, the parking delay's
+  slow node, left a second operating point at ss_hot: ENB at 0.89 V and ENBL at 0.75 V, which the
+  transient kept, since the slow node closes a negative loop around the latch. The hold now takes
+  ENBH, a clean edge. Benches start the switch from power-down, where its operating point is
+  unique.
+- **RGOOD came 10 ns after EN once ENI carried its load.** Symptom: `pwr_wake` now loads ENI and
+  ENB with a copy of every gate the other blocks put on them and their drawn wiring (225 fF on
+  ENI, most of it the drivers' line), which `tests/test_enable_loads.py` holds to the netlists.
+  On the landed circuit (scratch deck) RGOOD then followed EN by 6.9 ns at tt and 9.1 ns at
+  ss_hot instead of 4.1 and 5.4 ns (7.1 ns at tt with the drivers' extracted netlist in place of
+  the copies). With the switch drawn, DG's own wiring (10 fF at first, 5.9 fF
+  once the sensor's devices were stacked) slowed the sensor's weak pull-down, and in a scratch
+  copy of the wake deck RGOOD came 9.99 ns after EN at ss_hot, where the wake bench raises EN
+  10 ns before the clock edge that is meant to see it. Fix: ENI's pull-up from ENF in two 2 um
+  fingers (ENI 2.2 ns after EN at ss_hot instead of 3.6), the header gate's pull-down in two
+  fingers and the sensor's pull-down at L 6 instead of 8. As drawn (`signoff run
+  signoff/pwr_switch.toml`), RGOOD follows EN by 5.56 / 6.49 / 8.18 / 8.65 ns at ff_hot / tt /
+  ss_cold / ss_hot, with VDDS at 97 to 99 % of VDD when it rises.
+- **The filter and the parking delay grew with the drawing.** The first extraction read 58.3 and
+  27.0 ns at tt against 52.0 and 22.4 ns on the schematic: ENFL carried 23 fF of plate fringe
+  and lines, ENBL 17 fF. Fix: capacitors of 11.2 and 6.1 um instead of 12 and 7 um. As drawn the
+  filter takes 43.7 / 52.2 / 67.4 / 83.8 ns and the parking delay 19.0 / 22.7 / 29.2 / 35.6 ns at
+  ff_hot / tt / ss_cold / ss_hot.
+- **Shared tracks met when the header was shortened.** The layout script lets nets share a met2
+  track where their extents are apart, and stops with an error where two meet. The planted
+  header fault, which draws the header at L 0.15, moved the rail sensor 0.8 um to the left, where
+  RN met ENI; RN now shares ENBH's track.
+- **The converter's runt bench at the filter's delay.** The deck first measures the filter's
+  delay in the converter (EN high for 50 ns from the operating point), then adds a pulse 2.5 ns
+  under it in the first conversion, which must keep its code, and one of exactly that delay in
+  the second, which may abort it; the expected codes mark that conversion optional. At tt with
+  the switch drawn, the second conversion aborted and both codes presented were exact. The deck
+  simulates 25.5 us instead of 22.4 us, but an aborted conversion decides nothing: at tt it took
+  144.5 s against 140.5 s for the deck of commit 83afa34 on the same circuit, each run beside one
+  other bench.
+- **The converter with the switch drawn.** At tt, all five drawn blocks extracted: runt_codes
+  0 LSB (600 and 300 presented), runt_disagree 0, the wake's first codes 1.695 and 1.769 periods
+  after EN with RGOOD 6.56 ns after EN, so the edge 10.5 ns after EN sees it; power-down current
+  0.82 nA at tt and 1.42 nA at ff_hot and 1.71 V (the kit cell on ENB sits on the collapsed VDDS
+  in power-down and draws nothing); lowest TOP and VH after power-down mid-conversion 22 nV at
+  tt. The planted header fault, which now patches the layout as well, read 537 nA at ff_hot.

@@ -22,7 +22,7 @@ analogue blocks. It is for simulation only; the flow reads `rtl/sar_ctrl.sv` alo
 
 | block | model |
 |---|---|
-| pwr_switch | ENB rises once EN has been low for FILTER_NS (52 ns) and falls with EN's rise; ENI falls PARK_NS (22 ns) after ENB and rises with EN; RGOOD rises RGOOD_DELAY_NS (6 ns) after ENI and falls with it. The delays are inertial, so shorter pulses are lost, as in the power switch's RC stages |
+| pwr_switch | ENB rises once EN has been low for FILTER_NS (52 ns) and, latched, falls once EN is back and PARK_NS (22 ns) have run since it rose; ENI falls PARK_NS after ENB if EN is still low and rises with EN; RGOOD rises RGOOD_DELAY_NS (6.5 ns) after ENI and falls with it. The delays are inertial, so shorter pulses are lost, as in the power switch's RC stages |
 | reset switches | ENB takes TOP back to VCM whatever the plates hold, and resets the logic (its `en` is ENB inverted) |
 | sampler, TOP and VH reset | on tpr's fall VIN is held and VH takes VCM_V (0.8 V) |
 | split-MSB DAC | TOP = VCM + sum w (plate - VIN) / 1024, main and copy plates 256..1 and a dummy each: TOP = VCM - VIN + VREF/2 at the start, a main plate up on an up decision, a copy plate down on a down decision |
@@ -38,9 +38,9 @@ eight inputs in its order, then overrange inputs (VREF + 0.1 V, VREF + 0.5 LSB, 
 -0.5 LSB), each followed by a far in-range code. It then powers down mid-conversion and wakes
 with EN 1 ns after a rising edge, and again 1 ns before one. Last come EN-low runts during the
 decisions: 5, 15 and 30 ns pulses, each of which must leave its conversion to present its own
-code, and pulses of 80 ns (ENB only) and 300 ns (a power-down), each of which must abort the
-conversion, so that the next code comes from a fresh one, over 13 cycles later, of the input set
-as EN returns. Every conversion is judged, the first after each wake too. On every change of the controls it checks:
+code, and pulses of 60 ns (ENB only, still held 1 ns after EN returns, with ENI high), 80 ns
+(ENI low for a moment) and 300 ns (a power-down), each of which must abort the conversion, so
+that the next code comes from a fresh one, over 13 cycles later, of the input set as EN returns. Every conversion is judged, the first after each wake too. On every change of the controls it checks:
 
 - the code against floor(VIN / LSB), saturated at 0 and 1023;
 - tpr never high with den, den never high with smp, the strobe only while den is high and only on
@@ -54,9 +54,10 @@ as EN returns. Every conversion is judged, the first after each wake too. On eve
 - in power-down every control low, the plates parked, D and DRDY low, once ENB has risen.
 
 Figures (`SIGNOFF_DIR=build/logic bash scripts/logic_bench.sh`, 2026-12-25, with the runts):
-checks = 97051, failures = 0, first_code_cycles = 23.003 (the latest first code). A scratch copy
+checks = 97196, failures = 0, first_code_cycles = 23.003 (the latest first code). A scratch copy
 of the view whose logic took its reset from ENI, with no filter on ENB, failed 8 checks, among
-them 575 presented for 600 after the 5 ns runt.
+them 575 presented for 600 after the 5 ns runt. The view of commit 83afa34, whose ENB fell with
+EN, fails one: ENB let go 1 ns after the 60 ns runt.
 
 ## The reset test
 
