@@ -75,6 +75,21 @@ VCM generator with the comparator on TOP, and `pwr_wake` also reads the runt fil
 The injection difference at ff_cold_rchigh, 0.276 LSB, is the closest to its limit; the filter
 there, 39.8 ns, is the shortest, still over the 30 ns runts it must ignore.
 
+## With the power switch drawn
+
+`signoff sim offline/crossings.toml pwr_wake` of 2026-12-25 on commit 4005c06, with the power
+switch extracted and its bench loading ENI and ENB as the converter does (the other blocks'
+enable gates and drawn wiring), which the section above did not.
+
+| block | bench | ss_cold_hv | ff_hot_lv | ss_hot_rclow | ff_cold_rchigh | judged against | met |
+|---|---|---|---|---|---|---|---|
+| pwr_switch | pwr_wake: EN to RGOOD | 6.1 ns | 6.9 ns | 7.9 ns | 5.3 ns | 384 ns | yes |
+| pwr_switch | pwr_wake: runt filter | 48.9 ns | 56.6 ns | 68.4 ns | 39.5 ns | row runt_filter, 36 ns | yes |
+| pwr_switch | pwr_wake: parking delay | 21.3 ns | 24.5 ns | 29.8 ns | 17.1 ns | | |
+
+The filter at ff_cold_rchigh, 39.5 ns, is still the shortest, over the 30 ns runts it must
+ignore.
+
 The converter's own benches (codes, wake, sleep) are not part of `make crossings`: each takes
 several CPU-minutes. The one crossing result that showed a converter-level fault was carried
 into a row (below).
