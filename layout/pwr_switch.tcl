@@ -3,8 +3,8 @@
 # terminal leaves its device on a met1 stub to its net's met2 track in the channel beside the
 # row: N strips below the N row, N gates and P gates in two channels between the rows, P strips
 # above. Nets that reach more than one channel are joined by vertical met3 lanes. The two filter
-# capacitors sit below, their bottom plates on the VSS lanes. VDDS is met only at the header's
-# drains, the clamp and the rail sensor's gate: every always-on gate and well is on VDD.
+# capacitors sit below, their bottom plates on the VSS lanes. VDDS reaches only the header's
+# drains, the clamp and the rail sensor's gate, and every always-on gate and well is on VDD.
 
 set out build/gds/pwr_switch.gds
 
@@ -18,7 +18,9 @@ set channel_nets {
     CP  {{ENF ENI} {ENFL QN ENBL HG RGOOD} {ENS Q ENBD VDDS} {LY ENB DG} {ENBH RN} VDD}
 }
 
-# DEVICES, left to right: model, width, length, gap before it, gate, left strip, right strip
+# DEVICES, left to right: model, width, length, gap before it, gate, left strip, right strip.
+# The PMOS row leaves a gap so that the header gate's inverter, the header and the rail sensor
+# sit over their NMOS, which keeps HG, VDDS and the sensor's slow node DG short.
 set nrow {
     nfet_01v8 1 0.5 0 EN ENF VSS
     nfet_01v8 0.42 8 0.6 ENF VSS ENFL

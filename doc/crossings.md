@@ -77,7 +77,7 @@ there, 39.8 ns, is the shortest, still over the 30 ns runts it must ignore.
 
 ## With the power switch drawn
 
-`signoff sim offline/crossings.toml pwr_wake` of 2026-12-25 on commit 4005c06, with the power
+`signoff sim offline/crossings.toml pwr_wake` of 2026-12-25 on the circuits of commit 4005c06, with the power
 switch extracted and its bench loading ENI and ENB as the converter does (the other blocks'
 enable gates and drawn wiring), which the section above did not.
 
