@@ -24,7 +24,7 @@ Rclk clk_src clk 100
 
 * ENABLE
 * Rises 10 ns after edge 3. The first conversion decides over edges 16 to 26: EN falls for 5, 15
-* and 30 ns a quarter cycle after edges 18, 20 and 22, and for 2.5 ns under the filter's delay
+* and 30 ns a quarter cycle after edges 18, 20 and 22, and for 3.5 ns under the filter's delay
 * after edge 24. The second decides over edges 29 to 39, with EN low for the filter's delay
 * after edge 30, which may or may not abort it. The third is cut by 300 ns low after edge 40,
 * longer than the filter and the parking delay together, and the converter wakes.
@@ -38,7 +38,7 @@ Rclk clk_src clk 100
 .param t5 = {tdel + 24.25*tclk}
 .param t6 = {tdel + 30.25*tclk}
 .param t4 = {tdel + 40.25*tclk}
-.param wa = {tfilter - 2.5n}
+.param wa = {tfilter - 3.5n}
 Ven en_src 0 PWL(0 0 9.5n 0 10.5n {probe*vdd} 59.5n {probe*vdd} 60.5n 0
 + {ten-0.5n} 0 {ten+0.5n} {vdd}
 + {t1} {vdd} {t1+1n} 0 {t1+5n} 0 {t1+6n} {vdd}

@@ -586,8 +586,9 @@ alone, extracted), or from scratch decks outside the project, as each note says.
   (ENBH, the parking chain's output inverted). Every ENB pulse is then full swing and at least the
   parking delay long, and the drivers' reset gate and the logic's reset cell both take ENB. With
   the fix the bench counts 0 at every corner on the schematic (threshold 1.0 to 1.6 ns under
-  the filter's delay of 43.5 to 84.7 ns) and 0 at tt with the switch drawn (threshold 50.54 ns,
-  filter 52.14 ns). A bisection in scratch decks put the step from an untouched ENB to a full
+  the filter's delay of 43.5 to 84.7 ns) and 0 at every corner with the switch drawn
+  (threshold 1.4 to 2.2 ns under the filter's delay of 43.7 to 83.7 ns; at tt 50.54 and
+  52.14 ns). A bisection in scratch decks put the step from an untouched ENB to a full
   one within 0.02 ps at each corner; the largest ENB bump left under it was 0.18 V at ff_hot,
   with TPRQ under 1 mV and the reset cell's output under 20 uV.
 - **A Schmitt trigger on ENFL was too slow to decide.** The first attempt (scratch decks, tt)
@@ -629,13 +630,16 @@ alone, extracted), or from scratch decks outside the project, as each note says.
   header fault, which draws the header at L 0.15, moved the rail sensor 0.8 um to the left, where
   RN met ENI; RN now shares ENBH's track.
 - **The converter's runt bench at the filter's delay.** The deck first measures the filter's
-  delay in the converter (EN high for 50 ns from the operating point), then adds a pulse 2.5 ns
+  delay in the converter (EN high for 50 ns from the operating point), then adds a pulse 3.5 ns
   under it in the first conversion, which must keep its code, and one of exactly that delay in
   the second, which may abort it; the expected codes mark that conversion optional. At tt with
   the switch drawn, the second conversion aborted and both codes presented were exact. The deck
   simulates 25.5 us instead of 22.4 us, but an aborted conversion decides nothing: at tt it took
-  144.5 s against 140.5 s for the deck of commit 83afa34 on the same circuit, each run beside one
-  other bench.
+  142 s alone and 144.5 s beside one other bench, against 140.5 s beside one other bench for the
+  deck of commit 83afa34 on the same circuit. The pulse under the filter was 2.5 ns under it at
+  first; with the switch drawn, `runt_window` put the threshold 2.0 to 2.2 ns under the filter's
+  delay at ss_cold and ss_hot (1.4 to 1.6 ns at tt and ff_hot), too close, so it is now 3.5 ns
+  under.
 - **The converter with the switch drawn.** At tt, all five drawn blocks extracted: runt_codes
   0 LSB (600 and 300 presented), runt_disagree 0, the wake's first codes 1.695 and 1.769 periods
   after EN with RGOOD 6.56 ns after EN, so the edge 10.5 ns after EN sees it; power-down current
