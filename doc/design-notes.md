@@ -638,7 +638,7 @@ alone, extracted), or from scratch decks outside the project, as each note says.
   142 s alone and 144.5 s beside one other bench, against 140.5 s beside one other bench for the
   deck of commit 83afa34 on the same circuit. The pulse under the filter was 2.5 ns under it at
   first; with the switch drawn, `runt_window` put the threshold 2.0 to 2.2 ns under the filter's
-  delay at ss_cold and ss_hot (1.4 to 1.6 ns at tt and ff_hot), too close, so it is now 3.5 ns
+  delay at ss_cold and ss_hot (1.4 to 1.8 ns at tt and ff_hot), too close, so it is now 3.5 ns
   under.
 - **The converter with the switch drawn.** At tt, all five drawn blocks extracted: runt_codes
   0 LSB (600 and 300 presented), runt_disagree 0, the wake's first codes 1.695 and 1.769 periods
