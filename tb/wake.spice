@@ -20,7 +20,7 @@ Rin vin_src vin 500
 
 * CLOCK AND ENABLE
 * Clock edges cross mid-supply 0.5 ns after tdel + n tclk. EN crosses 10 ns before edge 3, so
-* that edge already sees RGOOD (3.7 to 5.4 ns after EN) and the first sampling is the shortest,
+* that edge already sees RGOOD (5.6 to 8.7 ns after EN) and the first sampling is the shortest,
 * and 1 ns after edge 43, which RGOOD misses.
 Vclk clk_src 0 PULSE(0 {vdd} {tdel} 1n 1n {tclk/2-1n} {tclk})
 Rclk clk_src clk 100
