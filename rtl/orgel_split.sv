@@ -4,9 +4,9 @@
 
 module orgel_split #(
     parameter real VCM_V          = 0.8,   // vcm_gen level, window 0.70 to 0.95 V
-    parameter real RGOOD_DELAY_NS = 6.0,   // pwr_switch EN to RGOOD, 5.4 ns at ss_hot
-    parameter real FILTER_NS      = 52.0,  // pwr_switch EN low to ENB, 43 to 85 ns over corners
-    parameter real PARK_NS        = 22.0,  // pwr_switch ENB to ENI falling, 18 to 35 ns
+    parameter real RGOOD_DELAY_NS = 6.5,   // pwr_switch EN to RGOOD, 8.7 ns at ss_hot
+    parameter real FILTER_NS      = 52.0,  // pwr_switch EN low to ENB, 44 to 84 ns over corners
+    parameter real PARK_NS        = 22.0,  // pwr_switch ENB to ENI falling, 19 to 36 ns
     parameter real DECIDE_NS      = 10.0   // comparator strobe to output, 40 ns allowed
 ) (
     inout  wire        VDD,
@@ -21,17 +21,24 @@ module orgel_split #(
 
   // SUPPLIES AND ALWAYS-ON ENABLES
   // ENB rises once EN has been low for FILTER_NS, so a shorter runt never reaches it; it closes
-  // the top-plate switches and resets the logic. ENI falls PARK_NS later and parks the plates.
-  // Both return at once when EN rises. The delays are inertial, as the power switch's RC stages.
+  // the top-plate switches and resets the logic. ENI falls PARK_NS later if EN is still low, and
+  // parks the plates. The power switch latches ENB: once risen it stays high until EN is back
+  // and PARK_NS have run, so it is never a short pulse. ENI returns with EN. The delays are
+  // inertial, as the power switch's RC stages.
   logic powered;
+  logic enb_set;
   logic enb;
   logic enb_parked;
   logic eni;
 
   assign powered = (VDD === 1'b1) && (VSS === 1'b0);
-  assign #(FILTER_NS, 0) enb = !(powered && (EN === 1'b1));
+  assign #(FILTER_NS, 0) enb_set = !(powered && (EN === 1'b1));
   assign #(PARK_NS, 0) enb_parked = enb;
-  assign eni = powered && !enb_parked;
+  assign eni = powered && ((EN === 1'b1) || !enb_parked);
+
+  always @(enb_set or enb_parked)
+    if (enb_set) enb = 1'b1;
+    else if (enb_parked) enb = 1'b0;
 
   // POWER SWITCH
   // RGOOD rises a while after ENI and falls with it at once.
