@@ -12,10 +12,10 @@ set out build/gds/pwr_switch.gds
 # one braced group share a track
 set pitch 0.6
 set channel_nets {
-    CN  {VSS {ENF ENB ENBH EX RGOOD} {ENFL Q ENBL HG DG} {ENS QN ENBD ENI} {LX VDDS}}
-    CGN {{EN ENFL Q ENBH ENBL HG} {ENF DG} {ENS QN ENBD} ENB ENI}
-    CGP {{EN ENFL Q ENB ENI} {ENF HG} {ENS QN ENBL VDDS} {ENBH DG} ENBD}
-    CP  {{ENF ENI} {ENFL QN ENBL HG RGOOD} {ENS Q ENBD VDDS} {LY ENB DG} {ENBH RN} VDD}
+    CN  {VSS {ENF ENB EX RGOOD} {ENFL Q ENBL HG DG} {ENS QN ENBD} {LX VDDS} ENI}
+    CGN {{EN ENFL Q ENBL HG} {ENF DG} {ENS QN ENBD} ENB ENI}
+    CGP {{EN ENFL Q ENB} {ENF HG} {ENS QN ENBL VDDS} DG ENBD ENI}
+    CP  {{ENF ENI} {ENFL QN ENBL HG RGOOD} {ENS Q ENBD VDDS} {LY ENB DG} RN VDD}
 }
 
 # DEVICES, left to right: model, width, length, gap before it, gate, left strip, right strip.
@@ -27,14 +27,13 @@ set nrow {
     nfet_01v8 1 0.5 0.6 ENFL ENS VSS
     nfet_01v8 0.5 0.5 1.2 ENS VSS QN
     nfet_01v8 0.5 0.5 0.6 Q QN LX
-    nfet_01v8 0.5 0.5 0.6 ENBH LX VSS
+    nfet_01v8 0.5 0.5 0.6 ENI LX VSS
     nfet_01v8 0.5 0.5 0.6 QN VSS Q
     nfet_01v8 1 0.5 0.6 QN ENB VSS
     nfet_01v8 0.42 8 1.2 ENB VSS ENBL
     nfet_01v8 0.5 0.5 0.6 ENBL ENBD VSS
-    nfet_01v8 0.5 0.5 0.6 ENBD VSS ENBH
     nfet_01v8 2 0.5 1.2 ENBD VSS EX
-    nfet_01v8 2 0.5 0.6 ENF EX ENI
+    nfet_01v8 2 0.5 0.6 ENBD EX ENI
     nfet_01v8 1 0.5 0.6 ENI HG VSS
     nfet_01v8 1 0.5 0.6 ENI VSS HG
     nfet_01v8 1 0.5 1.2 HG VSS VDDS
@@ -49,15 +48,14 @@ set prow {
     pfet_01v8 2 0.35 0.6 ENFL ENS VDD
     pfet_01v8 1 0.35 1.2 ENS VDD LY
     pfet_01v8 1 0.35 0.6 Q LY QN
-    pfet_01v8 1 0.35 0.6 ENBH QN LY
+    pfet_01v8 1 0.35 0.6 ENI QN LY
     pfet_01v8 1 0.35 0.6 QN VDD Q
     pfet_01v8 2 0.35 0.6 QN ENB VDD
     pfet_01v8 1 0.35 1.2 ENB VDD ENBL
     pfet_01v8 1 0.35 0.6 ENBL ENBD VDD
-    pfet_01v8 1 0.35 0.6 ENBD VDD ENBH
     pfet_01v8 2 0.35 1.2 ENBD ENI VDD
-    pfet_01v8 2 0.35 0.6 ENF VDD ENI
-    pfet_01v8 2 0.35 0.6 ENF ENI VDD
+    pfet_01v8 2 0.35 0.6 ENBD VDD ENI
+    pfet_01v8 2 0.35 0.6 ENBD ENI VDD
     pfet_01v8 2 0.35 15.4 ENI HG VDD
     pfet_01v8 5 0.35 1.2 HG VDD VDDS
     pfet_01v8 5 0.35 0.6 HG VDDS VDD

@@ -21,10 +21,10 @@ module orgel_split #(
 
   // SUPPLIES AND ALWAYS-ON ENABLES
   // ENB rises once EN has been low for FILTER_NS, so a shorter runt never reaches it; it closes
-  // the top-plate switches and resets the logic. ENI falls PARK_NS later if EN is still low, and
-  // parks the plates. The power switch latches ENB: once risen it stays high until EN is back
-  // and PARK_NS have run, so it is never a short pulse. ENI returns with EN. The delays are
-  // inertial, as the power switch's RC stages.
+  // the top-plate switches and resets the logic. ENI falls PARK_NS later, whatever EN does
+  // meanwhile, and parks the plates. The power switch latches ENB: once risen it stays high until
+  // EN is back and ENI has fallen, so every ENB pulse is a whole power-down. ENI returns when ENB
+  // falls. The delays are inertial, as the power switch's RC stages.
   logic powered;
   logic enb_set;
   logic enb;
@@ -34,7 +34,7 @@ module orgel_split #(
   assign powered = (VDD === 1'b1) && (VSS === 1'b0);
   assign #(FILTER_NS, 0) enb_set = !(powered && (EN === 1'b1));
   assign #(PARK_NS, 0) enb_parked = enb;
-  assign eni = powered && ((EN === 1'b1) || !enb_parked);
+  assign eni = powered && !enb_parked;
 
   always @(enb_set or enb_parked)
     if (enb_set) enb = 1'b1;

@@ -22,17 +22,18 @@ XF2N ENS ENFL VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 
 * ENB LATCH
 * An EN-low about as long as the filter's delay leaves ENFL near the threshold, and ENB taken
 * straight from it would rise part way, enough for one of its two loads and not the other. ENS
-* sets a latch instead, which holds ENB high until the parking delay has run (ENBH low) and
-* releases it once EN is back, so every ENB pulse is full swing and at least the parking delay
-* long. At wake ENBH is already low and ENB follows ENS.
-* QN = AOI21(Q, ENBH, ENS); its only loads are Q and the output stage, so that a marginal set
+* sets a latch instead, which holds ENB high until ENI has fallen and releases it once EN is
+* back, so every ENB pulse is full swing and always ends in a whole power-down: ENI falls the
+* parking delay after ENB whatever EN does meanwhile, and an EN-low that ends as ENI falls can
+* no longer leave ENI part way down either. At wake ENI is already low and ENB follows ENS.
+* QN = AOI21(Q, ENI, ENS); its only loads are Q and the output stage, so that a marginal set
 * is decided before EN's return can undo it
 XL1N QN ENS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XL2N QN Q LX VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XL3N LX ENBH VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XL3N LX ENI VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XL1P LY ENS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XL2P QN Q LY VDD sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XL3P QN ENBH LY VDD sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XL3P QN ENI LY VDD sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XL4P Q QN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XL4N Q QN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * 2 um P: ENB drives the drivers' reset gate, the logic's reset cell and the parking delay
@@ -49,20 +50,16 @@ XD1N ENBL ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=
 XDC ENBL VSS sky130_fd_pr__cap_mim_m3_1 w=6.1 l=6.1
 XD2P ENBD ENBL VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XD2N ENBD ENBL VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* ENBH: the latch's hold, a clean edge rather than the slow ENBL, which left the latch at a
-* stable mid-level ENB in the operating point at ss_hot
-XD3P ENBH ENBD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XD3N ENBH ENBD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* ENI = NAND(ENF, ENBD): rising EN raises it through two gates, past the filter's cap. The two
-* NMOS in series are twice the width of the 1 um inverter NMOS they replace, so ENI falls as
-* fast into its fan-out.
-* ENF's P in two 2 um fingers: ENI carries about 0.3 pF, most of it the drivers' drawn line, and
-* a single finger left RGOOD 9.2 ns after EN at ss_hot
-XI2PA ENI ENF VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XI2PC ENI ENF VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* ENI = NOT(ENBD), from the parking delay alone, so that once started its fall is never cut
+* short by EN's return (which a NAND with ENF allowed: an EN-low ending as ENBD rose left ENI at
+* 0.35 to 1.33 V). At wake it rises once ENB has fallen, a few gates after EN. The two NMOS in
+* series are twice the width of the 1 um inverter NMOS they replace, so ENI falls as fast into
+* its fan-out; three 2 um P fingers: ENI carries about 0.3 pF, most of it the drivers' drawn line
+XI2PA ENI ENBD VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XI2PC ENI ENBD VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XI2PB ENI ENBD VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XI2NA ENI ENF EX VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XI2NA ENI ENBD EX VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XI2NB EX ENBD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * header gate, high in power-down; N in two 1 um fingers into the header's 7 um2 of gate
 XI3P HG ENI VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58

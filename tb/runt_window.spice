@@ -35,7 +35,7 @@ Xrail vdds 0 sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
 
 .options klu
 .control
-save vdd en enb rst xdrv.tprq
+save vdd en enb rst xdrv.tprq eni
 
 * FILTER DELAY
 * One pulse longer than the filter: EN falling to ENB rising, both at mid-supply
@@ -54,8 +54,10 @@ setplot const
 * WIDTH SWEEP
 * 21 widths from 3 ns under the filter's delay to 1 ns over it, 0.2 ns apart. At each, the peak of
 * TPRQ and of the kit cell's output after EN falls: under a tenth of VDD a reset is untouched,
-* over half it has acted, between the two it is partial. The two resets disagree unless both are
-* untouched or both have acted.
+* over half it has acted, between the two it is partial. ENI, which parks the plates and turns
+* the VCM generator off, must then fall the whole way (under a tenth of VDD) or not at all (over
+* nine tenths). The width disagrees unless the two resets and ENI are all untouched or all have
+* acted.
 let tf = $tf_text
 let vdd_v = $vdd_text
 let disagree = 0
@@ -67,18 +69,20 @@ while k < 21
   let w = tf - 3n + k*0.2n
   alterparam width = $&w
   reset
-  let tstop = 25n + w + 15n
+  let tstop = 25n + w + 60n
   tran 0.2n $&tstop
   meas tran enb_peak max v(enb) from=20n
   meas tran plate_peak max v(xdrv.tprq) from=20n
   meas tran logic_peak max v(rst) from=20n
+  meas tran eni_low min v(eni) from=20n
   let plate = (plate_peak gt 0.1*vdd_v) + (plate_peak gt 0.5*vdd_v)
   let logic = (logic_peak gt 0.1*vdd_v) + (logic_peak gt 0.5*vdd_v)
-  let bad = (plate ne logic) | (plate eq 1)
-  let none = (plate eq 0) & (logic eq 0)
-  let both = (plate eq 2) & (logic eq 2)
+  let park = (eni_low lt 0.9*vdd_v) + (eni_low lt 0.1*vdd_v)
+  let bad = (plate ne logic) | (plate eq 1) | (park ne plate)
+  let none = (plate eq 0) & (logic eq 0) & (park eq 0)
+  let both = (plate eq 2) & (logic eq 2) & (park eq 2)
   let width_ns = w*1e9
-  echo "width $&width_ns ns: ENB $&enb_peak V, TPRQ $&plate_peak V, logic reset $&logic_peak V, disagree $&bad"
+  echo "width $&width_ns ns: ENB $&enb_peak V, TPRQ $&plate_peak V, logic reset $&logic_peak V, ENI down to $&eni_low V, disagree $&bad"
   set bad_text = "$&bad"
   set none_text = "$&none"
   set both_text = "$&both"

@@ -715,3 +715,13 @@ bench's seven conversions in the window over which it averages p_ref_uw (codes 3
   `hold_delay` keeps its 2 ns step; its delays move by up to 0.2 ns between 2, 1 and 0.5 ns
   steps (-3.85, -3.30, -2.34 ns at 2 ns; -4.03, -3.30, -2.15 ns at 0.5 ns at ss_hot), which is the
   numerical floor of reading a 0.41 V/us ramp's 2.6 mV.
+- **ENI could stop part way down.** Symptom: an EN-low that ended as the parking delay ran out
+  (73.6 to 76.6 ns at tt, 117 to 120 ns at ss_hot, a scratch sweep of the drawn switch) left ENI at
+  0.35 to 1.33 V, a level each of its loads (the VCM generator, the drivers' parking, the clamps,
+  the sampler and the comparator's latch) reads its own way. Cause: ENI was NAND(ENF, ENBD), so
+  EN's return could cut its fall short once started. Fix: ENI is the inverse of ENBD alone, and
+  the ENB latch holds until ENI has fallen (its hold input is ENI instead of ENBD's inverse), so
+  every ENB pulse ends in a whole power-down; the runt_window bench now also requires ENI to have
+  fallen the whole way or not at all (0 widths in error at tt and ss_hot). Cost: ENI rises only
+  after ENB has fallen at wake, so RGOOD follows EN by 10.1 to 16.6 ns in pwr_wake (5.6 to 8.7 ns
+  before), and an EN-low just over the filter's delay now turns the VCM generator off as well.
