@@ -7,7 +7,7 @@ VLNGGEN  ?= $(firstword $(wildcard /usr/local/share/ngspice/scripts/vlnggen /usr
 CONFIGS  := $(wildcard signoff/*.toml)
 RUNS     := $(filter-out signoff/%.limits.toml,$(CONFIGS))
 COSIM    := build/cosim/sar_cosim.so
-RTL      := rtl/sar_ctrl.sv rtl/sar_cosim.sv
+RTL      := rtl/clock_gate.sv rtl/sar_ctrl.sv rtl/sar_cosim.sv
 
 MAGIC    ?= magic
 KLAYOUT  ?= klayout
@@ -29,7 +29,7 @@ $(COSIM): $(RTL)
 	rm -rf build/cosim && mkdir -p build/cosim
 	cp rtl/sar_cosim.sv build/cosim/sar_cosim.v
 	cd build/cosim && $(NGSPICE) -b $(VLNGGEN) -- -sv --top-module sar_cosim \
-	  ../../rtl/sar_ctrl.sv sar_cosim.v > vlnggen.log 2>&1 || { tail -n 30 vlnggen.log; exit 1; }
+	  ../../rtl/clock_gate.sv ../../rtl/sar_ctrl.sv sar_cosim.v > vlnggen.log 2>&1 || { tail -n 30 vlnggen.log; exit 1; }
 	@test -f $(COSIM) || { tail -n 30 build/cosim/vlnggen.log; exit 1; }
 
 # LAYOUT: every drawn block and its picture

@@ -6,7 +6,7 @@ CELL_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 
 # SOURCES
 # The flow takes the SAR control alone; the converter's view around it is for simulation.
-export VERILOG_FILES = $(FLOW_DIR)../rtl/sar_ctrl.sv
+export VERILOG_FILES = $(FLOW_DIR)../rtl/clock_gate.sv $(FLOW_DIR)../rtl/sar_ctrl.sv
 export SDC_FILE      = $(FLOW_DIR)sar_ctrl.sdc
 
 # CORNERS
@@ -22,8 +22,15 @@ export CORE_UTILIZATION = 30
 export PLACE_DENSITY    = 0.6
 
 # CLOCK TREE
-# About 60 flops at 2.6 MHz: small clock buffers serve, where the flow's choice of clkbuf_16
-# spends half the logic's power in the tree.
-export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_4
+# About fifteen sinks on the free clock, most of them clock gates. The tree is built on clk
+# alone, so each gate drives its few flops directly, and without the delay buffers that
+# balance the gates against the flops or the dummy loads that balance the branches.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -clk_nets clk \
+  -buf_list {sky130_fd_sc_hd__clkbuf_1} \
+  -root_buf sky130_fd_sc_hd__clkbuf_1 -no_insertion_delay -dont_use_dummy_load
+
+# PORTS
+# adc_top buffers every output and the clock with kit cells, so the block adds none.
+export DONT_BUFFER_PORTS = 1
 
 export NUM_CORES ?= 2

@@ -17,54 +17,93 @@ module sar_ctrl #(
     output logic       drdy
 );
 
-  localparam logic [3:0] LAST = 4'd12;
+  localparam int LAST = 12;
+  localparam int WAKE_BITS = (WAKE_CYCLES > 1) ? $clog2(WAKE_CYCLES + 1) : 1;
 
-  // RESET SYNCHRONISER
-  // Asserted at once while the enable or the gated rail is low, released by clk through two flops.
-  logic arst_n;
-  logic [1:0] sync;
+  // Cycle p of a conversion in Gray code, so that the counter moves one flop a cycle and two
+  // on the step from 12 back to 0.
+  function automatic logic [3:0] cycle(input int p);
+    cycle = 4'(p ^ (p >> 1));
+  endfunction
+
+  // CYCLE COUNTER
+  // The counter and the two falling-edge flops run on the free clock. Every other register
+  // sits behind a clock gate that opens only for the edges where one of its flops may move.
+  // Synthesis keeps this encoding rather than recoding the counter as a one-hot state machine
+  // of thirteen flops.
+  (* fsm_encoding = "none" *) logic [3:0] phase;
+  logic [3:0] next_phase;
+  logic [WAKE_BITS-1:0] wake_left;
+  logic hold_wake;
   logic rst_n;
 
-  assign arst_n = en & rgood;
+  assign hold_wake = (phase == cycle(0)) && (wake_left != '0);
 
-  always_ff @(posedge clk or negedge arst_n)
+  // The three unused codes lead to cycle 0.
+  always_comb begin
+    next_phase = cycle(0);
+    for (int p = 0; p < LAST; p++)
+      if (phase == cycle(p)) next_phase = cycle(p + 1);
+    if (hold_wake) next_phase = phase;
+  end
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) phase <= cycle(LAST);
+    else phase <= next_phase;
+
+  // RESET SYNCHRONISER AND WAKE COUNT
+  // Reset is asserted at once while the enable or the gated rail is low and released by two
+  // flops. Their gate is open while reset is held and then only to count down the wake cycles.
+  // Its enable moves asynchronously only as reset is asserted, while every flop behind the
+  // gate is held in reset, so a short gated pulse there is harmless.
+  logic arst_n;
+  logic [1:0] sync;
+  logic start_clk;
+
+  assign arst_n = en & rgood;
+  assign rst_n  = sync[1];
+
+  clock_gate start_gate (
+      .clk   (clk),
+      .enable(!rst_n || hold_wake),
+      .gated (start_clk)
+  );
+
+  always_ff @(posedge start_clk or negedge arst_n)
     if (!arst_n) sync <= 2'b00;
     else sync <= {sync[0], 1'b1};
 
-  assign rst_n = sync[1];
-
-  // CYCLE COUNTER
-  logic [3:0] phase;
-  logic [3:0] wake_left;
-  logic       hold_wake;
-
-  assign hold_wake = (phase == 4'd0) && (wake_left != 4'd0);
-
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
-      phase     <= LAST;
-      wake_left <= 4'(WAKE_CYCLES);
-    end else if (hold_wake) begin
-      wake_left <= wake_left - 4'd1;
-    end else begin
-      phase <= (phase == LAST) ? 4'd0 : phase + 4'd1;
-    end
+  always_ff @(posedge start_clk or negedge rst_n)
+    if (!rst_n) wake_left <= WAKE_BITS'(WAKE_CYCLES);
+    else wake_left <= wake_left - 1'b1;
 
   // SAMPLING WINDOW
   // tpr rises and den falls on the rising edge into cycle 12; smp rises on its falling edge.
   // tpr falls on the falling edge of cycle 1, the sampling instant, and smp falls on the rising
   // edge of cycle 2 as the drivers take the plates. Each output combines one rising-edge and
-  // one falling-edge flop that never change together, so neither glitches.
+  // one falling-edge flop that never change together, so neither glitches. The rising-edge
+  // flops move only on the edges out of cycles 1, 11 and 12.
   logic track_rise;
   logic track_fall;
   logic held_fall;
-  logic [3:0] next_phase;
+  logic control_clk;
 
-  assign next_phase = hold_wake ? phase : ((phase == LAST) ? 4'd0 : phase + 4'd1);
+  clock_gate control_gate (
+      .clk   (clk),
+      .enable((phase == cycle(1)) || (phase == cycle(11)) || (phase == cycle(LAST))),
+      .gated (control_clk)
+  );
 
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) track_rise <= 1'b0;
-    else track_rise <= (next_phase == LAST) || (next_phase == 4'd0) || (next_phase == 4'd1);
+  always_ff @(posedge control_clk or negedge rst_n)
+    if (!rst_n) begin
+      track_rise <= 1'b0;
+      den        <= 1'b0;
+      drdy       <= 1'b0;
+    end else begin
+      track_rise <= (phase != cycle(1));
+      den        <= (phase == cycle(1));
+      drdy       <= (phase == cycle(11));
+    end
 
   always_ff @(negedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -72,49 +111,80 @@ module sar_ctrl #(
       held_fall  <= 1'b0;
     end else begin
       track_fall <= track_rise;
-      held_fall  <= (phase == 4'd1);
+      held_fall  <= (phase == cycle(1));
     end
 
   assign tpr = track_rise & ~held_fall;
   assign smp = track_rise & track_fall;
 
   // SUCCESSIVE APPROXIMATION
-  // The decision strobed in cycle p (2..11) is bit 11-p. Up sets main plate b-1 to VREF, down
-  // takes copy plate b-1 to VSS. den is high in cycles 2..11 alone. dm and dc take their start
+  // The decision strobed in cycle p (2..11) is bit 11-p, so plate k is decided in cycle 10-k.
+  // Up sets main plate k to VREF, down takes copy plate k to VSS. dm and dc take their start
   // values on the rising edge into cycle 1, while den is low and the plates still track, so no
-  // driver sees a stale bit when den rises and the data buffers settle away from the hold edge.
-  // dm holds bits 9..1 of the code by then, since only an up decision sets a main plate, so no
-  // code register is kept: the output register takes dm and the last decision.
-  logic [3:0] bit_index;
+  // driver sees a stale bit when den rises.
+  //
+  // Each plate's two flops are clocked on that edge and on the edge of their own decision
+  // alone, so they need no hold path: on the decision edge they still hold their start values.
+  // A gate for each group of three plates opens on the four edges its plates need, and the
+  // plates' own gates hang from it, so that they see the clock only then.
+  logic start;
 
-  assign bit_index = 4'd11 - phase;
+  assign start = (phase == cycle(0)) && !hold_wake;
 
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
-      den  <= 1'b0;
-      dm   <= '0;
-      dc   <= '0;
-      dout <= '0;
-      drdy <= 1'b0;
-    end else begin
-      drdy <= 1'b0;
-      if (next_phase == 4'd1) begin
-        dm <= '0;
-        dc <= '1;
-      end else if (next_phase == 4'd2) begin
-        den <= 1'b1;
-      end else if (phase >= 4'd2 && phase <= 4'd11) begin
-        if (bit_index != 4'd0) begin
-          if (cmp) dm[bit_index-4'd1] <= 1'b1;
-          else dc[bit_index-4'd1] <= 1'b0;
+  for (genvar g = 0; g < 3; g++) begin : plate_group
+    localparam int LOW = 3 * g;  // lowest plate of the group
+
+    logic group_clk;
+
+    clock_gate group_gate (
+        .clk   (clk),
+        .enable(start || (phase == cycle(10 - LOW)) || (phase == cycle(9 - LOW))
+                || (phase == cycle(8 - LOW))),
+        .gated (group_clk)
+    );
+
+    for (genvar i = 0; i < 3; i++) begin : plate
+      localparam int K = LOW + i;  // plate index
+
+      logic plate_clk;
+      logic main;
+      logic copy;
+
+      clock_gate plate_gate (
+          .clk   (group_clk),
+          .enable(start || (phase == cycle(10 - K))),
+          .gated (plate_clk)
+      );
+
+      always_ff @(posedge plate_clk or negedge rst_n)
+        if (!rst_n) begin
+          main <= 1'b0;
+          copy <= 1'b0;
+        end else begin
+          main <= cmp && !start;
+          copy <= cmp || start;
         end
-        if (phase == 4'd11) begin
-          den  <= 1'b0;
-          dout <= {dm, cmp};
-          drdy <= 1'b1;
-        end
-      end
+
+      assign dm[K] = main;
+      assign dc[K] = copy;
     end
+  end
+
+  // CODE
+  // dm holds bits 9..1 of the code by cycle 11, since only an up decision sets a main plate,
+  // so the output register takes dm and the last decision. Its gate hangs from the control
+  // gate, which is open on the edge out of cycle 11 too.
+  logic code_clk;
+
+  clock_gate code_gate (
+      .clk   (control_clk),
+      .enable(phase == cycle(11)),
+      .gated (code_clk)
+  );
+
+  always_ff @(posedge code_clk or negedge rst_n)
+    if (!rst_n) dout <= '0;
+    else dout <= {dm, cmp};
 
   // COMPARATOR STROBE
   // den changes only on rising edges, while clk is high, so the low phase gates cleanly.

@@ -30,10 +30,10 @@ run() {
   fi
 }
 
-run orgel_split_tb "$root/rtl/sar_ctrl.sv" "$root/rtl/orgel_split.sv" \
+run orgel_split_tb "$root/rtl/clock_gate.sv" "$root/rtl/sar_ctrl.sv" "$root/rtl/orgel_split.sv" \
   "$root/tb/logic/orgel_split_tb.sv"
-run sar_ctrl_reset_tb "$root/rtl/sar_ctrl.sv" "$root/tb/logic/sar_ctrl_reset_tb.sv"
-run activity_tb "$root/rtl/sar_ctrl.sv" "$root/rtl/orgel_split.sv" "$root/tb/logic/activity_tb.sv"
+run sar_ctrl_reset_tb "$root/rtl/clock_gate.sv" "$root/rtl/sar_ctrl.sv" "$root/tb/logic/sar_ctrl_reset_tb.sv"
+run activity_tb "$root/rtl/clock_gate.sv" "$root/rtl/sar_ctrl.sv" "$root/rtl/orgel_split.sv" "$root/tb/logic/activity_tb.sv"
 
 # FIGURES
 # figure LOG NAME: print "NAME = N" from the log, or fail

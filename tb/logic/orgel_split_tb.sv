@@ -12,7 +12,6 @@ module orgel_split_tb;
   localparam real LSB_V = VREF_V / 1024.0;
 
   // ARCHITECTURE'S COUNTS
-  localparam int WAKE_LIMIT_CYCLES = 24;  // 1 + 2 + WAKE_CYCLES + 13
   localparam real HOLD_TO_DRDY_CYCLES = 10.5;  // falling edge of 1 to rising edge of 12
   localparam int STROBES = 10;  // b9..b0
   localparam int SHOWN = 20;  // failures printed in full
@@ -64,6 +63,7 @@ module orgel_split_tb;
   real t_drdy = 0.0;
   real t_en = 0.0;
   bit  first_code = 1'b0;
+  int  wake_limit_cycles = 1 + 2 + adc.ctrl.WAKE_CYCLES + 13;  // rail, synchroniser, conversion
   int  strobes = 0;
   real latency_max = 0.0;
 
@@ -131,7 +131,7 @@ module orgel_split_tb;
     if (first_code) begin
       first_code = 1'b0;
       if (t_drdy - t_en > latency_max) latency_max = t_drdy - t_en;
-      check(t_drdy - t_en <= WAKE_LIMIT_CYCLES * PERIOD_NS,
+      check(t_drdy - t_en <= wake_limit_cycles * PERIOD_NS,
             $sformatf("first code %0.2f cycles after EN", (t_drdy - t_en) / PERIOD_NS));
     end
   end

@@ -10,7 +10,7 @@ module sar_ctrl_reset_tb;
   localparam real RGOOD_NS = 6.0;  // EN to RGOOD
   localparam real DECIDE_NS = 10.0;  // strobe to comparator output
   localparam int RANDOM_STARTS = 16;
-  localparam int TRACE_EDGES = 26;  // past the first code, at most 24 cycles after EN
+  localparam int TRACE_EDGES = 26;  // past the first code for WAKE_CYCLES up to 8
   localparam int OUTPUTS = 33;
 
   // DEVICE, NO INITIAL VALUES
@@ -100,8 +100,15 @@ module sar_ctrl_reset_tb;
     dut.track_fall = $random(state_seed);
     dut.held_fall  = $random(state_seed);
     dut.den        = $random(state_seed);
-    dut.dm         = $random(state_seed);
-    dut.dc         = $random(state_seed);
+    {dut.plate_group[0].plate[0].main, dut.plate_group[0].plate[0].copy} = $random(state_seed);
+    {dut.plate_group[0].plate[1].main, dut.plate_group[0].plate[1].copy} = $random(state_seed);
+    {dut.plate_group[0].plate[2].main, dut.plate_group[0].plate[2].copy} = $random(state_seed);
+    {dut.plate_group[1].plate[0].main, dut.plate_group[1].plate[0].copy} = $random(state_seed);
+    {dut.plate_group[1].plate[1].main, dut.plate_group[1].plate[1].copy} = $random(state_seed);
+    {dut.plate_group[1].plate[2].main, dut.plate_group[1].plate[2].copy} = $random(state_seed);
+    {dut.plate_group[2].plate[0].main, dut.plate_group[2].plate[0].copy} = $random(state_seed);
+    {dut.plate_group[2].plate[1].main, dut.plate_group[2].plate[1].copy} = $random(state_seed);
+    {dut.plate_group[2].plate[2].main, dut.plate_group[2].plate[2].copy} = $random(state_seed);
     dut.dout       = $random(state_seed);
     dut.drdy       = $random(state_seed);
   endtask
@@ -120,16 +127,23 @@ module sar_ctrl_reset_tb;
 
   // START TRACE
   // Outputs at each rising edge after EN, or the rail, rises 1 ns before one. Reset is released
-  // by the second edge that sees RGOOD, the first sampling starts on the third, holds after the
-  // 12th and the first code comes on the 23rd with the next sampling (cycles 12, 0 and 1); every
-  // start gives the same trace as the first.
+  // by the second edge that sees RGOOD and the first sampling starts on the third. It holds
+  // after edge 4 + WAKE_CYCLES (the 12th for 8), and the first code comes on edge
+  // 15 + WAKE_CYCLES (the 23rd) with the next sampling (cycles 12, 0 and 1). Every start gives
+  // the same trace as the first.
   localparam int FIRST_SAMPLE_EDGE = 2;
-  localparam int LAST_SAMPLE_EDGE = 11;
-  localparam int FIRST_CODE_EDGE = 22;
 
+  int last_sample_edge;
+  int first_code_edge;
   logic [OUTPUTS-1:0] reference[TRACE_EDGES];
   bit have_reference = 1'b0;
   int start_mismatches = 0;
+
+  initial begin
+    last_sample_edge = 3 + dut.WAKE_CYCLES;
+    first_code_edge  = 14 + dut.WAKE_CYCLES;
+    if (first_code_edge + 3 >= TRACE_EDGES) $fatal(1, "WAKE_CYCLES beyond the trace");
+  end
 
   task automatic start();
     cmp_seed = 5;
@@ -139,8 +153,8 @@ module sar_ctrl_reset_tb;
     for (int i = 0; i < TRACE_EDGES; i++) begin
       @(posedge clk);
       #0.001;
-      if (tpr !== ((i >= FIRST_SAMPLE_EDGE && i <= LAST_SAMPLE_EDGE) || (i >= FIRST_CODE_EDGE && i < FIRST_CODE_EDGE + 3))
-          || drdy !== (i == FIRST_CODE_EDGE)) begin
+      if (tpr !== ((i >= FIRST_SAMPLE_EDGE && i <= last_sample_edge) || (i >= first_code_edge && i < first_code_edge + 3))
+          || drdy !== (i == first_code_edge)) begin
         start_mismatches++;
         $display("start at %0.3f ns: tpr %b, drdy %b at edge %0d", $realtime, tpr, drdy, i);
       end
