@@ -17,6 +17,11 @@ export SLOW_LIB_FILES    = $(CELL_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES    = $(CELL_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.1
 
+# CELLS
+# The flow's favourite hold buffer, dlygate4sd3_1, holds the kit's broken HVT PMOS bin (0.42 x 0.5
+# um), whose model fails its parameter check at ss and leaks there in a larger deck.
+export DONT_USE_CELLS = sky130_fd_sc_hd__dlygate4sd3_1
+
 # FLOORPLAN AND PLACEMENT
 export CORE_UTILIZATION = 30
 export PLACE_DENSITY    = 0.6
