@@ -11,6 +11,9 @@ SLACK = re.compile(r"^worst slack (max|min) (\S+)\s*$")
 VIOLATION_LINES = (re.compile(r"^\s*violation type: \S"), re.compile(r"^\s*srcs:"),
                    re.compile(r"^\s*bbox = \(.*\) - \(.*\) on Layer \S"))
 POWER_TOTAL = re.compile(r"^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+100\.0%\s*$")
+POWER_GROUP = re.compile(r"^(Sequential|Combinational|Clock|Macro|Pad)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+%\s*$")
+# report_power's groups, printed under the names the project uses
+GROUPS = {"Sequential": "flops", "Clock": "clock", "Combinational": "logic"}
 ANNOTATION = re.compile(r"^(vcd|unannotated)\s+(\d+)\s*$")
 
 
@@ -79,16 +82,22 @@ def count_violations(path):
 # POWER
 
 def read_power(path):
-    """Total power in uW and the pins annotated from the VCD, from report_power and
-    report_activity_annotation."""
+    """Total power in uW, the groups' powers in uW and the share of pins annotated from the VCD,
+    from report_power and report_activity_annotation."""
     total = None
+    groups = {}
     pins = {}
     for line in read_lines(path):
         match = POWER_TOTAL.match(line)
         if match:
             if total is not None:
                 raise MeasureError(f"{path}: two power totals")
-            total = float(match.group(4)) * 1e6
+            total = power_number(path, match.group(4))
+        match = POWER_GROUP.match(line)
+        if match:
+            if match.group(1) in groups:
+                raise MeasureError(f"{path}: group {match.group(1)} printed twice")
+            groups[match.group(1)] = power_number(path, match.group(5))
         match = ANNOTATION.match(line)
         if match:
             pins[match.group(1)] = int(match.group(2))
@@ -96,10 +105,26 @@ def read_power(path):
         raise MeasureError(f"{path}: no power total")
     if total <= 0:
         raise MeasureError(f"{path}: power total is not positive")
+    for name in GROUPS:
+        if name not in groups:
+            raise MeasureError(f"{path}: no {name} power")
+    if abs(sum(groups.values()) - total) > 1e-3 * total:
+        raise MeasureError(f"{path}: the groups do not add up to the total")
     if pins.get("vcd", 0) == 0 or "unannotated" not in pins:
         raise MeasureError(f"{path}: no pin annotated from the VCD")
     share = 100.0 * pins["vcd"] / (pins["vcd"] + pins["unannotated"])
-    return total, share
+    split = {GROUPS[name]: groups[name] for name in GROUPS}
+    return total, split, share
+
+
+def power_number(path, text):
+    try:
+        value = float(text) * 1e6
+    except ValueError:
+        raise MeasureError(f"{path}: '{text}' is not a power")
+    if not math.isfinite(value) or value < 0:
+        raise MeasureError(f"{path}: {text} is not a power")
+    return value
 
 
 def main(argv=None):
@@ -118,7 +143,7 @@ def main(argv=None):
             corners[name] = read_slacks(path)
         setup, hold = worst_slacks(corners)
         violations = count_violations(args.drc)
-        power, share = read_power(args.power)
+        power, split, share = read_power(args.power)
     except MeasureError as error:
         print(f"flowmeas: {error}", file=sys.stderr)
         return 1
@@ -129,6 +154,8 @@ def main(argv=None):
     print(f"hold_slack_ns = {hold:.4f}")
     print(f"drc_violations = {violations}")
     print(f"power_uw = {power:.3f}")
+    for name, value in split.items():
+        print(f"power_{name}_uw = {value:.3f}")
     print(f"activity_annotated_pct = {share:.1f}")
     return 0
 

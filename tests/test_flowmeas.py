@@ -81,9 +81,23 @@ class Violations(unittest.TestCase):
 
 class Power(unittest.TestCase):
     def test_known_total(self):
-        total, share = flowmeas.read_power(case("flow_power.log"))
+        total, _, share = flowmeas.read_power(case("flow_power.log"))
         self.assertAlmostEqual(total, 11.70613, places=4)
         self.assertAlmostEqual(share, 100.0)
+
+    def test_known_split(self):
+        _, split, _ = flowmeas.read_power(case("flow_power.log"))
+        self.assertAlmostEqual(split["flops"], 5.992004, places=5)
+        self.assertAlmostEqual(split["clock"], 3.176292, places=5)
+        self.assertAlmostEqual(split["logic"], 2.537831, places=5)
+
+    def test_missing_group_fails(self):
+        with self.assertRaises(flowmeas.MeasureError):
+            flowmeas.read_power(case("flow_power_no_clock.log"))
+
+    def test_groups_off_the_total_fail(self):
+        with self.assertRaises(flowmeas.MeasureError):
+            flowmeas.read_power(case("flow_power_wrong_sum.log"))
 
     def test_unannotated_fails(self):
         with self.assertRaises(flowmeas.MeasureError):
@@ -111,6 +125,9 @@ class Figures(unittest.TestCase):
         self.assertIn("hold_slack_ns = 0.1237\n", out)
         self.assertIn("drc_violations = 0\n", out)
         self.assertIn("power_uw = 11.706\n", out)
+        self.assertIn("power_flops_uw = 5.992\n", out)
+        self.assertIn("power_clock_uw = 3.176\n", out)
+        self.assertIn("power_logic_uw = 2.538\n", out)
 
     def test_a_missing_corner_log_fails(self):
         status, out = self.run_main([
