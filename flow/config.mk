@@ -27,7 +27,7 @@ export CORE_UTILIZATION = 30
 export PLACE_DENSITY    = 0.6
 
 # CLOCK TREE
-# About fifteen sinks on the free clock, most of them clock gates. The tree is built on clk
+# Thirteen sinks on the free clock, six of them clock gates. The tree is built on clk
 # alone, so each gate drives its few flops directly, and without the delay buffers that
 # balance the gates against the flops or the dummy loads that balance the branches.
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -clk_nets clk \

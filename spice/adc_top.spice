@@ -1,5 +1,26 @@
 * orgel-split converter: leaf blocks, kit buffers on the gated rail and the SAR logic in d_cosim
 
+* LOGIC LOAD ON VDDS
+* d_cosim draws no current, so the routed sar_ctrl's load on the gated rail stands here. Its
+* figures come from the flow bench and from a transient of the routed netlist as kit cells with
+* its SPEF. The logic's taps tie its wells to VDDS, and so do these cells.
+.subckt logic_load CLK VDDS VSS
+* clock tree and clock gates
+* They drew 1.86 uW at tt with the gated branches at their duty, and the tree's root cell draws
+* as much into 0.218 pF at 2.6 MHz (logic_load bench).
+Xroot CLK VSS VSS VDDS VDDS TREE sky130_fd_sc_hd__clkbuf_1
+Xtree TREE VSS sky130_fd_pr__cap_mim_m3_1 w=10.28 l=10.28
+* rail capacitance
+* 1.31 pF of cells and wiring, and 1.07 pF of n-well at 1.8 V (3149 um^2 and 2307 um of edge in
+* the routed GDS, with the kit's nwell junction)
+Xrail VDDS VSS sky130_fd_pr__cap_mim_m3_1 w=34.35 l=34.35
+* leakage
+* The routed cells leak 0.93, 0.50, 0.91 and 19.8 nA at tt, ss_cold, ss_hot and ff_hot with the
+* clock stopped. Off devices of the cells' own sizes leak 1.0, 0.73, 1.0 and 2.5 times that.
+XoffP VSS VDDS VDDS VDDS sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=611
+XoffN VDDS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 m=100
+.ends
+
 .subckt adc_top VDD VSS VREF VIN CLK EN D9 D8 D7 D6 D5 D4 D3 D2 D1 D0 DRDY
 
 * POWER SWITCH AND ALWAYS-ON ENABLES
@@ -28,13 +49,7 @@ Xclkin CLK VSS VSS VDD VDDS CLKI sky130_fd_sc_hd__clkbuf_2
 Xstb CLKI DENK VSS VSS VDD VDDS CCLK sky130_fd_sc_hd__and2b_1
 
 * LOGIC LOAD ON VDDS
-* sar_ctrl runs from VDDS. Its 40 or so flops and their clock tree stand here as a tree root
-* driving 0.2 pF, 1.5 pF of rail capacitance (wells, gates, wiring) and its leakage at ff_hot
-* (1.5 uA at 1.8 V) as a 1.2 Mohm poly resistor.
-Xtree CLKI VSS VSS VDD VDDS CLKT sky130_fd_sc_hd__clkbuf_4
-Xclkload CLKT VSS sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
-Xrail VDDS VSS sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
-Xleak VDDS VSS VSS sky130_fd_pr__res_high_po_0p35 l=1200
+Xload CLKI VDDS VSS logic_load
 
 * LOGIC
 * The logic's reset takes ENB, which closes the top-plate switches; sar_cosim inverts it.

@@ -1,5 +1,6 @@
 pwr_wake: power switch off current, wake at a rising EN, VDDS droop under the clock tree, runt filter and parking delay
 .include $ROOT/spice/pwr_switch.spice
+.include $ROOT/spice/adc_top.spice
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * SUPPLY, ENABLE, CLOCK
@@ -13,28 +14,13 @@ vclk clk 0 pulse(0 {vdd} 0.1u 1n 1n 191.3n 384.6n)
 xp en vdd vdds eni enb rgood 0 pwr_switch
 
 * VDDS LOAD
-* 1.5 pF: logic wells, gates, wiring
-xcl vdds 0 sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
-* clock tree: one clkbuf_4 into 0.2 pF
-xcb clk 0 0 vdds vdds ck sky130_fd_sc_hd__clkbuf_4
-xck ck 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
-* 1.5 uA logic leakage at 1.8 V: 1.2 Mohm
-xr0 vdds r1 0 sky130_fd_pr__res_high_po_0p35 l=100
-xr1 r1 r2 0 sky130_fd_pr__res_high_po_0p35 l=100
-xr2 r2 r3 0 sky130_fd_pr__res_high_po_0p35 l=100
-xr3 r3 r4 0 sky130_fd_pr__res_high_po_0p35 l=100
-xr4 r4 r5 0 sky130_fd_pr__res_high_po_0p35 l=100
-xr5 r5 r6 0 sky130_fd_pr__res_high_po_0p35 l=100
-xr6 r6 r7 0 sky130_fd_pr__res_high_po_0p35 l=100
-xr7 r7 r8 0 sky130_fd_pr__res_high_po_0p35 l=100
-xr8 r8 r9 0 sky130_fd_pr__res_high_po_0p35 l=100
-xr9 r9 r10 0 sky130_fd_pr__res_high_po_0p35 l=100
-xr10 r10 r11 0 sky130_fd_pr__res_high_po_0p35 l=100
-xr11 r11 0 0 sky130_fd_pr__res_high_po_0p35 l=100
+* the clock input cell and the logic's stand-in, as adc_top places them
+xclkin clk 0 0 vdd vdds clki sky130_fd_sc_hd__clkbuf_2
+xload clki vdds 0 logic_load
 
 .control
 set num_threads=1
-save vdd en vdds rgood eni enb ck vdd#branch
+save vdd en vdds rgood eni enb clki vdd#branch
 tran 0.2n 7.2u
 meas tran vdd_v find v(vdd) at=1u
 let th90 = 0.9*vdd_v

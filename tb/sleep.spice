@@ -43,7 +43,7 @@ Cdrdy drdy 0 50f
 .control
 save v(en) v(vdd) v(vref_src) i(vdd) i(vref) i(vin) v(xadc.vdds) v(xadc.cmp) v(xadc.cmpb)
 + v(xadc.top) v(xadc.vh) v(xadc.vcm)
-+ v(xadc.tprk) v(xadc.smpk) v(xadc.denk) v(xadc.cclk) v(xadc.clki) v(xadc.clkt)
++ v(xadc.tprk) v(xadc.smpk) v(xadc.denk) v(xadc.cclk) v(xadc.clki) v(xadc.xload.tree)
 + v(xadc.dmk8) v(xadc.dck8) v(xadc.dmk0) v(xadc.dck0)
 tran 2n 14u
 let itot = -(i(vdd) + i(vref))
@@ -51,7 +51,7 @@ let ivin = -i(vin)
 set wr_singlescale
 set wr_vecnames
 wrdata sleep.dat itot ivin v(en) v(xadc.vdds) v(xadc.cmp) v(xadc.cmpb) v(xadc.top) v(xadc.vh)
-+ v(xadc.vcm) v(xadc.tprk) v(xadc.smpk) v(xadc.denk) v(xadc.cclk) v(xadc.clki) v(xadc.clkt)
++ v(xadc.vcm) v(xadc.tprk) v(xadc.smpk) v(xadc.denk) v(xadc.cclk) v(xadc.clki) v(xadc.xload.tree)
 + v(xadc.dmk8) v(xadc.dck8) v(xadc.dmk0) v(xadc.dck0)
 .endc
 .end

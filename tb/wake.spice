@@ -1,10 +1,10 @@
-orgel-split wake: two wakes from power-down, EN 10 ns before and 1 ns after a rising clock edge
+orgel-split wake: two wakes from power-down, EN 20 ns before and 1 ns after a rising clock edge
 .include $ROOT/spice/adc_top.spice
 
 .param tclk = {1/2.6e6}
 .param lsb = {vref/1024}
 .param tdel = 100n
-.param ten1 = {tdel + 3*tclk - 10n}
+.param ten1 = {tdel + 3*tclk - 20n}
 .param toff = 15.8u
 .param ten2 = {tdel + 43*tclk + 1n}
 
@@ -19,9 +19,9 @@ Vin vin_src 0 PWL(0 {3.5*lsb} 16u {3.5*lsb} 16.02u {1020.5*lsb})
 Rin vin_src vin 500
 
 * CLOCK AND ENABLE
-* Clock edges cross mid-supply 0.5 ns after tdel + n tclk. EN crosses 10 ns before edge 3, so
-* that edge already sees RGOOD (3.7 to 5.4 ns after EN) and the first sampling is the shortest,
-* and 1 ns after edge 43, which RGOOD misses.
+* Clock edges cross mid-supply 0.5 ns after tdel + n tclk. EN crosses 20 ns before edge 3, so
+* that edge already sees RGOOD (10.8 ns after EN at ss_hot with the logic's stand-in on VDDS)
+* and the first sampling is the shortest, and 1 ns after edge 43, which RGOOD misses.
 Vclk clk_src 0 PULSE(0 {vdd} {tdel} 1n 1n {tclk/2-1n} {tclk})
 Rclk clk_src clk 100
 Ven en_src 0 PWL(0 0 {ten1-0.5n} 0 {ten1+0.5n} {vdd} {toff} {vdd} {toff+1n} 0
