@@ -218,8 +218,9 @@ names each with its run). Unless a note says otherwise, "now" figures are from
   devices out by hand. Fix: the bench follows the netlists, and `tests/test_array_loads.py`
   holds every plate's four load devices to `spice/cdac_drv.spice` and `spice/sampler.spice`.
 - **Gated clock nets float after power-down from a conversion.** The clock buffers' outputs CLKI
-  and CLKT, on VDDS, sit at 0.42 to 0.83 V after EN falls mid-conversion and decay slowly (the
-  sleep bench's gated_max_v; 10 mV when power-down was entered from reset). They drive only
+  and CLKT (now the stand-in's clock node), on VDDS, sat at 0.42 to 0.83 V after EN falls
+  mid-conversion and decay slowly (the sleep bench's gated_max_v; 10 mV when power-down was
+  entered from reset; 0.27 V at ff_hot with the stand-in of `doc/logic.md`). They drive only
   gates on VDDS, so no current flows from VDD (sleep current above); no fix.
 - **Overrange.** A scratch copy of the codes deck (wake, then 1.65 V, -0.1 V, 512.5 and 1020.5
   LSB through 500 ohm; `signoff sim` at the four corners, 2026-12-25, extracted array) read 1023,
@@ -279,6 +280,55 @@ folders while the flow's settings were tried; `doc/logic.md` has the settings an
   annotates 37 pins (the ports, about 4 % of the pins), since synthesis renames internal nets;
   OpenSTA's propagated activity then gave 11.58 uW. The flow bench simulates the routed netlist
   itself (kit cell models, -DFUNCTIONAL -DUNIT_DELAY=#1), which annotates every pin.
+
+### Clock gating and the logic's stand-in
+
+Figures from `signoff sim signoff/orgel_split.toml flow --corner tt --samples 0` and from runs of
+`flow/run.sh` into scratch folders while the gating and the tree were tried; the stand-in's from
+a scratch transient of the routed netlist as kit cells and from the logic_load bench. Both are
+in `doc/logic.md`.
+
+- **The clock gates grew the tree.** Symptom: with every register but the counter behind a clock
+  gate, the routed design drew 8.40 uW with 35 clkbuf_4, against 9.83 uW and 9 before. Cause:
+  the tree builder took the gates for macros, built a separate tree for the flops and balanced it
+  against them with ten delay buffers, gave each gated net its own three-buffer tree and added
+  dummy loads. Fix: CTS_ARGS build the tree on clk alone, without insertion-delay balancing or
+  dummy loads, so that each gate drives its flops directly: 5.77 uW, and 4.38 uW with the tree of
+  clkbuf_1 and the notes below.
+- **Yosys recoded the counter.** Symptom: written as a Gray-code table, the counter put 47 flops
+  in the netlist and power rose from 5.19 to 5.39 uW. Cause: Yosys's fsm pass took `phase` for a
+  state machine and recoded it one-hot, thirteen flops on the free clock. Fix: `fsm_encoding =
+  "none"` on `phase`: four flops, 4.57 uW.
+- **Two constructs the tools refused.** Yosys's own Verilog reader stopped on a function's
+  `return` statement, and Verilator, whose warnings stop vlnggen, flagged a non-blocking
+  assignment in the gate's latch and the dm bits driven from three always_ff blocks on different
+  clocks. Fix: the function assigns its name, the latch assigns blocking, and each plate's flops
+  are local registers assigned into dm and dc.
+- **Hold buffers on the broken HVT bin.** Symptom: the routed netlist as kit cells stopped at
+  ss_hot with a BSIM4 parameter check on a pfet_01v8_hvt. Cause: hold repair had placed ten
+  dlygate4sd3_1, whose two HVT PMOS are 0.42 x 0.5 um, the kit's broken bin. Fix:
+  DONT_USE_CELLS dlygate4sd3_1; hold repair takes clkdlybuf4s50_1 (HVT PMOS 0.82 x 0.5 um, which
+  simulates at every corner), 4.38 uW.
+- **Trapezoidal ringing in the leakage transient.** Symptom: the routed cells' rail capacitance
+  read 0.59 to 1.84 pF between runs and their leakage read higher at ss_cold than at ss_hot.
+  Cause: with the trapezoidal rule the current of the ideal supply rang by 11 uA from one time
+  point to the next, and its average carried the residue. Fix: Gear integration and 1 ohm in
+  series with the supply: 1.31 pF at every corner, and leakage in the order of the corners.
+- **No compact replica of the cells' leakage.** Symptom: kit devices of 5 um leak 8 times less
+  per micron than the cells' own 0.42 to 1 um devices at tt, and of 100 um 20 times less, since
+  they fall in other model bins, and nf fingers bin on the whole width too. A replica of the cells would need
+  about a thousand devices. Fix: off devices of the cells' own sizes, multiplied with m; their
+  fit leaks 1.0, 0.73, 1.0 and 2.5 times the routed cells at tt, ss_cold, ss_hot and ff_hot,
+  since a lone device lacks the cells' stacks.
+- **The stand-in's wells on VDD leaked in power-down.** Symptom: pwr_wake's off current read
+  2.2 to 3.0 nA. Cause: with its PMOS wells on VDD, as the kit buffers in `adc_top`, the 611-fold
+  off PMOS kept VDD across its drain junction while VDDS was off. Fix: the stand-in's wells on
+  VDDS, as the routed logic's taps tie them: 0.02 to 0.06 nA.
+- **The wake bench's short start slipped a cycle.** Symptom: at ss_hot the first wake's code came
+  1.772 periods after EN, not 1.697. Cause: the stand-in's 2.38 pF of rail, against 1.5 pF before,
+  moved RGOOD to 10.8 ns after EN in the converter, 0.3 ns past the edge 10 ns after EN, so the
+  bench no longer ran the shortest first sampling. Fix: EN rises 20 ns before that edge: 1.697
+  periods, first code equal to the settled one.
 
 ## Near Nyquist
 

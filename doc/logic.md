@@ -1,10 +1,45 @@
 # The SAR logic: behavioural view, benches and flow
 
-Figures below are from `signoff sim signoff/orgel_split.toml logic --corner tt --samples 0` and
-`signoff sim signoff/orgel_split.toml flow --corner tt --samples 0`, run on 2026-12-25
-(`make logic`, `make flow`), after `sar_ctrl` lost its code register. The CI run of 2026-12-25
-on commit 2d42e7d (`.ci/run` in a clean clone) read the same figures: failures 0, x_outputs 0,
-start_mismatches 0, setup 9.0021 ns, hold 0.1246 ns, 0 routing violations, power_uw 9.827.
+`sar_ctrl` runs every register but its cycle counter behind a clock gate, so that a flop sees
+the clock only on the edges where it may move. Figures below are from `signoff sim
+signoff/orgel_split.toml logic --corner tt --samples 0` and `signoff sim signoff/orgel_split.toml
+flow --corner tt --samples 0` on commit 9b4402d (`make logic`, `make flow`). Before the clock
+gates the routed design drew 9.83 uW at tt (commit 83afa34, the same flow bench); it now draws
+4.38 uW.
+
+## The design
+
+| registers | flops | clock | edges of a conversion that reach them |
+|---|---|---|---|
+| cycle counter `phase` (Gray code) | 4 | clk | 13 |
+| `track_fall`, `held_fall` | 2 | clk, falling edge | 13 |
+| `track_rise`, `den`, `drdy` | 3 | control gate, open on the edges out of cycles 1, 11 and 12 | 3 |
+| `dout` | 10 | code gate, hung from the control gate, open out of cycle 11 | 1 |
+| `sync`, `wake_left` | 2 + 4 | start gate, open while reset is held and in the wake cycles | none once awake |
+| main and copy flop of plate k | 2 a plate | plate gate, open on the edge into cycle 1 and on the plate's own decision | 2 |
+
+The plate gates hang from three group gates, one for each three plates, open on the edge into
+cycle 1 and on the three decisions of their plates, so that a plate gate sees 4 edges of 13.
+
+A clock gate (`rtl/clock_gate.sv`) is a latch open while its clock is low and an AND. Synthesis
+takes the kit's integrated clock gate, sky130_fd_sc_hd__dlclkp_1, whose enable OpenSTA times
+against the clock at both corners. The simulators take the latch and the AND, which Icarus and
+Verilator both evaluate on the clock's edge before the flops behind them sample. Since a plate's
+flops are clocked only on the start edge and on their own decision, and hold their start values
+at that decision, they take `cmp` directly (main `cmp & !start`, copy `cmp | start`) and need no
+hold path.
+
+The counter counts in Gray code, so one of its flops moves a cycle (two on the step from 12 to
+0). Synthesis must keep that encoding (`fsm_encoding = "none"`), since left to itself it recodes
+the counter as thirteen one-hot flops on the free clock. The start gate's enable moves
+asynchronously only while reset is being asserted, when every flop behind it is held in reset.
+
+The outputs toward the analogue blocks are those of the design before: the view's bench, the
+reset test and the activity bench give the same figures, and the converter's codes are exact
+(below). WAKE_CYCLES stays a parameter; the wake counter is as wide as it needs. The benches take
+their wake timing from it, and the logic bench was run with it at 8 (its default), and in a
+scratch build with defparams at 3 and at 0: failures 0 (first_code_cycles 23.003, 18.003 and
+15.003), start_mismatches 0 and x_outputs 0 each time.
 
 ## The view
 
@@ -50,13 +85,12 @@ as EN returns. Every conversion is judged, the first after each wake too. On eve
   and at least half a cycle after dm or dc last moved;
 - drdy rises on the rising edge of cycle 12 (10.5 cycles after the hold) with tpr up and den
   down, and lasts one cycle;
-- the first code at most 24 cycles after EN;
+- the first code at most 1 + 2 + WAKE_CYCLES + 13 cycles after EN (24 for 8);
 - in power-down every control low, the plates parked, D and DRDY low, once ENB has risen.
 
-Figures (`SIGNOFF_DIR=build/logic bash scripts/logic_bench.sh`, 2026-12-25, with the runts):
-checks = 97051, failures = 0, first_code_cycles = 23.003 (the latest first code). A scratch copy
-of the view whose logic took its reset from ENI, with no filter on ENB, failed 8 checks, among
-them 575 presented for 600 after the 5 ns runt.
+Figures: checks = 97051, failures = 0, first_code_cycles = 23.003 (the latest first code). A
+scratch copy of the view whose logic took its reset from ENI, with no filter on ENB, failed 8
+checks, among them 575 presented for 600 after the 5 ns runt.
 
 ## The reset test
 
@@ -68,8 +102,9 @@ the clock low and then high while EN falls and rises, drops RGOOD for a cycle wi
 EN and RGOOD on a clock edge, and pulses EN for 3 ns. It looks at all 33 output bits after every
 input change and every 40 ns once reset has first been asserted. Each traced start (EN or the
 rail rising 1 ns before an edge) must give the first sampling on the third rising edge after
-RGOOD, the hold after the 12th and the first code on the 23rd, and the same outputs at each edge
-as the first start.
+RGOOD, the hold after edge 4 + WAKE_CYCLES and the first code on edge 15 + WAKE_CYCLES (the 12th
+and the 23rd for 8), and the same outputs at each edge as the first start. The random state
+reaches every register, the plate flops through their generate blocks.
 
 Figures: x_outputs = 0, start_mismatches = 0 (project row logic_start), looks = 44805.
 
@@ -97,20 +132,110 @@ time, and reads the figures with `scripts/flowmeas.py`.
 | cmp | input delay 0 to 60 ns after clk's fall | strobe on the fall, decision within 40 ns at ss_cold, read on the next rise |
 | outputs | settled within 12 ns of either clock edge, load 25 fF | the drivers keep 180 ns to settle before the strobe |
 | cclk | no hold check | it is the comparator's clock; nothing samples it with clk |
-| CTS_BUF_LIST | clkbuf_2, clkbuf_4 | about 45 flops at 2.6 MHz |
+| CTS_ARGS | tree on clk alone, clkbuf_1, no insertion-delay balancing, no dummy loads | 13 sinks, 6 of them clock gates, each of which drives its few flops directly |
+| DONT_BUFFER_PORTS | 1 | `adc_top` buffers every output and the clock with kit cells |
+| DONT_USE_CELLS | dlygate4sd3_1 | its HVT PMOS is the kit's broken 0.42 x 0.5 um bin |
 | CORE_UTILIZATION, PLACE_DENSITY | 30 %, 0.6 | |
 | NUM_CORES | 2 | |
 
 | figure | slow | fast | worst |
 |---|---|---|---|
-| setup slack (ns) | 9.002 | 10.819 | 9.002 (the 12 ns output budget) |
-| hold slack (ns) | 0.480 | 0.125 | 0.125 (sync[0] to sync[1] and the reset removal paths) |
+| setup slack (ns) | 8.637 | 10.653 | 8.637 (cclk, the 12 ns output budget) |
+| hold slack (ns) | 0.432 | 0.131 | 0.131 (sync[0] to sync[1]) |
 
-Routing violations: 0. 198 cells. Power at tt (tt_025C_1v80) with the routed netlist's own
-activity, all 698 pins annotated from its VCD: power_uw = 9.83 (flops 5.11, clock tree 2.95,
-data logic and port buffers 1.77), within the architecture's 10 uW for the logic. The RTL's VCD
-annotates only the ports of the routed netlist. The flow bench took 78 s (stock flow,
-gate-level simulation and three OpenSTA runs) with two cores.
+Every clock gate's enable is timed: at the fast corner the 15 enables hold by 0.22 to 0.52 ns,
+and at the slow corner they meet setup with about 380 ns to spare. Routing violations: 0. 139
+cells: 37 dfrtp_1, 15 dlclkp_1, a tree of 3 clkbuf_1 and 10 clkdlybuf4s50_1 hold buffers on the
+paths from dm to dout. The flow bench took 72 s with two cores.
+
+Power at tt (tt_025C_1v80) with the routed netlist's own activity, all 503 pins annotated from
+its VCD:
+
+| part | power at tt |
+|---|---|
+| flops (Sequential) | 1.779 uW |
+| clock tree and clock gates (Clock) | 1.864 uW |
+| data logic (Combinational) | 0.742 uW |
+| sar_ctrl, power_uw | 4.384 uW |
+
+The flow bench prints these as power_uw, power_flops_uw, power_clock_uw and power_logic_uw. The
+strobe gate (den & ~clk into 25 fF) is 0.19 uW of the data logic. The RTL's VCD annotates only
+the ports of the routed netlist, so the flow simulates the routed netlist itself. As a check on
+the Liberty, the scratch transient of the routed netlist described below drew 3.20 uW at tt over
+one conversion (a fixed decision pattern, 25 fF on every output), 27 % below OpenSTA; the kit's
+cell netlists carry no junction areas.
+
+| step (flow bench, routed netlist) | power at tt | clock buffers |
+|---|---|---|
+| no clock gates, code register dropped (commit 83afa34) | 9.83 uW | 9 clkbuf_4 |
+| clock gates, plates in three gated groups, stock CTS settings | 8.40 uW | 35 clkbuf_4 |
+| tree on clk alone, no balancing, no dummy loads | 5.77 uW | 3 clkbuf_4 |
+| clkbuf_1 and clkbuf_2, no port buffers | 5.19 uW | 3 clkbuf_2 |
+| counter in Gray code, kept as four flops | 4.57 uW | 3 clkbuf_2 |
+| a gate for each plate under the group gates, no hold path | 4.48 uW | 3 clkbuf_2 |
+| code gate under the control gate, tree of clkbuf_1 | 4.37 uW | 3 clkbuf_1 |
+| no dlygate4sd3_1 (commit 9b4402d) | 4.38 uW | 3 clkbuf_1 |
 
 Before the code register was dropped, the design had 268 cells and drew 11.71 uW (setup 8.929
 ns, hold 0.124 ns); see the design notes.
+
+## The logic's stand-in in the transistor benches
+
+d_cosim draws no current, so `spice/adc_top.spice` carries a stand-in for the routed logic on
+VDDS, the subcircuit `logic_load`, which `tb/pwr_wake.spice` and `tb/logic_load.spice` place in
+the same way. Its values come from the flow bench above and from a scratch transient of the same
+routed netlist (`6_final.v` of commit 9b4402d as kit cells, with each net's capacitance from the
+SPEF and the wells on VDDS, as its tap cells tie them), run outside the project at each corner
+with Gear integration and gmin at 1e-15.
+
+| part | stand-in | from |
+|---|---|---|
+| clock tree and gates | clkbuf_1 (the tree's root cell) into 0.218 pF | 1.864 uW at tt, the gated branches at their duty (flow bench); the stand-in draws the same at 2.6 MHz |
+| rail capacitance | 2.38 pF | 1.31 pF of cells and wiring (a 10 mV step on VDDS in the scratch transient, the same at every corner), 1.07 pF of n-well at 1.8 V (3149 um^2 and 2307 um of edge in the routed GDS, with the kit's nwell junction) |
+| leakage | an HVT PMOS of 1 x 0.15 um (m = 611) and an NMOS of 0.65 x 0.15 um (m = 100), held off | the routed cells with the clock stopped: 0.93, 0.50, 0.91 and 19.8 nA at tt, ss_cold, ss_hot and ff_hot; the devices leak 1.0, 0.73, 1.0 and 2.5 times that |
+
+The previous stand-in (a clkbuf_4 into 0.2 pF, 1.5 pF, and 1.2 Mohm for a leakage of 1.5 uA)
+drew 2.7 uW of that leakage at every corner. The routed cells leak far less in the kit's SPICE
+than in its Liberty: OpenSTA reads the same netlist's leakage as 0.87 nW at tt_025C_1v80, but
+1.32 uW at ss_100C_1v60 and 2.48 uW at ff_100C_1v95, where the kit's SPICE gives 1.6 nW at
+ss_hot and 37 nW at ff_hot. The stand-in follows the SPICE, which every transistor bench uses.
+
+`tb/logic_load.spice` (bench logic_load, every corner) clocks the stand-in alone as `adc_top`
+places it: the 2.6 MHz clock of the converter benches through the same clkbuf_2 clock input, on
+VDDS from the power switch. A 0 V source in its rail gives its own current, and the bench prints
+its power from VDD over 13 cycles (p_uw) and its current 1 us after the clock stops (i_leak_na).
+Figures from `signoff sim signoff/orgel_split.toml logic_load` on commit 7e57112:
+
+| corner | p_uw | i_leak_na |
+|---|---|---|
+| tt | 1.867 | 2.22 |
+| ss_cold | 1.906 | 1.57 |
+| ss_hot | 1.911 | 2.12 |
+| ff_hot | 1.902 | 41.4 |
+
+The leakage read there includes ngspice's default gmin across the junctions of the 711
+multiplied devices, about 1.3 nA at tt; with gmin at 1e-15 it reads 0.94, 0.37, 0.92 and 50.3
+nA. The bench keeps the default, so that p_uw is what the stand-in draws in the converter
+benches (2 nW more than without it at tt).
+
+The converter benches that the stand-in touches were run again on commit 7e57112 (`signoff sim
+signoff/orgel_split.toml BENCH`, four blocks extracted). pwr_wake, at every corner, reads RGOOD
+4.84 to 7.12 ns after EN (row rail_good), the runt filter 43.3 to 84.9 ns (row runt_filter) and
+a droop of 21 to 33 mV at a clock edge. In the converter at ss_hot RGOOD now comes 10.8 ns after
+EN, so the wake bench's first EN rises 20 ns before a clock edge, which then catches RGOOD: at tt
+and ss_hot both wakes give first codes equal to the settled ones, 1.697 and 1.769 periods after
+EN. sleep at ff_hot reads 1.47 nA (1.33 nA at 1.71 V), and runt at ss_hot presents every code
+exactly.
+
+## The whole IP's power
+
+The transistor benches count the stand-in, and the flow counts the logic, so the whole IP draws
+
+    codes.p_total_uw - logic_load.p_uw + flow.power_uw
+
+At tt, from `signoff sim signoff/orgel_split.toml codes --corner tt` on commit 7e57112 (four
+blocks extracted, the VCM generator and the power switch as schematics): 17.264 uW of
+transistors, less 1.867 uW of stand-in, plus 4.384 uW of logic, 19.78 uW in all, within 20 uW.
+All eight codes were exact (err_max_lsb 0). The strobe gate is in both figures: `adc_top`
+makes it from DENK and CLKI with a kit and2b, since d_cosim carries 32 outputs, and the routed
+`sar_ctrl` makes `cclk` as well (0.19 uW at tt). Counted once, the whole IP draws 19.59 uW.
