@@ -12,7 +12,7 @@ module sar_cosim (
   // The reset follows ENB, the power switch's filtered enable that also closes the top-plate
   // switches, so an EN-low pulse long enough to close them aborts the conversion.
 
-  sar_ctrl #(.WAKE_CYCLES(8)) ctrl (
+  sar_ctrl ctrl (
       .clk  (din[0]),
       .en   (~din[1]),
       .rgood(din[2]),

@@ -1,7 +1,7 @@
 // Successive-approximation control for the split-MSB capacitor DAC.
 
 module sar_ctrl #(
-    parameter int WAKE_CYCLES = 8  // extra sampling cycles of the first conversion after reset
+    parameter int WAKE_CYCLES = 3  // extra sampling cycles of the first conversion after reset
 ) (
     input  logic       clk,
     input  logic       en,
@@ -83,6 +83,8 @@ module sar_ctrl #(
   // edge of cycle 2 as the drivers take the plates. Each output combines one rising-edge and
   // one falling-edge flop that never change together, so neither glitches. The rising-edge
   // flops move only on the edges out of cycles 1, 11 and 12.
+  // tpr is high in reset: TOP and VH then sit on VCM from the wake on and charge with it, so
+  // the first sampling does not begin by dumping them, discharged, onto VCM.
   logic track_rise;
   logic track_fall;
   logic held_fall;
@@ -96,7 +98,7 @@ module sar_ctrl #(
 
   always_ff @(posedge control_clk or negedge rst_n)
     if (!rst_n) begin
-      track_rise <= 1'b0;
+      track_rise <= 1'b1;
       den        <= 1'b0;
       drdy       <= 1'b0;
     end else begin

@@ -4,8 +4,12 @@ orgel-split codes: wake once, then eight DC inputs across full scale
 .param tclk = {1/2.6e6}
 .param tconv = {13*tclk}
 .param lsb = {vref/1024}
+.param wake = 3
+.param tdel = 100n
 .param ten = 1.5u
-.param tfirst = 10.1u
+* EN rises between clock edges 3 and 4, edge 4 sees RGOOD and the first code comes on edge
+* 18 + WAKE_CYCLES
+.param tfirst = {tdel + (18 + wake)*tclk}
 .param tchg = {tfirst - 6*tclk}
 .param tedge = 20n
 
@@ -27,7 +31,7 @@ Vin vin_src 0 PWL(0 {1020.5*lsb}
 Rin vin_src vin 500
 
 * CLOCK AND ENABLE
-Vclk clk_src 0 PULSE(0 {vdd} 100n 1n 1n {tclk/2-1n} {tclk})
+Vclk clk_src 0 PULSE(0 {vdd} {tdel} 1n 1n {tclk/2-1n} {tclk})
 Rclk clk_src clk 100
 Ven en_src 0 PWL(0 0 {ten} 0 {ten+1n} {vdd})
 Ren en_src en 1k
@@ -64,7 +68,8 @@ save v(clk) v(drdy) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
 + v(xadc.xdrv.m5pg) v(xadc.xdrv.m4pg) v(xadc.xdrv.m3pg) v(xadc.xdrv.m2pg) v(xadc.xdrv.m1pg)
 + v(xadc.xdrv.m0pg) v(xadc.xdrv.c8pg) v(xadc.xdrv.c7pg) v(xadc.xdrv.c6pg) v(xadc.xdrv.c5pg)
 + v(xadc.xdrv.c4pg) v(xadc.xdrv.c3pg) v(xadc.xdrv.c2pg) v(xadc.xdrv.c1pg) v(xadc.xdrv.c0pg)
-tran 1n 46.2u
+* the last code comes 7 conversions after the first (43.18 us)
+tran 1n 44.3u
 let ptot = -(v(vdd)*i(vdd) + v(vref_src)*i(vref))
 let pref = -v(vref_src)*i(vref)
 let smp_gn = v(xadc.gn)

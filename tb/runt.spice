@@ -4,6 +4,7 @@ orgel-split runt: EN-low pulses during the decisions, some as long as the runt f
 .param tclk = {1/2.6e6}
 .param lsb = {vref/1024}
 .param tdel = 100n
+.param wake = 3
 .param ten = {tdel + 3*tclk + 10n}
 
 * SUPPLY AND REFERENCE
@@ -14,8 +15,8 @@ Rref vref_src vref 2
 * INPUT THROUGH 500 OHM
 * 600.5 LSB for the first conversion, 450.5 LSB from the middle of its decisions on, 300.5 LSB
 * from the power-down on
-Vin vin_src 0 PWL(0 {600.5*lsb} {tdel + 23*tclk} {600.5*lsb} {tdel + 23*tclk + 20n} {450.5*lsb}
-+ {tdel + 40.25*tclk} {450.5*lsb} {tdel + 40.25*tclk + 20n} {300.5*lsb})
+Vin vin_src 0 PWL(0 {600.5*lsb} {tdel + (15 + wake)*tclk} {600.5*lsb} {tdel + (15 + wake)*tclk + 20n} {450.5*lsb}
++ {tdel + (32.25 + wake)*tclk} {450.5*lsb} {tdel + (32.25 + wake)*tclk + 20n} {300.5*lsb})
 Rin vin_src vin 500
 
 * CLOCK
@@ -23,21 +24,23 @@ Vclk clk_src 0 PULSE(0 {vdd} {tdel} 1n 1n {tclk/2-1n} {tclk})
 Rclk clk_src clk 100
 
 * ENABLE
-* Rises 10 ns after edge 3. The first conversion decides over edges 16 to 26: EN falls for 5, 15
-* and 30 ns a quarter cycle after edges 18, 20 and 22, and for 3.5 ns under the filter's delay
-* after edge 24. The second decides over edges 29 to 39, with EN low for the filter's delay
-* after edge 30, which may or may not abort it. The third is cut by 300 ns low after edge 40,
-* longer than the filter and the parking delay together, and the converter wakes.
+* Rises 10 ns after edge 3; edge 4 is the first to see RGOOD, so every edge below is counted
+* for WAKE_CYCLES = 8 and moves by wake - 8. The first conversion decides over edges 16 to 26:
+* EN falls for 5, 15 and 30 ns a quarter cycle after edges 18, 20 and 22, and for 3.5 ns under
+* the filter's delay after edge 24. The second decides over edges 29 to 39, with EN low for the
+* filter's delay after edge 30, which may or may not abort it. The third is cut by 300 ns low
+* after edge 40, longer than the filter and the parking delay together, and the converter
+* wakes.
 * The filter's delay (tfilter) is measured first, in a short run in which EN is high from 10 to
 * 60 ns (probe = 1).
 .param probe = 0
 .param tfilter = 60n
-.param t1 = {tdel + 18.25*tclk}
-.param t2 = {tdel + 20.25*tclk}
-.param t3 = {tdel + 22.25*tclk}
-.param t5 = {tdel + 24.25*tclk}
-.param t6 = {tdel + 30.25*tclk}
-.param t4 = {tdel + 40.25*tclk}
+.param t1 = {tdel + (10.25 + wake)*tclk}
+.param t2 = {tdel + (12.25 + wake)*tclk}
+.param t3 = {tdel + (14.25 + wake)*tclk}
+.param t5 = {tdel + (16.25 + wake)*tclk}
+.param t6 = {tdel + (22.25 + wake)*tclk}
+.param t4 = {tdel + (32.25 + wake)*tclk}
 .param wa = {tfilter - 3.5n}
 Ven en_src 0 PWL(0 0 9.5n 0 10.5n {probe*vdd} 59.5n {probe*vdd} 60.5n 0
 + {ten-0.5n} 0 {ten+0.5n} {vdd}
@@ -88,7 +91,7 @@ alterparam tfilter = $&tfilter
 reset
 
 * RUNTS AND WAKE
-tran 1n 25.5u
+tran 1n 23.6u
 set wr_singlescale
 set wr_vecnames
 wrdata runt.dat v(clk) v(en) v(drdy) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)

@@ -3,8 +3,9 @@ orgel-split sleep: power-down entered mid-conversion at full scale, then the clo
 
 .param tclk = {1/2.6e6}
 .param tdel = 100n
+.param wake = 3
 .param ton = {tdel + 3*tclk - 1n}
-.param toff = {tdel + 22.25*tclk}
+.param toff = {tdel + (14.25 + wake)*tclk}
 
 * SUPPLY AND REFERENCE
 Vdd vdd 0 {vdd}
@@ -18,7 +19,9 @@ Vclk clk_src 0 PULSE(0 {vdd} {tdel} 1n 1n {tclk/2-1n} {tclk})
 Rclk clk_src clk 100
 
 * ENABLE
-* EN falls a quarter cycle after the rising edge that switches the plates by the sixth decision.
+* Edge 4 is the first to see RGOOD, so cycle p of the first conversion starts on edge
+* 6 + WAKE_CYCLES + p. EN falls a quarter cycle after the rising edge that switches the plates by
+* the sixth decision.
 Ven en_src 0 PWL(0 0 {ton-0.5n} 0 {ton+0.5n} {vdd} {toff-0.5n} {vdd} {toff+0.5n} 0)
 Ren en_src en 100
 
@@ -45,7 +48,7 @@ save v(en) v(vdd) v(vref_src) i(vdd) i(vref) i(vin) v(xadc.vdds) v(xadc.cmp) v(x
 + v(xadc.top) v(xadc.vh) v(xadc.vcm)
 + v(xadc.tprk) v(xadc.smpk) v(xadc.denk) v(xadc.cclk) v(xadc.clki) v(xadc.xload.tree)
 + v(xadc.dmk8) v(xadc.dck8) v(xadc.dmk0) v(xadc.dck0)
-tran 2n 14u
+tran 2n 12.1u
 let itot = -(i(vdd) + i(vref))
 let ivin = -i(vin)
 set wr_singlescale

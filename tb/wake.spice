@@ -1,12 +1,13 @@
-orgel-split wake: two wakes from power-down, EN 20 ns before and 1 ns after a rising clock edge
+orgel-split wake: two wakes from power-down, EN 40 ns before and 1 ns after a rising clock edge
 .include $ROOT/spice/adc_top.spice
 
 .param tclk = {1/2.6e6}
 .param lsb = {vref/1024}
 .param tdel = 100n
-.param ten1 = {tdel + 3*tclk - 20n}
-.param toff = 15.8u
-.param ten2 = {tdel + 43*tclk + 1n}
+.param wake = 3
+.param ten1 = {tdel + 3*tclk - 40n}
+.param toff = {tdel + (32.8 + wake)*tclk}
+.param ten2 = {tdel + (35 + wake)*tclk + 1n}
 
 * SUPPLY AND REFERENCE
 Vdd vdd 0 {vdd}
@@ -15,13 +16,16 @@ Rref vref_src vref 2
 
 * INPUT THROUGH 500 OHM
 * Low for the first wake, full scale for the second; it moves while the converter is off.
-Vin vin_src 0 PWL(0 {3.5*lsb} 16u {3.5*lsb} 16.02u {1020.5*lsb})
+Vin vin_src 0 PWL(0 {3.5*lsb} {toff+0.2u} {3.5*lsb} {toff+0.22u} {1020.5*lsb})
 Rin vin_src vin 500
 
 * CLOCK AND ENABLE
-* Clock edges cross mid-supply 0.5 ns after tdel + n tclk. EN crosses 20 ns before edge 3, so
-* that edge already sees RGOOD (10.8 ns after EN at ss_hot with the logic's stand-in on VDDS)
-* and the first sampling is the shortest, and 1 ns after edge 43, which RGOOD misses.
+* Clock edges cross mid-supply 0.5 ns after tdel + n tclk. EN crosses 40 ns before edge 3, so
+* that edge already sees RGOOD (up to 18 ns after EN in pwr_wake) and the first sampling is the
+* shortest. The first code comes on edge 17 + WAKE_CYCLES and the second 13 edges later; EN
+* falls 2.8 cycles after that and rises again 1 ns after edge 35 + WAKE_CYCLES, which RGOOD
+* misses. The latest first code, RGOOD just after an edge, comes at most RGOOD's delay later
+* than this one.
 Vclk clk_src 0 PULSE(0 {vdd} {tdel} 1n 1n {tclk/2-1n} {tclk})
 Rclk clk_src clk 100
 Ven en_src 0 PWL(0 0 {ten1-0.5n} 0 {ten1+0.5n} {vdd} {toff} {vdd} {toff+1n} 0
@@ -51,7 +55,8 @@ Cdrdy drdy 0 50f
 save v(clk) v(en) v(drdy) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
 + v(xadc.cmp) v(xadc.cmpb) v(xadc.top) v(xadc.vdds) v(xadc.vcm) v(xadc.rgood)
 + v(vdd) v(vref_src) i(vdd) i(vref)
-tran 1n 31.2u
+* the second wake's second code comes on edge 63 + 2 WAKE_CYCLES (26.64 us)
+tran 1n 27.4u
 let ptot = -(v(vdd)*i(vdd) + v(vref_src)*i(vref))
 set wr_singlescale
 set wr_vecnames

@@ -172,14 +172,15 @@ module orgel_split_tb;
   endtask
 
   // POWER-DOWN
-  // EN falls after the given strobe; every control and output is low once ENB has risen.
+  // EN falls after the given strobe; once ENB has risen tpr is high, as the logic holds TOP and
+  // VH on VCM in reset, and every other control and output is low.
   task automatic sleep_after(input int strobe, input int cycles);
     vin = 0.7;
     wait (strobes == strobe);
     @(posedge clk);
     #1.0 en = 1'b0;
     #(adc.FILTER_NS + 0.001);
-    check(!adc.tpr && !adc.smp && !adc.den && !adc.cclk, "a control high in power-down");
+    check(adc.tpr && !adc.smp && !adc.den && !adc.cclk, "a control wrong in power-down");
     check(adc.dm == '0 && adc.dc == '0, "a plate not parked in power-down");
     check(d == '0 && !drdy, "an output high in power-down");
     repeat (cycles) @(posedge clk);

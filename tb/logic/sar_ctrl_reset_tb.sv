@@ -126,12 +126,11 @@ module sar_ctrl_reset_tb;
   endtask
 
   // START TRACE
-  // Outputs at each rising edge after EN, or the rail, rises 1 ns before one. Reset is released
-  // by the second edge that sees RGOOD and the first sampling starts on the third. It holds
-  // after edge 4 + WAKE_CYCLES (the 12th for 8), and the first code comes on edge
-  // 15 + WAKE_CYCLES (the 23rd) with the next sampling (cycles 12, 0 and 1). Every start gives
-  // the same trace as the first.
-  localparam int FIRST_SAMPLE_EDGE = 2;
+  // Outputs at each rising edge after EN, or the rail, rises 1 ns before one. tpr is high from
+  // reset on; reset is released by the second edge that sees RGOOD and the first sampling goes
+  // on from the third. It holds after edge 4 + WAKE_CYCLES (the 7th for 3), and the first code
+  // comes on edge 15 + WAKE_CYCLES (the 18th) with the next sampling (cycles 12, 0 and 1). Every
+  // start gives the same trace as the first.
 
   int last_sample_edge;
   int first_code_edge;
@@ -153,7 +152,7 @@ module sar_ctrl_reset_tb;
     for (int i = 0; i < TRACE_EDGES; i++) begin
       @(posedge clk);
       #0.001;
-      if (tpr !== ((i >= FIRST_SAMPLE_EDGE && i <= last_sample_edge) || (i >= first_code_edge && i < first_code_edge + 3))
+      if (tpr !== ((i <= last_sample_edge) || (i >= first_code_edge && i < first_code_edge + 3))
           || drdy !== (i == first_code_edge)) begin
         start_mismatches++;
         $display("start at %0.3f ns: tpr %b, drdy %b at edge %0d", $realtime, tpr, drdy, i);
