@@ -21,17 +21,17 @@ VIN vs 0 {vref/2 + dvin}
 RIN vs vin 500
 
 * CONTROLS
-* One MSB decision: sample, hold at 100 ns, drivers from 152 ns (copy to VREF, main to VSS),
-* strobe on the clock's falling edge at 344 ns through the converter's kit gate.
+* One MSB decision: sample, hold at 40 ns, drivers from 92 ns (copy to VREF, main to VSS),
+* strobe on the clock's falling edge at 284 ns through the converter's kit gate.
 * Enabled from the operating point, so that VCM has settled; the comparator alone is reset by
 * its own ENI until 20 ns, so that its latch starts from a known state.
 VENI eni 0 {vdd}
 VENB enb 0 0
 VENC enic 0 PWL(0 0 20n 0 20.2n {vdd})
-VTPR tpr 0 PWL(0 {vdd} 100n {vdd} 100.2n 0)
-VSMP smp 0 PWL(0 {vdd} 150n {vdd} 150.2n 0)
-VDEN den 0 PWL(0 0 152n 0 152.2n {vdd})
-VCLK clk 0 PWL(0 {vdd} 344n {vdd} 344.5n 0 534n 0 534.5n {vdd})
+VTPR tpr 0 PWL(0 {vdd} 40n {vdd} 40.2n 0)
+VSMP smp 0 PWL(0 {vdd} 90n {vdd} 90.2n 0)
+VDEN den 0 PWL(0 0 92n 0 92.2n {vdd})
+VCLK clk 0 PWL(0 {vdd} 284n {vdd} 284.5n 0 474n 0 474.5n {vdd})
 VDC dchi 0 {vdd}
 
 * FRONT END AS IN THE CONVERTER
@@ -65,12 +65,12 @@ while count < 7
   let trial = (lo + hi) / 2
   alterparam dvin = $&trial
   reset
-  tran 0.1n 430n 0 0.5n
-  meas tran vdd_v find v(vdd) at=420n
-  meas tran vref_v find v(vrefs) at=420n
-  meas tran decision find v(out) at=420n
+  tran 0.1n 370n 0 0.5n
+  meas tran vdd_v find v(vdd) at=360n
+  meas tran vref_v find v(vrefs) at=360n
+  meas tran decision find v(out) at=360n
   let dv = v(vh) - v(top)
-  meas tran diff find dv at=343n
+  meas tran diff find dv at=283n
   set decision_v = "$&decision"
   set diff_v = "$&diff"
   set half_v = "$&vdd_v"
