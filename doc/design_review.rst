@@ -143,3 +143,81 @@ are described in ``doc/design-notes.md`` and the runs in ``doc/review-table.md``
      - Low
      - C_H of 1147 units, equal to the extracted TOP.
      - dac_step, row injection at every corner
+
+Review of the wake timing
+-------------------------
+
+Before the first conversion's extra sampling was cut from eight cycles to three, a reviewer who
+had no part in the change worked it through the circuits and logic as landed, with scratch runs
+of the wake, sleep, runt and VCM decks (four blocks extracted). The change proposed also a
+pre-charge of VCM's decoupling started at ENI and a cut of the VCM generator's standing current
+to a third. The fixes are described in ``doc/design-notes.md`` and the runs in
+``doc/review-table.md``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - TOP and VH sat at VSS until TPR first rose, 0.78 to 1.16 us after EN, which drew VCM
+       from 0.75 to 0.54 V at tt; VCM at the first hold was set by the recovery from that dip,
+       so a pre-charge at ENI changed it by under 2 mV, and vcm_start, which holds TPR high from
+       the start, judged a sequence the converter never ran.
+     - High
+     - TPR is high while the logic is in reset, so TOP and VH sit on VCM from the wake on and
+       charge with it, as vcm_start drives them.
+     - vcm_start and its rows at every corner; VCM at the earliest first hold in the converter's
+       sequence; wake at every corner
+   * - W2
+     - A third of the standing current, the follower source cut from 8 units to 3, left the VCM
+       loop with no unity crossing under the 1 uA sourced kick at any corner.
+     - High
+     - The VCM generator's bias and loop were redesigned together with its start.
+     - vcm_loop at every corner in both loads and the kicked states (row vcm_stability)
+   * - W3
+     - At three cycles the sleep bench's EN fell in the second conversion's sampling, not after
+       the sixth decision, and the bench stopped on its decision count.
+     - High
+     - The converter decks time their EN edges from ``.param wake``, which a test holds to the
+       logic's WAKE_CYCLES.
+     - sleep bench and its rows; ``tests/test_wake_cycles.py``
+   * - W4
+     - WAKE_CYCLES was set only in the d_cosim wrapper, so the flow, the view and the reset test
+       took 8; the reset test's trace was written for 8.
+     - Medium
+     - WAKE_CYCLES is sar_ctrl's default, with no override; the reset test and the view's bench
+       derive their edges and the latency limit from it.
+     - rows logic_start, logic_bench; flow rows
+   * - W5
+     - No delay started at ENI could cover the first TPR rise and end before the first hold
+       across the corners' spread of RC delays.
+     - Medium
+     - With TOP and VH on VCM from the wake (W1) the pre-charge acts at the start, where it is
+       needed, and ends well before the first hold.
+     - vcm_start at every corner and at the crossings
+   * - W6
+     - An EN-low ending as the parking delay ran out left ENI at 0.46 V (76 ns at tt), a level
+       that its loads read each their own way.
+     - Medium
+     - ENI follows the parking delay alone, and the ENB latch holds until ENI has fallen, so an
+       ENB pulse always ends in a whole power-down.
+     - runt_window: every width must leave both resets and ENI untouched, or all acted and ENI
+       down the whole way (row runt_disagree)
+   * - W7
+     - At three cycles the runt bench's 30 ns pulse fell in the next conversion's sampling.
+     - Low
+     - The runt deck times its pulses from ``.param wake``.
+     - row runt_codes
+   * - W8
+     - The latency was counted one cycle long (19 for 18 after the first edge that sees RGOOD),
+       and the wake bench never runs the slowest EN phase, RGOOD just after an edge.
+     - Low
+     - The count corrected; the first wake's EN 40 ns before an edge so the edge sees RGOOD,
+       the second 1 ns after one, within RGOOD's delay of the slowest phase, which the row's
+       margin covers many times over.
+     - rows wake_latency and wake_latency_fast
