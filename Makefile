@@ -16,7 +16,7 @@ MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS  := $(basename $(notdir $(wildcard layout/*.tcl)))
 GDS      := $(LAYOUTS:%=build/gds/%.gds)
 
-.PHONY: all codes codes-mc nyquist cosim gds png plots logic flow test unit signoff pending crossings device-leak clean
+.PHONY: all codes codes-mc nyquist cosim gds png plots logic flow test unit signoff pending crossings device-leak ref-energy clean
 
 all: codes
 
@@ -64,6 +64,14 @@ $(PLOT_VENV)/bin/python:
 
 plots: $(PLOT_VENV)/bin/python
 	$(PLOT_VENV)/bin/python scripts/plots.py --run build/signoff/orgel_split --label "$(PLOT_RUN)"
+
+# THE REFERENCE'S ENERGY
+# Charge bookkeeping of the codes bench's conversions on the extracted capacitances, term by term
+ref-energy: $(GDS)
+	rm -rf build/ref-energy
+	$(SIGNOFF) extract signoff/orgel_split.toml --to build/ref-energy
+	$(PYTHON) scripts/ref_energy.py build/ref-energy/cdac_array.spice \
+	  build/ref-energy/cdac_drv.spice build/ref-energy/sampler.spice
 
 # THE CONVERTER AT TYPICAL
 codes: $(COSIM) $(GDS)

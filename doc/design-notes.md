@@ -701,9 +701,9 @@ alone, extracted), or from scratch decks outside the project, as each note says.
 Figures in this section come from `signoff sim signoff/orgel_split.toml BENCH --corner CORNER`
 runs of 2026-12-25 with the array, comparator, sampler and drivers extracted, from
 `signoff run` of the block configurations, and from a charge bookkeeping of the extracted
-capacitances (a scratch script, not committed) that steps the twenty plates through the codes
-bench's seven conversions in the window over which it averages p_ref_uw (codes 3, 853, 200,
-682, 341, 512 and 511, each sampled after the one before).
+capacitances (`make ref-energy`, `scripts/ref_energy.py`) that steps the twenty plates through
+the codes bench's seven conversions in the window over which it averages p_ref_uw (codes 3, 853,
+200, 682, 341, 512 and 511, each sampled after the one before).
 
 - **The reference drew 2.19 times the split-MSB scheme's ideal energy (E7).** Symptom: 1.210 uW
   from VREF at tt against 0.553 uW for ideal unit capacitors of 2.846 fF. Cause, term by term
