@@ -8,6 +8,7 @@ iverilog=${IVERILOG:-iverilog}
 vvp=${VVP:-vvp}
 mkdir -p "$work"
 cd "$work" || exit 1
+work=$(pwd)  # absolute, so the checks after the runs find their files
 
 status=0
 

@@ -44,4 +44,5 @@ converter with those four blocks drawn; its runs are named in the row.
 | E4 block decks with stale or ideal stand-ins | `tests/test_array_loads.py` (TOP loads), dac_step (row injection), sampler_tau, hold_kick | array_weights loads TOP with the comparator's 16 x 0.5 um device, held to the netlists by the test; dac_step and sampler_tau run the VCM generator and the comparator. Injection at tt moved from 0.205 to 0.247 LSB with the array alone extracted; CI run of 95857c5, all four blocks extracted: 0.205 / 0.127 / 0.113 / -0.028 LSB. A third stale stand-in was found by that CI's predecessor: hold_kick switched the data lines on the hold edge, which with the drivers drawn read as a kick of 1.85 mV/V and a model 2 to 3 LSB from the transistors; with the logic's timing the kick is -14 uV/V and model_agree 0 LSB at every corner. |
 | E5 CI near a 2-core machine's 120 minutes | `.ci/run` prints make test's CPU time; `signoff/pending` row ci-cpu | 211 CPU-minutes before; 196.0 in the CI run of d1eeae7 and 189.8 in that of 95857c5 with three more blocks drawn and the runt bench added (KLU, a shorter offset search, the kick at nominal only). Held to 2 cores, the CI of commit 31ef2af passed in 5526 s (92 of 120 minutes) with 180.9 CPU-minutes. Over 150; the row stays pending with its three attempts. |
 | E6 a floating substrate under the array | every drawn block's extraction (`signoff extract`) | The array has 62 substrate taps under its ring; the comparator, sampler and drivers tie their substrate and wells inside. No extracted netlist holds UNTIED_SUBSTRATE. Worst weight error 0.016 to 0.027 LSB (row weight_error, CI run of 95857c5). |
+| E7 the reference draws twice the split-MSB scheme's ideal energy | codes (row reference_energy, p_ref_uw at tt, max 1.4 times the ideal 0.553 uW); `make ref-energy` (`scripts/ref_energy.py`, tested in `tests/test_ref_energy.py`); cdac_array (row weight_error); dac_step (row injection) | Before: 1.210 uW at tt (2.19 times). The bookkeeping of the extracted capacitances, within 3 % of the measurement, put 0.27 uW on the plates' capacitance to the VSS shield and substrate and 0.30 uW on the main and copy buses of one bit running side by side. With the array drawn again (one met3 plate a half-row segment, no shield, buses down a central channel): `signoff sim signoff/orgel_split.toml codes --corner tt` reads p_ref_uw 0.754 uW (1.36 times; bookkeeping 0.718 uW: ideal 0.553, TOP's parasitic 0.003, plates to VSS 0.052, plate to plate 0.057, drivers' and sampler's wiring 0.053); the ideal conventional array 0.924 uW on the same codes. Worst weight error 0.033 to 0.056 LSB over the corners (`signoff run signoff/cdac_array.toml`); injection -0.096 to 0.248 LSB in the converter with C_H 1073 units. |
 | F1 an EN-low pulse about as long as the runt filter's delay leaves ENB part way up, so the plates' reset and the logic's reset disagree | bench runt_window (row runt_disagree, every corner), bench runt (row runt_codes), pwr_wake (rows runt_filter, rail_good) | `signoff sim signoff/orgel_split.toml runt_window --corner tt` on commit 62ff9a0, the landed switch: 4 of 21 widths disagreed (52.77 to 53.37 ns, filter 53.77 ns), ENB peaking at 0.46 to 1.40 V. The switch now latches ENB, set by the filter and held for the parking delay: 0 at every corner on the schematic and 0 at every corner with the switch drawn (threshold 1.4 to 2.2 ns under the filter's delay of 43.7 to 83.7 ns; at tt 50.54 and 52.14 ns). The runt bench adds pulses of the filter's delay and 3.5 ns under it: 600 and 300 presented at tt with the switch drawn, the conversion cut at the filter's delay aborted. |
