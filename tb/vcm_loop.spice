@@ -18,8 +18,8 @@ xg eni vcm xa xb vdd 0 vcm_gen_core
 vz xb xa dc 0 ac 0
 * shunt injection
 iz 0 xa dc 0 ac 0
-* DC kick: 0.5 uA into VCM raises the shunt's current, 1 uA out of it turns the source boost
-* on. Both keep the loop regulating at every corner; beyond them the shunt saturates or cuts off.
+* DC kick: 0.5 uA into VCM raises the shunt's current, and 1 uA out of it leaves the shunt
+* about 0.1 uA at the slow corners, close to cut-off.
 ikick 0 vcm dc 0
 
 * CONVERTER LOAD
@@ -43,6 +43,7 @@ save xa xb vz#branch vdd
 op
 let supply = v(vdd)
 set pm_worst = 180
+set missed = 0
 set supply_plot = $curplot
 * STATES: load by kick
 * load 1 is sampling (reset switches and sampler on), 0 converting (both off, drivers on)
@@ -66,17 +67,30 @@ foreach sampling 1 0
     let t = ({$voltage_plot}.tv*ti - 1)/({$voltage_plot}.tv + ti + 2)
     let tmag = abs(t)
     let tph = 180/pi*cph(t)
-    meas ac ugf when tmag=1 fall=1
-    meas ac ph find tph at=$&ugf
-    let pm = 180 + ph
-    let ugf_khz = ugf/1e3
     let gain_db = db(tmag[0])
-    echo "sampling $sampling, kick $kick A: $&pm deg at $&ugf_khz kHz, dc loop gain $&gain_db dB"
-    if pm < $pm_worst
-      set pm_worst = $&pm
+    * A state whose gain never crosses 1 has no margin to read: it is counted and the
+    * figure is left out, so the row fails. ugf is set first because a failed .meas keeps it.
+    let ugf = 0
+    meas ac ugf when tmag=1 fall=1
+    if ugf > 0
+      meas ac ph find tph at=$&ugf
+      let pm = 180 + ph
+      let ugf_khz = ugf/1e3
+      echo "sampling $sampling, kick $kick A: $&pm deg at $&ugf_khz kHz, dc loop gain $&gain_db dB"
+      if pm < $pm_worst
+        set pm_worst = $&pm
+      end
+    else
+      echo "sampling $sampling, kick $kick A: no unity crossing, dc loop gain $&gain_db dB"
+      let missed = $missed + 1
+      set missed = $&missed
     end
   end
 end
-echo "pm_deg = $pm_worst"
+if $missed = 0
+  echo "pm_deg = $pm_worst"
+else
+  echo "states without a unity crossing: $missed"
+end
 .endc
 .end
