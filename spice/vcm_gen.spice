@@ -7,10 +7,10 @@ XIN ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58
 * DIVIDER AND REPLICA
 * The replica sits in the divider, so one current of about 0.2 uA sets both the level and the
 * V_GS that the follower repeats. XDB's V_GS under the bottom half moves with the replica's
-* above it, so VCM stays within 0.77 to 0.87 V over the corners.
+* above it, so VCM stays within 0.76 to 0.86 V over the corners.
 * power switch
 XPH DT ENB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 1.7 Mohm top
+* 1.8 Mohm top
 XRT0 DT RT1 VSS sky130_fd_pr__res_high_po_0p35 l=100
 XRT1 RT1 RT2 VSS sky130_fd_pr__res_high_po_0p35 l=100
 XRT2 RT2 RT3 VSS sky130_fd_pr__res_high_po_0p35 l=100
@@ -27,13 +27,13 @@ XRT12 RT12 RT13 VSS sky130_fd_pr__res_high_po_0p35 l=100
 XRT13 RT13 RT14 VSS sky130_fd_pr__res_high_po_0p35 l=100
 XRT14 RT14 RT15 VSS sky130_fd_pr__res_high_po_0p35 l=100
 XRT15 RT15 RT16 VSS sky130_fd_pr__res_high_po_0p35 l=100
-XRT16 RT16 GH VSS sky130_fd_pr__res_high_po_0p35 l=100
-* 0.5 Mohm: G sits about 0.1 V under GH, so the pre-charge follower on G stops short of VCM
+XRT16 RT16 RT17 VSS sky130_fd_pr__res_high_po_0p35 l=100
+XRT17 RT17 GH VSS sky130_fd_pr__res_high_po_0p35 l=100
+* 0.4 Mohm: G sits 80 mV under GH, so the pre-charge follower on G stops short of VCM
 XRD0 GH RD1 VSS sky130_fd_pr__res_high_po_0p35 l=100
 XRD1 RD1 RD2 VSS sky130_fd_pr__res_high_po_0p35 l=100
 XRD2 RD2 RD3 VSS sky130_fd_pr__res_high_po_0p35 l=100
-XRD3 RD3 RD4 VSS sky130_fd_pr__res_high_po_0p35 l=100
-XRD4 RD4 G VSS sky130_fd_pr__res_high_po_0p35 l=100
+XRD3 RD3 G VSS sky130_fd_pr__res_high_po_0p35 l=100
 * lvt, 1 unit: one unit of the follower at the divider's current
 XMR G GH R VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * 1.8 Mohm bottom
@@ -207,7 +207,7 @@ XMB VDD G VCM VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2
 * PRE-CHARGE
 * D ramps on one mirror unit into 0.2 pF, so DB stays high for 0.8 to 1.5 us after enable.
 * Meanwhile XMP follows G and charges VCM, with TOP and VH, at up to about 100 uA, and stops
-* about 0.1 V short of VCM. Four more units into X, until D passes VDD - |V_TP|, put the shunt
+* about 80 mV short of VCM. Four more units into X, until D passes VDD - |V_TP|, put the shunt
 * on before VCM arrives, so X has nowhere to travel when it does. Once D is at VDD neither
 * draws current, and ENB empties D at power-down within a few ns.
 XPE P1 ENB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
