@@ -201,15 +201,17 @@ XCC XZ VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 XXC X ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * SOURCE BOOST
-* standard vt on G: off when settled, uA when a sampling kick pulls VCM down
-XMB VDD G VCM VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* standard vt on GH: tens of nA when settled, uA when a sampling kick pulls VCM down
+XMB0 VDD GH VCM VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMB1 VDD GH VCM VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * PRE-CHARGE
-* D ramps on one mirror unit into 0.2 pF, so DB stays high for 0.8 to 1.5 us after enable.
-* Meanwhile XMP follows G and charges VCM, with TOP and VH, at up to about 100 uA, and stops
-* about 80 mV short of VCM. Four more units into X, until D passes VDD - |V_TP|, put the shunt
-* on before VCM arrives, so X has nowhere to travel when it does. Once D is at VDD neither
-* draws current, and ENB empties D at power-down within a few ns.
+* D ramps on one mirror unit into about 0.13 pF (XCT and the wiring that reaches D), so DB stays
+* high for 1.0 to 1.8 us after enable in the drawn block. Meanwhile XMP follows G and charges VCM,
+* with TOP and VH, at up to about 100 uA, and stops about 80 mV short of VCM. Eight more units
+* into X, until D passes VDD - |V_TP|, put the shunt on before VCM arrives, so X has little left
+* to travel when it does. Once D is at VDD neither draws current, and ENB empties D at
+* power-down within a few ns.
 XPE P1 ENB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMP0 P1 G P3 VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
 XMP1 P1 G P3 VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
@@ -220,9 +222,13 @@ XPK0 Q PB XS VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=
 XPK1 Q PB XS VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPK2 Q PB XS VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPK3 Q PB XS VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPK4 Q PB XS VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPK5 Q PB XS VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPK6 Q PB XS VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPK7 Q PB XS VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPQ X D Q VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XPT D PB XS VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCT D VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCT D VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XND D ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XDP DB D VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XDN DB D VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
