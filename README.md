@@ -28,7 +28,7 @@ conversion, input 0 to 1.5 V through the hub's source (1 LSB = 1.465 mV).
 | cdac_array | `spice/cdac_array.spice`, `layout/cdac_array.tcl` | 1024 cap_mim_m3_1 units of 1 x 1 um, one instance each, and a dummy ring (schematic typed out by `scripts/gen_cdac_array.py`); drawn common-centroid, main and copy halves mirrored, plate lines shielded from TOP, substrate tied under the ring (`doc/cdac_array.png`) |
 | cdac_drv | `spice/cdac_drv.spice`, `layout/cdac_drv.tcl` | one tri-state plate driver from VREF and VSS, instanced twenty times, with a sampler-off interlock; transmission-gate reset of TOP and VH, TOP-VH equaliser, C_H of 1036 units (typed out by `scripts/gen_cdac_drv.py`), power-down clamps; drawn with the driver placed twenty times in the plate buses' order, the two resets mirrored about the equaliser and C_H in a dummy ring (`doc/cdac_drv.png`) |
 | comparator | `spice/comparator.spice`, `layout/comparator.tcl` | StrongARM latch and NAND SR latch, reset by ENI; drawn with the input pair common-centroid between dummies and the latch, precharge devices and integration capacitors mirrored (`doc/comparator.png`) |
-| vcm_gen | `spice/vcm_gen.spice` | res_high_po divider and flipped-voltage follower with a replica, gated and clamped (not drawn yet) |
+| vcm_gen | `spice/vcm_gen.spice`, `layout/vcm_gen.tcl` | res_high_po divider and flipped-voltage follower with a replica, gated and clamped, pre-charged at enable |
 | pwr_switch | `spice/pwr_switch.spice` | PMOS header for VDDS, pull-down, always-on enable buffers with a runt filter on ENB, rail-good detector (not drawn yet) |
 | adc_top | `spice/adc_top.spice` | the converter: leaf blocks, kit buffers, the logic in d_cosim, an estimate of the logic's load on VDDS |
 | sar_ctrl | `rtl/sar_ctrl.sv` | SAR control; `rtl/sar_cosim.sv` wraps it for d_cosim |
@@ -139,7 +139,7 @@ not need it).
 | `layout/` | the Magic Tcl scripts that draw the array, the comparator, the sampler and the drivers |
 | `rtl/` | SAR logic, its d_cosim wrapper and the converter's behavioural view |
 | `flow/` | the stock ORFS flow's configuration, constraints and OpenSTA script for `sar_ctrl` |
-| `tb/` | ngspice benches (`codes`, `wake`, `runt`, `sleep`, `vcm_loop`, `vcm_start`), block benches (each drawn block's own: `comparator_trip`, `sampler_match`, `drv_injection`), mismatch benches, the array's weights, the hold decks of the model (`hold_cap`, `hold_kick`, `hold_delay`, `hold_droop`) and the near-Nyquist deck; `tb/logic/` the logic's SystemVerilog benches |
+| `tb/` | ngspice benches (`codes`, `wake`, `runt`, `sleep`, `vcm_loop`, `vcm_start`, `vcm_first_hold`), block benches (each drawn block's own: `comparator_trip`, `sampler_match`, `drv_injection`, `vcm_gen_block`), mismatch benches, the array's weights, the hold decks of the model (`hold_cap`, `hold_kick`, `hold_delay`, `hold_droop`) and the near-Nyquist deck; `tb/logic/` the logic's SystemVerilog benches |
 | `model/` | the converter's model (`adc_model.py`, described in `doc/model.md`) |
 | `scripts/` | measurement of the converter benches (`adcmeas.py`) and of the array under mismatch (`dacmeas.py`), the model's command bench (`model_bench.py`), the logic bench (`logic_bench.sh`) and the flow's figures (`flowmeas.py`), the generators of the array, the drivers and the device-leak deck, the layout picture and the datasheet plots |
 | `tests/` | tests of the scripts, with their inputs in `tests/cases/`, and planted faults in `tests/faults/` |

@@ -72,6 +72,14 @@ VCM generator with the comparator on TOP, and `pwr_wake` also reads the runt fil
 | pwr_switch | pwr_wake: EN to RGOOD | 3.7 ns | 4.5 ns | 5.0 ns | 3.4 ns | 384 ns | yes |
 | pwr_switch | pwr_wake: runt filter | 48.8 ns | 56.7 ns | 67.5 ns | 39.8 ns | row runt_filter, 36 ns | yes |
 
+`signoff sim offline/crossings.toml vcm_start vcm_loop` on commit 2960dd6, with the VCM generator
+drawn at a third of its former current and every block but the power switch extracted:
+
+| block | bench | ss_cold_hv | ff_hot_lv | ss_hot_rclow | ff_cold_rchigh | judged against | met |
+|---|---|---|---|---|---|---|---|
+| vcm_gen | vcm_start | 0.99 us, 0.849 V | 1.18 us, 0.774 V | 1.57 us, 0.760 V | 1.36 us, 0.862 V | row vcm_startup_fast, 3.5 us; window 0.70 to 0.95 V | yes |
+| vcm_gen | vcm_loop | 72.4 deg | 69.9 deg | 70.0 deg | 72.4 deg | 45 deg | yes |
+
 The injection difference at ff_cold_rchigh, 0.276 LSB, is the closest to its limit; the filter
 there, 39.8 ns, is the shortest, still over the 30 ns runts it must ignore.
 

@@ -136,7 +136,7 @@ follows.
 | part | power at tt | from |
 |---|---|---|
 | reference: the DAC's charge from VREF | 1.21 uW | codes bench, p_ref_uw |
-| standing current from VDD with the converter idle in sampling, mostly the VCM generator's bias | 8.64 uW (4.80 uA) | vcm_start bench, i_on_ua times VDD |
+| standing current from VDD with the converter idle in sampling, mostly the VCM generator's bias | 2.97 uW (1.65 uA) | vcm_start bench on commit 2960dd6, extracted generator, i_on_ua times VDD |
 | switching from VDD: comparator, drivers and their gate logic, sampler gate drive, kit buffers and the stand-in for the logic's clock load | 10.03 uW | the rest of the codes bench's 19.88 uW |
 | transistors in all | 19.88 uW | codes bench, p_total_uw (four blocks extracted) |
 | SAR logic, routed `sar_ctrl` | 9.83 uW: flops 5.11, clock tree 2.95, data logic and port buffers 1.77 | flow bench, OpenSTA at tt_025C_1v80 with the activity of 64 conversions at 200 kS/s (routed netlist) |

@@ -99,6 +99,73 @@ from the CI run named in the README.
   Fix: read as `ac2.*`; a missing crossing leaves the figure undefined, which voids the run.
 
 
+## VCM generator at a third of the current, with a pre-charge, drawn
+
+The generator now draws 1.64 uA at tt (1.32 / 1.40 / 2.05 uA at ss_cold / ss_hot / ff_hot, the
+extracted block alone in `vcm_gen_block`) where it drew 4.80 uA. One resistor chain of about
+0.2 uA carries the replica, so it sets both VCM's level and the V_GS that the follower repeats;
+a copy of the replica over 6.8 Mohm biases the mirror; the follower's source is 1.3 uA. A
+pre-charge from an always-on ramp (D into a small MIM) drives VCM, TOP and VH through a follower
+on G and lifts X with eight extra mirror units until D passes its threshold. Unless a note says
+otherwise, figures are from scratch decks on the schematic at tt, ss_cold, ss_hot and ff_hot;
+"extracted" ones are from `signoff sim signoff/orgel_split.toml BENCH` with every block drawn
+but the power switch.
+
+- **Loop gain gone at a third of the current.** Symptom: with 1.1 uA in the follower and 300 k
+  of degeneration, vcm_loop read 2.5 dB with 1 uA drawn from VCM. Cause: X fell to 6 mV over VCM,
+  so the follower sat in triode. Fix: an LVT diode (4 x 4/0.5) under the shunt with 100 k: X
+  stays at least 0.1 V over VCM with 1 uA drawn and S1 0.08 V under it with 0.5 uA pushed in,
+  at every corner and crossing; loop gain 17 to 30 dB.
+- **A standard diode under the shunt left no drain voltage.** Symptom: X at 1.65 V, no unity
+  crossing with no kick. Cause: the stacked diode's V_GS put S1 at VCM. Fix: the LVT diode above.
+- **The follower's source at 0.73 of tt at ss_cold.** Cause: a PMOS diode over a resistor gives
+  (VDD - V_SG)/R, low at the low supply and high V_T. Fix: the bias copy of the replica over a
+  resistor, VCM/R, at 0.80 to 0.83 of tt on the slow corners; 11 units leave 0.12 uA in the
+  shunt at ss_cold with 1 uA drawn.
+- **VCM from 0.72 to 0.91 V with the replica in the chain.** Cause: the chain gives
+  b (VDD - V_GS). Fix: an LVT diode (XDB) under the bottom half, whose V_GS moves with the
+  replica's: 0.76 to 0.86 V over the corners and crossings.
+- **VCM 2.9 to 4.4 % high at start-up.** Cause: X must rise about 0.5 V once VCM arrives, and
+  with 1.8 pF on X the follower kept charging VCM meanwhile. Fix: 0.1 pF behind 2.4 Mohm, whose zero
+  sits near the pole at VCM (phase margin 70.7 to 73.0 deg extracted, unity gain at 0.19 to 1.4 MHz,
+  where 1.8 pF without the resistor gave at most 0.44 MHz on the schematic), and the extra units into X during the pre-charge.
+- **The pre-charge follower kicked G when it turned off.** Symptom: VCM 0.7 % low after the
+  pre-charge ended. Cause: the switch in its drain swung the drain by 1 V, coupled into G
+  through Cgd. Fix: the switch (XNS) sits in its source, so the drain stays at VDD.
+- **0.7 nA more in power-down at ff_hot.** Cause: the LVT bias diode, its source moved behind
+  the mirror's switch, fed that switch's node from PB and every LVT unit leaked on into X. Fix:
+  the diode's source back on VDD and an HVT switch (XPS): 0.094 nA for the block alone; sleep at
+  ff_hot, 1.71 V reads 1.87 nA (extracted).
+- **vcm_loop skipped a state with no crossing.** Symptom: pm_deg printed from the states that
+  had one. Cause: the failed .meas was only reported. Fix: every state is counted, and pm_deg is
+  left out when one has no crossing.
+- **vcm_loop could not open the drawn loop.** Cause: the extracted vcm_gen has X and XG as one
+  net and no vcm_gen_core. Fix: `scripts/vcm_loop_bench.py` rebuilds the core from the extracted
+  netlist, moving the gate of every MOS on X (the shunt) to XG.
+- **Drawn block slow and 2.8 % off at the first hold.** Symptom: vcm_start 2.97 us at tt and
+  vcm_first_hold 2.8 % (extracted, first drawing), where the schematic read 0.83 us. Cause: G ran
+  beside X on adjacent tracks (8 fF) and X rose 0.8 V at start-up, lifting G; X carried 93 fF of
+  wiring; the ramp node D 76 fF, so the pre-charge ran 1 us long. Fix: tracks reordered with VSS
+  between the divider's nodes and X, D and the enables; X's lane among its own devices (44 fF);
+  the ramp capacitor from 10 x 10 to 5 x 5 um.
+- **A short pre-charge follower too weak at ss_cold.** Symptom: with 4 x 1/0.15 in place of
+  4 x 2.5/0.5, VCM crept at 0.1 V/us at ss_cold (extracted). Cause: the short LVT device's higher
+  V_T and body effect. Fix: back to 2.5/0.5.
+- **A clamp stack on X made it worse.** A copy of the shunt on X during the pre-charge, to hold
+  X at its working level, read 2.5 to 3.9 % overshoot (extracted) and was dropped.
+- **VCM 11 % low at the first hold once the pre-charge ended before the first sampling.**
+  Symptom: at ss_hot with the input at VSS, SMP's kick took VCM to 0.58 V and it climbed at
+  0.06 V/us. Cause: the source boost (1/0.5 on G) barely conducted 0.7 V under G. Fix: the boost
+  on GH, 2 x 2/0.5; it carries about 26 nA when settled.
+
+Now (extracted, `signoff sim ... --corner tt,ss_cold,ss_hot,ff_hot` on commit 2960dd6):
+vcm_start 0.89 to 1.31 us with 1.32 to 2.13 uA from VDD (1.65 uA at tt), vcm_first_hold within
+0.39 %, vcm_loop 70.7 to 73.0 deg, and the block alone overshoots by 0.42 to 0.94 % (row
+start_overshoot, 1 %). The codes bench at tt and ss_cold, on the same commit, read every code
+exact with 13.79 / 12.53 uW and TOP's lowest at -19 / -16 mV. An EN-low of 75 ns at tt
+that takes ENI down for a few ns leaves VCM 9.7 % low, and it recovers within 0.57 us with a
+1.1 % overshoot (scratch deck on the extracted block).
+
 ## Corners, mismatch and the drawn array
 
 Findings D1 to D7 are those of the design review of the schematic converter (the review table
