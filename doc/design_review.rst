@@ -177,8 +177,12 @@ to a third. The fixes are described in ``doc/design-notes.md`` and the runs in
      - A third of the standing current, the follower source cut from 8 units to 3, left the VCM
        loop with no unity crossing under the 1 uA sourced kick at any corner.
      - High
-     - The VCM generator's bias and loop were redesigned together with its start.
-     - vcm_loop at every corner in both loads and the kicked states (row vcm_stability)
+     - The VCM generator's bias and loop were redesigned together with its start: the replica
+       sits in the divider's chain, a copy of it over 6.8 Mohm biases the follower's source
+       (1.3 uA at tt), an LVT diode under the shunt keeps the follower out of triode with 1 uA
+       drawn, and the compensation is 0.1 pF behind 2.4 Mohm.
+     - vcm_loop at every corner in both loads and the kicked states (row vcm_stability); a state
+       with no unity crossing fails the bench
    * - W3
      - At three cycles the sleep bench's EN fell in the second conversion's sampling, not after
        the sixth decision, and the bench stopped on its decision count.
@@ -198,8 +202,13 @@ to a third. The fixes are described in ``doc/design-notes.md`` and the runs in
        across the corners' spread of RC delays.
      - Medium
      - With TOP and VH on VCM from the wake (W1) the pre-charge acts at the start, where it is
-       needed, and ends well before the first hold.
-     - vcm_start at every corner and at the crossings
+       needed: an always-on ramp from ENI drives a follower into VCM, TOP and VH and eight extra
+       mirror units into the loop, and ends by itself as the ramp passes its threshold, 0.8 to
+       1.8 us after EN, well before the first hold.
+     - vcm_start at every corner and at the crossings (rows vcm_startup_fast, vcm_window);
+       vcm_first_hold, VCM just before the earliest first hold with the input at VSS and at full
+       scale (rows vcm_first_hold, vcm_first_hold_low, vcm_first_hold_high); start_overshoot on
+       the drawn generator alone
    * - W6
      - An EN-low ending as the parking delay ran out left ENI at 0.46 V (76 ns at tt), a level
        that its loads read each their own way.

@@ -255,9 +255,9 @@ foreach {cell width} {cdac_drv_enable 17 cdac_drv_reset 15 cdac_drv_reset_top 7
 }
 set xch $x
 
-# C_H: 37 x 29 units and a ring of dummies, 1.9 um apart
+# C_H: 39 x 29 units and a ring of dummies, 1.9 um apart
 set cpitch 1.9
-set nx 39
+set nx 41
 set ny 31
 set ych 3.0
 proc unitx {i} { expr {$::xch + $i * $::cpitch} }

@@ -8,7 +8,10 @@ vdd vdd 0 {vdd}
 * EN rises at 3 us, 1 ns edges through 1k; a 30 ns low runt at 6.5 us, low for good at 7 us
 ven0 en0 0 pwl(0 0 3u 0 3.001u {vdd} 6.5u {vdd} 6.501u 0 6.531u 0 6.532u {vdd} 7u {vdd} 7.001u 0 8u 0)
 ren en0 en 1k
-vclk clk 0 pulse(0 {vdd} 0.1u 1n 1n 191.3n 384.6n)
+* the clock through 100 ohm, as in the converter decks (an ideal source into the clock cell
+* left ngspice's step at a clock edge too small once the switch was extracted)
+vclk clk_src 0 pulse(0 {vdd} 0.1u 1n 1n 191.3n 384.6n)
+rclk clk_src clk 100
 
 * SWITCH
 xp en vdd vdds eni enb rgood 0 pwr_switch
@@ -79,7 +82,6 @@ XR3N VSS ENI VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 p
 .subckt vcm_enable_load ENI VDD VSS
 XIP VDD ENI VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XIN VSS ENI VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XNF VSS ENI VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPF VDD ENI VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 .ends vcm_enable_load
 
@@ -87,6 +89,11 @@ XPF VDD ENI VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.5
 * the clock input cell and the logic's stand-in, as adc_top places them
 xclkin clk 0 0 vdd vdds clki sky130_fd_sc_hd__clkbuf_2
 xload clki vdds 0 logic_load
+
+* The extracted kit cells carry wiring capacitances of a few aF; the default charge tolerance
+* (1e-14 C) is ten times a 1 fF node's charge, so the step control could not see them and the
+* step collapsed at a clock edge at ss_hot under signoff's start-up file.
+.options chgtol=1e-16
 
 .control
 set num_threads=1

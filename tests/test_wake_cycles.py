@@ -3,7 +3,7 @@ import re
 import unittest
 
 ROOT = os.path.join(os.path.dirname(__file__), "..")
-DECKS = ("codes", "wake", "sleep", "runt")
+DECKS = ("codes", "wake", "sleep", "runt", "vcm_first_hold")
 
 
 def read(path):
