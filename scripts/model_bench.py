@@ -197,7 +197,7 @@ def main(argv=None):
 
     # PARAMETERS
     print(f"model parameters, {'draw ' + str(env['seed']) if env['seed'] else 'nominal devices'}"
-          f", from the block runs above (extracted array, other blocks schematic)")
+          f", from the block runs above")
     mirror = adc_model.DELAY_LEVELS[0] + adc_model.DELAY_LEVELS[-1]
     for level, delay in zip(adc_model.DELAY_LEVELS, conv.delay):
         print(f"sampling delay at {level:.2f} V after {mirror - level:.2f} V: {delay * 1e9:.4f} ns")

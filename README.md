@@ -36,76 +36,92 @@ conversion, input 0 to 1.5 V through the hub's source (1 LSB = 1.465 mV).
 
 ## Results
 
-Figures from the whole sign-off runs that `.ci/run` made in a clean clone of commit 95857c5 on
-2026-12-25 (`signoff run` on each configuration in `signoff/`: SIGNOFF PASS for the converter,
-the array, the comparator, the sampler and the drivers). "Four blocks extracted" means the
-converter's capacitor array, comparator, sampler and drivers are the netlists extracted from
-their layouts and the VCM generator and power switch are their SPICE netlists; signoff prints
-these rows as "met on the schematic" because those two are not drawn yet. "Schematic" means no
-extracted layout takes part; "model" is the converter model, whose parameters come from block
-runs with the four blocks extracted. Worst value over the corners each row is judged at (tt;
-ss_cold -20 C 1.71 V; ss_hot 85 C 1.71 V; ff_hot 85 C 1.89 V). The datasheet
-(`doc/datasheet.md`) gives min, typ and max of each.
+Figures from the whole sign-off runs that `.ci/run` made in a clean clone of commit 00b4d74 on
+2026-12-26 (`signoff run` on each configuration in `signoff/`), with the faults' entry of the
+converter's configuration repaired afterwards (below). "Six blocks extracted" means that the
+converter's array, drivers, sampler, comparator, VCM generator and power switch are the netlists
+extracted from their layouts, and the kit's standard cells (clock input, strobe gate, buffers,
+the logic's stand-in) their SPICE netlists; signoff prints such rows as "met on the schematic"
+because those kit cells carry no extracted layout. "Schematic" means no extracted layout takes
+part; "model" is the converter model, whose parameters come from block runs with the six blocks
+extracted. Worst value over the corners each row is judged at (tt; ss_cold -20 C 1.71 V; ss_hot
+85 C 1.71 V; ff_hot 85 C 1.89 V). The datasheet (`doc/datasheet.md`) gives min, typ and max of
+each.
 
 | row | limit | figure | where | netlist | status |
 |---|---|---|---|---|---|
-| codes_typ: worst code error, eight inputs, tt | 2 LSB | 0 LSB | tt | four blocks extracted | met |
-| codes_all: worst code error, every corner | 3 LSB | 0 LSB | every corner | four blocks extracted | met |
-| wake_first: first code against settled code | 2 LSB | 0 LSB | every corner | four blocks extracted | met |
-| wake_latency: enable to first code | 2 periods | 1.770 periods | every corner | four blocks extracted | met |
-| sleep: power-down supply plus reference current | 100 nA | 1.49 nA | ff_hot | four blocks extracted | met |
-| sleep_stretch | 30 nA | 1.49 nA | ff_hot | four blocks extracted | met |
-| power: supply plus reference, converting | 45 uW | 19.88 uW | tt | four blocks extracted | met |
-| model_lin: draws with \|DNL\| <= 0.5 and \|INL\| <= 1 LSB | 0.95 | 1.00 (worst DNL 0.332, worst INL 0.262 LSB) | ss_hot, 100 draws | model | met |
-| model_sndr: draws at 58 dB (median draw) | 0.5 | 1.00 (SNDR 59.99 to 60.71 dB, median 60.57) | ss_hot, 101 draws | model | met |
-| model_sndr_stretch: draws at 60 dB | 0.5 | 0.99 | ss_hot, 101 draws | model | met |
-| model_agree: worst model code against transistor code, eight inputs | 1 LSB | 0 LSB | every corner | model and four blocks extracted | met |
-| vcm_stability: FVF loop phase margin, both loads | 45 deg | 60.0 deg | ss_cold (64.4 at ff_hot) | four blocks extracted | met |
-| vcm_startup: VCM within 1 % after enable | 5 us | 3.77 us | ss_cold | four blocks extracted | met |
+| codes_typ: worst code error, eight inputs, tt | 2 LSB | 0 LSB | tt | six blocks extracted | met |
+| codes_all: worst code error, every corner | 3 LSB | 0 LSB | every corner | six blocks extracted | met |
+| wake_first: first code against settled code | 2 LSB | 0 LSB | every corner | six blocks extracted | met |
+| wake_latency: enable to first code | 2 periods | 1.385 periods | every corner | six blocks extracted | met |
+| wake_latency_fast: the same (project row) | 1.4 periods | 1.385 periods | every corner | six blocks extracted | met |
+| sleep: power-down supply plus reference current | 100 nA | 2.06 nA | ff_hot | six blocks extracted | met |
+| sleep_stretch | 30 nA | 2.06 nA | ff_hot | six blocks extracted | met |
+| power: supply plus reference, converting | 45 uW | 11.17 uW | tt | six blocks extracted | met |
+| model_lin: draws with \|DNL\| <= 0.5 and \|INL\| <= 1 LSB | 0.95 | 1.00 (worst DNL 0.263, worst INL 0.239 LSB) | ss_hot, 100 draws | model | met |
+| model_sndr: draws at 58 dB (median draw) | 0.5 | 1.00 (SNDR 60.52 to 61.03 dB, median 60.84) | ss_hot, 101 draws | model | met |
+| model_sndr_stretch: draws at 60 dB | 0.5 | 1.00 | ss_hot, 101 draws | model | met |
+| model_agree: worst model code against transistor code, eight inputs | 1 LSB | 0 LSB | every corner | model and six blocks extracted | met |
+| vcm_stability: VCM loop phase margin, both loads and the kicked states | 45 deg | 70.6 deg | ss_hot (73.0 at ss_cold) | six blocks extracted | met |
+| vcm_startup: VCM within 1 % after enable | 5 us | 1.33 us | ss_hot | six blocks extracted | met |
+| vcm_startup_fast: the same (project row) | 3.5 us | 1.33 us | ss_hot | six blocks extracted | met |
+| vcm_window: settled VCM (project row) | 0.70 to 0.95 V | 0.761 to 0.860 V | ss_hot, ff_hot | six blocks extracted | met |
+| vcm_first_hold, _low, _high: VCM just before the earliest first hold, input at VSS and at full scale (project rows) | within 1 % of the settled VCM, and 0.70 to 0.95 V | 0.41 %; 0.759 to 0.860 V | ss_cold; ss_hot, ff_hot | six blocks extracted | met |
 | logic_bench: failed checks of the self-checking bench | 0 | 0 | no corner | RTL in the behavioural view | met |
 | logic_reset: unknown outputs after reset | 0 | 0 | no corner | RTL | met |
-| flow_setup, flow_hold: routed sar_ctrl at 2.6 MHz, 5 % derate | 0 ns | 9.00 ns (slow), 0.125 ns (fast) | slow and fast Liberty | routed netlist, OpenRCX | met |
+| flow_setup, flow_hold: routed sar_ctrl at 2.6 MHz, 5 % derate | 0 ns | 8.47 ns (slow), 0.095 ns (fast) | slow and fast Liberty | routed netlist, OpenRCX | met |
 | flow_route: DRC violations after routing | 0 | 0 | | routed netlist | met |
-| weight_error: worst systematic bit weight, array alone (cdac_array) | 0.15 LSB | 0.027 LSB | ff_hot | extracted array | met; DRC (Magic, KLayout) clean, LVS match |
+| weight_error: worst systematic bit weight, array alone (cdac_array) | 0.15 LSB | 0.056 LSB | ff_hot | extracted array | met; DRC (Magic, KLayout) clean, LVS match |
+| drv_injection: reset and hold injection difference, drivers alone (cdac_drv) | 0.3 LSB | -0.260 LSB | ff_hot | extracted drivers | met; DRC clean, LVS match |
 | offset_nominal: offset with nominal devices, comparator alone (comparator) | 0.73 mV | 0.082 mV | ss_hot | extracted comparator | met; DRC clean, LVS match |
+| decision_time: decision at 0.1 LSB, comparator alone (project row) | 40 ns | 38.2 ns | ss_hot | extracted comparator | met |
 | main_copy: main plate against its copy, sampler alone (sampler) | 0.1 LSB | 0.0038 LSB | ff_hot | extracted sampler | met; DRC clean, LVS match |
-| drv_injection: reset and hold injection difference, drivers alone (cdac_drv) | 0.3 LSB | -0.065 LSB | ff_hot | extracted drivers | met; DRC clean, LVS match |
-| model_sndr_nominal: nominal SNDR (project row) | 58 dB | 60.61 dB | ss_hot | model | met |
+| filter_drawn: the runt filter, power switch alone (pwr_switch) | at least 36 ns | 43.2 ns | ff_hot | extracted switch | met; DRC clean, LVS match |
+| start_overshoot: VCM's overshoot at start-up, generator alone (vcm_gen) | 1 % | 0.94 % | ss_cold | extracted generator | met; DRC clean, LVS match |
+| model_sndr_nominal: nominal SNDR (project row) | 58 dB | 60.90 dB | ss_hot | model | met |
 | logic_start: starts unlike the architecture's (project row) | 0 | 0 | no corner | RTL | met |
-| rail_good: EN to RGOOD (project row) | 384 ns | 5.42 ns | ss_hot | schematic | met |
-| runt_filter: EN low to ENB, the runt filter (project row) | at least 36 ns | 43.3 ns | ff_hot | schematic | met |
-| runt_codes: codes around EN-low runts of 5, 15, 30 and 300 ns (project row) | 2 LSB | 0 LSB | every corner | four blocks extracted | met |
-| vin_sleep, vin_sleep_low_supply: input current in power-down (project rows) | 10 nA | 1.06 nA; 7.76 nA at 1.71 V | ff_hot | four blocks extracted | met |
-| power_all: power at every corner (project row) | 45 uW | 23.91 uW | ff_hot (17.22 to 19.88 at the others) | four blocks extracted | met |
-| sleep_low_supply: sleep at ff, 85 C, 1.71 V (project row) | 30 nA | 1.35 nA | ff_hot at 1.71 V | four blocks extracted | met |
-| sleep_entry_top, sleep_entry_hold, sleep_entry_high: TOP and VH from a power-down mid-conversion (project rows) | -0.05 V | 21 nV; 21 nV; 0.899 V below VDD | every corner | four blocks extracted | met |
-| top_min_codes, top_min_wake: lowest TOP (project rows) | -0.05 V | -15.6 mV | ff_hot | four blocks extracted | met |
-| injection: reset and hold injection difference (project row) | 0.3 LSB | 0.205 LSB | tt | four blocks extracted | met |
-| dac_mismatch: sigma of the mid-code DNL, 30 draws (project row) | 0.12 LSB | 0.089 LSB | tt (0.084 at ss_hot) | four blocks extracted | met |
-| comparator_offset: sigma of the offset as loaded, 30 draws (project row) | 5 mV | 2.97 mV | ss_hot (2.90 at tt) | four blocks extracted | met |
-| device_leak, device_leak_lvt: worst off current per um (project rows) | 100, 1000 nA/um | 43.9, 68.2 nA/um | ff_hot | schematic | met |
+| rail_good: EN to RGOOD (project row) | 384 ns | 18.1 ns | ss_hot | six blocks extracted | met |
+| runt_filter: EN low to ENB, the runt filter (project row) | at least 36 ns | 43.2 ns | ff_hot | six blocks extracted | met |
+| runt_disagree: EN-low widths across the filter's delay at which the plates' reset, the logic's reset and ENI disagree (project row) | 0 | 0 | every corner | six blocks extracted | met |
+| runt_codes: codes around EN-low runts of 5, 15, 30 and 300 ns (project row) | 2 LSB | 0 LSB | every corner | six blocks extracted | met |
+| vin_sleep, vin_sleep_low_supply: input current in power-down (project rows) | 10 nA | 1.06 nA; 7.77 nA at 1.71 V | ff_hot | six blocks extracted | met |
+| power_all: power at every corner (project row) | 45 uW | 12.75 uW | ff_hot (10.36 to 11.17 at the others) | six blocks extracted | met |
+| reference_energy: the reference's power at tt (project row) | 0.774 uW (1.4 times the ideal 0.553) | 0.753 uW | tt | six blocks extracted | met |
+| sleep_low_supply: sleep at ff, 85 C, 1.71 V (project row) | 30 nA | 1.96 nA | ff_hot at 1.71 V | six blocks extracted | met |
+| sleep_entry_top, sleep_entry_hold, sleep_entry_high: TOP and VH from a power-down mid-conversion (project rows) | -0.05 V | -6.6 uV; -6.6 uV; 0.943 V below VDD | every corner | six blocks extracted | met |
+| top_min_codes, top_min_wake: lowest TOP (project rows) | -0.05 V | -22.7 mV | ff_hot | six blocks extracted | met |
+| injection: reset and hold injection difference (project row) | 0.3 LSB | 0.253 LSB | ss_hot (-0.100 at ff_hot) | six blocks extracted | met |
+| dac_mismatch: sigma of the mid-code DNL, 30 draws (project row) | 0.12 LSB | 0.105 LSB | tt (0.099 at ss_hot) | six blocks extracted | met |
+| comparator_offset: sigma of the offset as loaded, 30 draws (project row) | 5 mV | 3.32 mV | ss_hot (3.26 at tt) | six blocks extracted | met |
+| device_leak, device_leak_lvt: worst off current per um, schematic and drawn sizes (project rows) | 100, 1000 nA/um | 43.9, 68.2 nA/um | ff_hot | schematic sizes and the extracted blocks' | met |
+| logic_stand_in, logic_power: the stand-in's and the routed logic's power (project rows) | 10 uW each, the architecture's budget for the logic | 1.867 uW; 4.434 uW | tt | kit cells; routed netlist | met |
+| goal ip_power_uw: the whole IP, codes.p_total_uw - logic_load.p_uw + flow.power_uw | 20 uW | 13.74 uW | tt | six blocks extracted and routed netlist | met |
 
-Power of the whole IP at tt: 19.88 uW of transistors (VDD and VREF) and 9.83 uW of logic from
-OpenSTA on the routed `sar_ctrl` with the activity of 64 conversions, at most 29.7 uW in all
-(the transistor benches carry a stand-in for the logic's clock load, so the sum counts about
-1.7 uW twice; split by block in the datasheet). At every corner the eight codes (1020, 3, 853,
-200, 682, 341, 512, 511) came out exact. The planted faults were each caught: in the
-converter's configuration a minimum-length header (sleep), the drivers' leaking bin
-(device_leak), the drivers' standard output PMOS (sleep_low_supply), a 2 um TOP-VH equaliser
-(model_sndr_nominal) and a logic slip that clears the main plate instead of the copy on a down
-decision (logic_bench); in the blocks' own configurations, by LVS, an array unit wired to its
-neighbour's plate, a crossed finger of the comparator's input pair, a copy plate's line run
-onto its main plate in the sampler, and VH's reset switch drawn narrower than TOP's. `make
-test` took 1581 s on 8 cores and used 189.8 CPU-minutes, over the 150 that leave a 2-core
-machine room in CI's 120 minutes (`signoff/pending`, rows ci-cpu and sim-time). The CI run of
-commit 0cca7fe, held to 6 cores, read every figure the same (2099 s, 195.2 CPU-minutes), and
-that of commit 31ef2af held to 2 cores, as on the smallest CI machine, passed in 5526 s
-(92 of CI's 120 minutes) with 180.9 CPU-minutes. The last CI run, on commit 5b31b12, passed in
-1341 s with 160.3 CPU-minutes and the same figures. Outside CI: the
+The whole IP draws 13.74 uW at tt: 11.17 uW of transistors (VDD and VREF) less the 1.87 uW of
+the logic's stand-in on VDDS, plus 4.43 uW of logic from OpenSTA on the routed `sar_ctrl` with
+the activity of 64 conversions (split by block in the datasheet). A wake that ends after its
+first code costs about 0.11 nJ, so one code per wake at 1000 S/s averages about 0.12 uW
+(datasheet, Power). At every corner the eight codes (1020, 3, 853, 200, 682, 341, 512, 511) came
+out exact. The planted faults caught in that run: the drivers' leaking bin (device_leak), the
+drivers' standard output PMOS (sleep_low_supply), a 2 um TOP-VH equaliser (model_sndr_nominal)
+and a logic slip that clears the main plate instead of the copy on a down decision
+(logic_bench); in the blocks' own configurations, by LVS, an array unit wired to its neighbour's
+plate, a crossed finger of the comparator's input pair, a copy plate's line run onto its main
+plate in the sampler, VH's reset switch drawn narrower than TOP's, a runt-filter pull-up finger of
+the power switch gated by the filter node, and the VCM generator's replica with its source on
+VCM. The fifth fault of the
+converter's configuration, a minimum-length header, was not caught: its entry did not rebuild
+the layouts, so the patched header never reached the extracted netlist and sleep read 2.06 nA
+as unpatched. The entry now rebuilds them. In `signoff run signoff/orgel_split.toml --only faults` on the
+repaired entry each of the five patched copies failed its named row, the header's sleep at 537
+nA at ff_hot (design notes); that run's clean pass, which `--only` runs on one core, was stopped,
+and the clean rows are those of the CI run above, all met. The next CI run judges the repair
+whole. `make test` took 1775 s on 8 cores and used 199.4 CPU-minutes, over the 150 that leave a 2-core machine
+room in CI's 120 minutes (`signoff/pending`, rows ci-cpu and sim-time). Outside CI: the
 crossings are in `doc/crossings.md`, the converter under three mismatch draws in
 `doc/error-budget.md`, the converter near Nyquist against the model in `doc/model.md`; these
-were run with the array alone drawn. Everything not yet built or not yet met is listed in
-`signoff/pending`.
+were run with fewer blocks drawn, as each says. Everything not yet built or not yet met is
+listed in `signoff/pending`.
 
 ## Setting up and running
 
@@ -121,7 +137,7 @@ line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every failure is on t
     make test       # builds everything, runs the script tests, runs signoff on each configuration
 
 `make` draws every block's layout (`make gds`) and prints the eight codes against their ideal
-values and the bench's figures, on the four extracted blocks. `make test` is what CI runs; it
+values and the bench's figures, on the six extracted blocks. `make test` is what CI runs; it
 ends with the pending list, and `.ci/run` prints its wall and CPU time. Outside CI, `make crossings` runs each block's shortest bench at the four
 crossings of `offline/crossings.toml` and `make codes-mc` the converter under three fixed
 mismatch draws; `make png` redraws the layouts' pictures. `make logic` runs the logic's

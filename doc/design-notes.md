@@ -853,3 +853,12 @@ the codes bench's seven conversions in the window over which it averages p_ref_u
   six blocks extracted) and -0.260 to -0.110 LSB in the drivers' bench (`signoff run
   signoff/cdac_drv.toml`, SIGNOFF PASS). More C_H would take the drivers' bench past -0.3 at
   ff_hot; less, the converter past 0.3 at ss_hot.
+- **The minimum-length header went uncaught in CI.** Symptom: in the CI run of commit 00b4d74
+  (and the one before it on record) the converter's planted fault header_min_length read sleep
+  2.06 nA at ff_hot, the clean figure to the last digit, so no row failed and the configuration
+  ended SIGNOFF FAIL. Cause: since the power switch was drawn, the converter's benches simulate
+  its netlist extracted from `build/gds/pwr_switch.gds`; the fault patches `layout/pwr_switch.tcl`
+  too, but its entry had no build step, so the copy kept the unpatched GDS. Fix: the entry runs
+  `make gds` after patching, as the blocks' own layout faults do; in `signoff run
+  signoff/orgel_split.toml --only faults` the patched copy then read 537 nA at ff_hot and
+  failed row sleep.

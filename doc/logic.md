@@ -3,9 +3,9 @@
 `sar_ctrl` runs every register but its cycle counter behind a clock gate, so that a flop sees
 the clock only on the edges where it may move. Figures below are from `signoff sim
 signoff/orgel_split.toml logic --corner tt --samples 0` and `signoff sim signoff/orgel_split.toml
-flow --corner tt --samples 0` on commit 9b4402d (`make logic`, `make flow`). Before the clock
-gates the routed design drew 9.83 uW at tt (commit 83afa34, the same flow bench); it now draws
-4.38 uW.
+flow --corner tt --samples 0` on commit 9b4402d (`make logic`, `make flow`) unless they name the
+CI run of commit 00b4d74. Before the clock gates the routed design drew 9.83 uW at tt (commit
+83afa34, the same flow bench); it drew 4.38 uW on commit 9b4402d and 4.43 uW in that CI run.
 
 ## The design
 
@@ -36,15 +36,18 @@ asynchronously only while reset is being asserted, when every flop behind it is 
 
 The outputs toward the analogue blocks are those of the design before: the view's bench, the
 reset test and the activity bench give the same figures, and the converter's codes are exact
-(below). WAKE_CYCLES stays a parameter; the wake counter is as wide as it needs. The benches take
-their wake timing from it, and the logic bench was run with it at 8 (its default), and in a
-scratch build with defparams at 3 and at 0: failures 0 (first_code_cycles 23.003, 18.003 and
-15.003), start_mismatches 0 and x_outputs 0 each time.
+(below). WAKE_CYCLES, the first conversion's extra sampling cycles, is a parameter of
+`sar_ctrl` whose default, 3, nothing overrides (the flow, the view, `sar_cosim` and the reset
+test all take it); the wake counter is as wide as it needs. The benches take their wake timing
+from it (`tests/test_wake_cycles.py` holds the converter decks' `.param wake` to it). When the
+default was 8 the logic bench was also run in scratch builds with defparams at 3 and at 0:
+failures 0 (first_code_cycles 23.003, 18.003 and 15.003), start_mismatches 0 and x_outputs 0
+each time.
 
 ## The view
 
 `rtl/orgel_split.sv` is the converter's Verilog view for an integrator: the real `sar_ctrl`
-(WAKE_CYCLES 8, its default, which `sar_cosim` sets too) inside behavioural models of the
+(WAKE_CYCLES 3, its default, as everywhere) inside behavioural models of the
 analogue blocks. It is for simulation only; the flow reads `rtl/sar_ctrl.sv` alone.
 
 | port | type | as in `spice/adc_top.spice` |
@@ -85,11 +88,12 @@ that the next code comes from a fresh one, over 13 cycles later, of the input se
   and at least half a cycle after dm or dc last moved;
 - drdy rises on the rising edge of cycle 12 (10.5 cycles after the hold) with tpr up and den
   down, and lasts one cycle;
-- the first code at most 1 + 2 + WAKE_CYCLES + 13 cycles after EN (24 for 8);
+- the first code at most 1 + 2 + WAKE_CYCLES + 13 cycles after EN (19 for 3);
 - in power-down every control low, the plates parked, D and DRDY low, once ENB has risen.
 
-Figures (`SIGNOFF_DIR=build/logic bash scripts/logic_bench.sh`, 2026-12-25, with the runts):
-checks = 97196, failures = 0, first_code_cycles = 23.003 (the latest first code). A scratch copy
+Figures (the logic bench in the CI run of commit 00b4d74, 2026-12-26, with the runts): checks =
+97178, failures = 0, first_code_cycles = 18.003 (the latest first code; 97196 checks and 23.003
+with WAKE_CYCLES at 8, `SIGNOFF_DIR=build/logic bash scripts/logic_bench.sh` of 2026-12-25). A scratch copy
 of the view whose logic took its reset from ENI, with no filter on ENB, failed 8 checks, among
 them 575 presented for 600 after the 5 ns runt. The view of commit 83afa34, whose ENB fell with
 EN, fails one: ENB let go 1 ns after the 60 ns runt.
@@ -104,11 +108,12 @@ the clock low and then high while EN falls and rises, drops RGOOD for a cycle wi
 EN and RGOOD on a clock edge, and pulses EN for 3 ns. It looks at all 33 output bits after every
 input change and every 40 ns once reset has first been asserted. Each traced start (EN or the
 rail rising 1 ns before an edge) must give the first sampling on the third rising edge after
-RGOOD, the hold after edge 4 + WAKE_CYCLES and the first code on edge 15 + WAKE_CYCLES (the 12th
-and the 23rd for 8), and the same outputs at each edge as the first start. The random state
+RGOOD, the hold after edge 4 + WAKE_CYCLES and the first code on edge 15 + WAKE_CYCLES (the 7th
+and the 18th for 3), and the same outputs at each edge as the first start. The random state
 reaches every register, the plate flops through their generate blocks.
 
-Figures: x_outputs = 0, start_mismatches = 0 (project row logic_start), looks = 44805.
+Figures (CI run of commit 00b4d74): x_outputs = 0, start_mismatches = 0 (project row
+logic_start), looks = 44805.
 
 `tb/logic/activity_tb.sv` wakes the view and dumps `sar_ctrl` over 64 conversions of a
 full-scale sine at 200 kS/s (2.6 MHz clock), from one drdy to the last, and checks their codes.
@@ -178,6 +183,10 @@ cell netlists carry no junction areas.
 | code gate under the control gate, tree of clkbuf_1 | 4.37 uW | 3 clkbuf_1 |
 | no dlygate4sd3_1 (commit 9b4402d) | 4.38 uW | 3 clkbuf_1 |
 
+The CI run of commit 00b4d74, whose `sar_ctrl` holds TPR high in reset and takes WAKE_CYCLES 3,
+read setup 8.470 ns (slow), hold 0.095 ns (fast), 0 routing violations, 133 cells and 4.434 uW
+(flops 1.805, clock tree and gates 1.874, data logic 0.756); the flow bench took 84 s.
+
 Before the code register was dropped, the design had 268 cells and drew 11.71 uW (setup 8.929
 ns, hold 0.124 ns); see the design notes.
 
@@ -235,9 +244,10 @@ The transistor benches count the stand-in, and the flow counts the logic, so the
 
     codes.p_total_uw - logic_load.p_uw + flow.power_uw
 
-At tt, from `signoff sim signoff/orgel_split.toml codes --corner tt` on commit 7e57112 (four
-blocks extracted, the VCM generator and the power switch as schematics): 17.264 uW of
-transistors, less 1.867 uW of stand-in, plus 4.384 uW of logic, 19.78 uW in all, within 20 uW.
-All eight codes were exact (err_max_lsb 0). The strobe gate is in both figures: `adc_top`
+At tt, in the CI run of commit 00b4d74 (six blocks extracted; goal ip_power_uw): 11.171 uW of
+transistors, less 1.867 uW of stand-in, plus 4.434 uW of logic, 13.74 uW in all, within 20 uW.
+All eight codes were exact (err_max_lsb 0). On commit 7e57112, with the VCM generator and the
+power switch as schematics and the generator's earlier bias, it was 17.264 - 1.867 + 4.384 =
+19.78 uW. The strobe gate is in both figures: `adc_top`
 makes it from DENK and CLKI with a kit and2b, since d_cosim carries 32 outputs, and the routed
-`sar_ctrl` makes `cclk` as well (0.19 uW at tt). Counted once, the whole IP draws 19.59 uW.
+`sar_ctrl` makes `cclk` as well (0.19 uW at tt). Counted once, the whole IP draws 13.55 uW.
