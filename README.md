@@ -37,8 +37,8 @@ conversion, input 0 to 1.5 V through the hub's source (1 LSB = 1.465 mV).
 ## Results
 
 Figures from the whole sign-off runs that `.ci/run` made in a clean clone of commit 00b4d74 on
-2026-12-26 (`signoff run` on each configuration in `signoff/`), with the faults' entry of the
-converter's configuration repaired afterwards (below). "Six blocks extracted" means that the
+2026-12-26 (`signoff run` on each configuration in `signoff/`); the run of commit 862a925, with
+the converter's fault entry repaired (below), read every figure the same and passed whole. "Six blocks extracted" means that the
 converter's array, drivers, sampler, comparator, VCM generator and power switch are the netlists
 extracted from their layouts, and the kit's standard cells (clock input, strobe gate, buffers,
 the logic's stand-in) their SPICE netlists; signoff prints such rows as "met on the schematic"
@@ -115,9 +115,12 @@ the layouts, so the patched header never reached the extracted netlist and sleep
 as unpatched. The entry now rebuilds them. In `signoff run signoff/orgel_split.toml --only faults` on the
 repaired entry each of the five patched copies failed its named row, the header's sleep at 537
 nA at ff_hot (design notes); that run's clean pass, which `--only` runs on one core, was stopped,
-and the clean rows are those of the CI run above, all met. The next CI run judges the repair
-whole. `make test` took 1775 s on 8 cores and used 199.4 CPU-minutes, over the 150 that leave a 2-core machine
-room in CI's 120 minutes (`signoff/pending`, rows ci-cpu and sim-time). Outside CI: the
+and the clean rows are those of the CI run above, all met. `.ci/run` in a clean
+clone of commit 862a925, which carries the repair, then ended SIGNOFF PASS on all seven
+configurations, the converter's five faults caught, with every figure of the table the same to
+the last digit. `make test` took 1775 s on 8 cores and used 199.4 CPU-minutes in the first run
+and 1602 s and 186.3 CPU-minutes in the second, over the 150 that leave a 2-core machine room in
+CI's 120 minutes (`signoff/pending`, rows ci-cpu and sim-time). Outside CI: the
 crossings are in `doc/crossings.md`, the converter under three mismatch draws in
 `doc/error-budget.md`, the converter near Nyquist against the model in `doc/model.md`; these
 were run with fewer blocks drawn, as each says. Everything not yet built or not yet met is

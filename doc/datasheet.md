@@ -142,7 +142,9 @@ corners are tt, ss_cold, ss_hot and ff_hot (Operating conditions). In that run s
 every row above and ended SIGNOFF PASS for the array, the drivers, the comparator, the sampler,
 the power switch and the VCM generator; the converter's configuration ended SIGNOFF FAIL, with
 all 45 rows and the goal met, because its planted minimum-length header was not caught (the
-fault's entry did not rebuild the layouts; repaired since, `doc/design-notes.md`).
+fault's entry did not rebuild the layouts; `doc/design-notes.md`). The CI run of commit 862a925,
+with the entry repaired, read every figure above the same and ended SIGNOFF PASS on all seven
+configurations.
 
 ## Power
 

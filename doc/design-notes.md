@@ -861,4 +861,4 @@ the codes bench's seven conversions in the window over which it averages p_ref_u
   too, but its entry had no build step, so the copy kept the unpatched GDS. Fix: the entry runs
   `make gds` after patching, as the blocks' own layout faults do; in `signoff run
   signoff/orgel_split.toml --only faults` the patched copy then read 537 nA at ff_hot and
-  failed row sleep.
+  failed row sleep, and the CI run of commit 862a925 passed the converter's faults group whole.
