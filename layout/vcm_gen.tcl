@@ -202,16 +202,23 @@ foreach x [concat $chain(D) $chain(S)] {
 }
 foreach x $chain(D) { stub CR VSS $x $yb }
 
+# A met1 rail at y from x 0 to xm over a tie of the given diffusion (psub or nsub) from x 0.5
+# to xd - 0.5, dropped to its net's met2 lane
+proc tierail {net diff xm xd y} {
+    global lane extra
+    rect metal1 0 [expr {$y - 0.3}] $xm [expr {$y + 0.3}]
+    rect ${diff}diff 0.5 [expr {$y - 0.2}] [expr {$xd - 0.5}] [expr {$y + 0.2}]
+    rect ${diff}diffcont 0.65 [expr {$y - 0.085}] [expr {$xd - 0.65}] [expr {$y + 0.085}]
+    rect locali 0.6 [expr {$y - 0.17}] [expr {$xd - 0.6}] [expr {$y + 0.17}]
+    rect viali 0.7 [expr {$y - 0.085}] [expr {$xd - 0.7}] [expr {$y + 0.085}]
+    via1 $lane($net) $y
+    via2 $lane($net) $y
+    set extra($net) [list $y]
+}
+
 # VSS rail over a substrate tie along the row
 set rend [expr {$rx0 + [llength $slots] * $rpitch}]
-rect metal1 0 [expr {$yrail - 0.3}] $rend [expr {$yrail + 0.3}]
-rect psubdiff 0.5 [expr {$yrail - 0.2}] [expr {$rend - 0.5}] [expr {$yrail + 0.2}]
-rect psubdiffcont 0.65 [expr {$yrail - 0.085}] [expr {$rend - 0.65}] [expr {$yrail + 0.085}]
-rect locali 0.6 [expr {$yrail - 0.17}] [expr {$rend - 0.6}] [expr {$yrail + 0.17}]
-rect viali 0.7 [expr {$yrail - 0.085}] [expr {$rend - 0.7}] [expr {$yrail + 0.085}]
-via1 $lane(VSS) $yrail
-via2 $lane(VSS) $yrail
-set extra(VSS) [list $yrail]
+tierail VSS psub $rend $rend $yrail
 
 # ROW N1: LVT NMOS, gates down
 # Follower units flank the replica (R) and the bias copy (F) on one gate line, a dummy at each
@@ -299,14 +306,7 @@ foreach {x model w l gate left right} {
 set yvdd -49.4
 rect nwell 0 -35.3 [expr {$p1end + 0.5}] [expr {$yvdd - 0.6}]
 foreach x [list 19.5 [expr {$p1end - 0.5}]] { tap n $x -36.3 C2 VDD }
-rect metal1 0 [expr {$yvdd - 0.3}] [expr {$lane(VCM) + 0.5}] [expr {$yvdd + 0.3}]
-rect nsubdiff 0.5 [expr {$yvdd - 0.2}] [expr {$p1end - 0.5}] [expr {$yvdd + 0.2}]
-rect nsubdiffcont 0.65 [expr {$yvdd - 0.085}] [expr {$p1end - 0.65}] [expr {$yvdd + 0.085}]
-rect locali 0.6 [expr {$yvdd - 0.17}] [expr {$p1end - 0.6}] [expr {$yvdd + 0.17}]
-rect viali 0.7 [expr {$yvdd - 0.085}] [expr {$p1end - 0.7}] [expr {$yvdd + 0.085}]
-via1 $lane(VDD) $yvdd
-via2 $lane(VDD) $yvdd
-set extra(VDD) [list $yvdd]
+tierail VDD nsub [expr {$lane(VCM) + 0.5}] $p1end $yvdd
 
 # CAPACITORS
 # Two columns right of the resistor row: the decap's five plates (top plate VCM on met4, bottom

@@ -10,10 +10,15 @@ one, term by term as the extracted capacitances are added.
 """
 
 import argparse
+import os
 import re
 import sys
 
 import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
+from model import adc_model  # noqa: E402
 
 VREF = 1.5
 VCM = 0.8
@@ -21,8 +26,9 @@ LSB = VREF / 1024
 PERIOD = 13 / 2.6e6
 MIM_FF_PER_UM2 = 2.0
 MIM_DW = 0.15
-CODES = (3, 853, 200, 682, 341, 512, 511)
-PREVIOUS = 1020
+# the codes bench's inputs, in its order: the first is converted before the power window opens
+PREVIOUS, *_WINDOW = adc_model.DC_CODES
+CODES = tuple(_WINDOW)
 MAIN = ["M8", "M7", "M6", "M5", "M4", "M3", "M2", "M1", "M0", "MD"]
 COPY = ["C8", "C7", "C6", "C5", "C4", "C3", "C2", "C1", "C0", "CD"]
 PLATES = MAIN + COPY

@@ -90,9 +90,9 @@ XPF VDD ENI VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.5
 xclkin clk 0 0 vdd vdds clki sky130_fd_sc_hd__clkbuf_2
 xload clki vdds 0 logic_load
 
-* The extracted kit cells carry wiring capacitances of a few aF; the default charge tolerance
-* (1e-14 C) is ten times a 1 fF node's charge, so the step control could not see them and the
-* step collapsed at a clock edge at ss_hot under signoff's start-up file.
+* The extracted switch carries wiring capacitances of a few aF; the default charge tolerance
+* (1e-14 C) is over five times the charge of a 1 fF node at 1.8 V, so the step control could
+* not see them and the step collapsed at a clock edge at ss_hot under signoff's start-up file.
 .options chgtol=1e-16
 
 .control
