@@ -42,22 +42,26 @@ rising edge of CLK.
 
 Read D9..D0 on the falling edge of DRDY, or at any time until the next DRDY. The input must be
 settled at the sampling instant; it may move during the decisions. After EN rises, the power
-switch raises the gated rail and RGOOD within 11 to 18 ns, the logic leaves reset through a
-synchroniser on the rising edges of CLK that follow, and the first conversion samples for 3 more cycles
-(WAKE_CYCLES) while the VCM generator, pre-charged from EN, settles. The first code comes 17
-cycles after the first rising edge that sees RGOOD: 1.316 periods after EN when EN rises 40 ns
-before an edge, 1.385 when it rises 1 ns after one, and at most 18 cycles plus RGOOD's delay
-(18.1 ns at ss_hot in the power switch's bench), 1.389 periods, when EN rises just too late for an
-edge. It is as right as every later
-code. EN may fall at any time: the converter clamps TOP and the hold node before it parks the
-plates, so power-down from the middle of a conversion leaves every node inside the rails.
+switch raises the gated rail and RGOOD within 11 to 18 ns (pwr_wake in the CI run of 00b4d74,
+six blocks extracted), the logic leaves reset through a synchroniser on the rising edges of CLK
+that follow, and the first conversion samples for 3 more cycles (WAKE_CYCLES) while the VCM
+generator, pre-charged from EN, settles. The first code comes 17 cycles after the first rising
+edge that sees RGOOD. In the wake bench of that CI run it came 1.316 periods after EN when EN
+rose 40 ns before an edge and 1.385 when it rose 1 ns after one; when EN rises just too late for
+an edge it comes at most 18 cycles plus RGOOD's delay after EN, 1.389 periods with the 18.1 ns of
+ss_hot (by that count, not a run). It is as right as every later code. EN may fall at any time:
+the converter clamps TOP and the hold node before it parks the plates, so power-down from the
+middle of a conversion leaves every node inside the rails.
 
-EN is filtered. A low pulse shorter than the filter's delay, 43.2 ns at ff_hot (51.5 ns at tt,
-82.9 ns at ss_hot; 39.5 ns at the fast, cold crossing, the shortest run), is ignored and the
-conversion in progress finishes with its own code. A longer one aborts the conversion: no DRDY
-comes until a fresh conversion, which starts after the same wake as at power-up. Past a further
-18 to 35 ns the converter powers down as well, and once begun the power-down always completes,
-however soon EN returns.
+EN is filtered. A low pulse shorter than the filter's delay is ignored and the conversion in
+progress finishes with its own code: 43.2 ns at ff_hot, 51.5 ns at tt and 82.9 ns at ss_hot
+(runt_filter in the CI run of 00b4d74, six blocks extracted), and 39.5 ns at the fast, cold
+crossing, the shortest run (`signoff sim offline/crossings.toml pwr_wake` on commit 4005c06, the
+switch as its schematic). A longer one aborts the conversion: no DRDY comes until a fresh
+conversion, which starts after the same wake as at power-up. Past the parking delay, about a
+further 22 ns at tt and 35 ns at ss_hot (a scratch sweep of the drawn switch, design notes), the
+converter powers down as well, and once begun the power-down always completes, however soon EN
+returns.
 
 ## Operating conditions
 

@@ -844,9 +844,11 @@ the codes bench's seven conversions in the window over which it averages p_ref_u
   before), and an EN-low just over the filter's delay now turns the VCM generator off as well.
 - **The new VCM generator moved the injection difference to 0.34 LSB at ss_hot.** Symptom: with
   the redrawn VCM generator in the converter, dac_step read 0.292 / 0.145 / 0.339 / 0.066 LSB at
-  tt / ss_cold / ss_hot / ff_hot with C_H at 1073 units (row injection, limit 0.3). Cause: VCM's
-  lower output impedance while TOP and VH are reset changes how the resets' charge divides
-  between TOP and VH as the switches open; VH still takes more than TOP. Fix: C_H grows to 1131
+  tt / ss_cold / ss_hot / ff_hot with C_H at 1073 units (row injection, limit 0.3). Cause: the
+  VCM node that TOP and VH are reset to is now the redesigned generator's (a third of the bias,
+  the replica in the divider, the pre-charge follower), and the resets' charge divides
+  differently between TOP and VH as the switches open: VH's step grew against TOP's. Which part
+  of the generator moved it was not traced. Fix: C_H grows to 1131
   units (39 x 29 in the drawn ring), about 10 % over TOP's own capacitance, which centres the
   difference between the converter and the drivers' own bench: 0.173 / 0.063 / 0.253 / -0.100 LSB
   in the converter (`signoff sim signoff/orgel_split.toml dac_step --corner C --samples 0`, all
@@ -862,3 +864,22 @@ the codes bench's seven conversions in the window over which it averages p_ref_u
   `make gds` after patching, as the blocks' own layout faults do; in `signoff run
   signoff/orgel_split.toml --only faults` the patched copy then read 537 nA at ff_hot and
   failed row sleep, and the CI run of commit 862a925 passed the converter's faults group whole.
+- **The drawn switch's own bench stopped at a clock edge.** Symptom: in a CI run on the drawn
+  power switch, row filter_drawn gave no value at tt: ngspice stopped with "Timestep too small"
+  on vclk#branch at 3.95 us, a clock edge, and a local run under signoff's start-up file (`set
+  ngbehavior=hsa`) collapsed at a clock edge at ss_hot too. Cause: an ideal source drove the kit clock cell's input directly, and the
+  extracted switch adds nodes of a few aF, far below the default charge tolerance of 1e-14 C, so
+  the step control could not follow them through an edge. Fix: the clock reaches the cell through
+  100 ohm, as in the converter decks, and pwr_wake sets chgtol to 1e-16; `signoff run
+  signoff/pwr_switch.toml` passed at every corner, and in the CI runs of 00b4d74 and 862a925.
+- **Overrange with the redesigned VCM generator.** A scratch copy of the codes deck (not
+  committed) on the circuits of commit 862a925, six blocks extracted, converted 1.65 V, 3.5 LSB,
+  -0.1 V, 1020.5 LSB and 1.65 V after a wake: 1023, 3, 0, 1020 and 1023 at every corner. The
+  lowest TOP was -49.3 / -102.2 / -102.8 / -22.6 mV at tt / ss_cold / ss_hot / ff_hot, in the
+  first decisions of the 1.65 V conversions (4.72 and 24.72 us at ss_cold), and the highest
+  1.653 V at ff_hot. That is TOP's mid-scale level for an input 0.15 V over full scale, VCM less
+  0.9 V times the attenuation (0.762 - 0.9 x 0.966 = -0.107 V at ss_cold), lower than the
+  -57.8 mV of the four-block run with the earlier generator, whose VCM was not recorded for that
+  run; the new one settles at 0.76 V at the slow corners. At -0.1 V the junctions on TOP
+  pass no current that the codes show; the rows on TOP (-50 mV) judge inputs within full scale
+  only, and within it TOP stayed above -22.7 mV in the CI runs.
